@@ -215,14 +215,21 @@ def loop_gain(return_voltage, forward_voltage, return_current, forward_current):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
+def principal_deg(angle):
+    """An angle in degrees folded into (-180, 180]."""
+    folded = angle % 360.0
+    return folded - 360.0 if folded > 180.0 else folded
+
+
 def phase_margin_deg(frequency, gain):
     """Smallest phase margin over every unity-gain crossing of a loop gain.
 
-    The margin at a crossing is 180 degrees plus the principal value of the
-    phase there. The phase is not carried up from the lowest frequency, because
-    the feedforward through Cf and the long feedback legs can turn it by a whole
-    cycle below the crossing. A loop gain that is not positive at the lowest
-    frequency is a reversed probe or positive feedback, and fails.
+    The margin at a crossing is the principal value of (phase + 180 degrees),
+    in (-180, 180], so a loop that crosses with more than 180 degrees of lag
+    reads negative. The phase is not carried up from the lowest frequency,
+    because the feedforward through Cf and the long feedback legs can turn it by
+    a whole cycle below the crossing. A loop gain that is not positive at the
+    lowest frequency is a reversed probe or positive feedback, and fails.
     """
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
     magnitude = np.abs(gain)
@@ -238,7 +245,7 @@ def phase_margin_deg(frequency, gain):
             before = math.degrees(np.angle(gain[index - 1]))
             after = before + math.degrees(np.angle(gain[index] / gain[index - 1]))
             phase = before + fraction * (after - before)
-            margins.append(180.0 + (phase + 180.0) % 360.0 - 180.0)
+            margins.append(principal_deg(phase + 180.0))
     if not margins:
         raise MeasureError("the loop gain never crosses unity")
     return float(min(margins))

@@ -2,33 +2,10 @@ Caspar-TIA loop stability
 * ------------------------------------------------------------------------------
 * stability.sp  transimpedance loop gain broken at the input gate
 * ------------------------------------------------------------------------------
-.include ../cells/tia_bias.spice
-.include ../cells/tia_core.spice
-.include ../cells/tia_follower.spice
-.include ../cells/tia_gain.spice
+.include ../cells/tia_channel.spice
 .include fixture.spice
 
 .param vdd=1.8 cdet=1.8p qin=10f gain_code=1
-
-* ------------------------------------------------------------------------------
-* Channel with the loop open at the gate
-* ------------------------------------------------------------------------------
-* The connections and wire loads are those of tia_channel, with in and gate
-* left as separate ports for the probe.
-.subckt open_channel in gate out g0 g1 g2 iref vdd vss
-xbias  iref vbp vcas vbf vbg vdd vss                  tia_bias
-xcore  in gate tia_out g0 g1 g2 vbp vcas vdd vss      tia_core
-xfol   tia_out fol_out vbf vdd vss                    tia_follower
-xgain  fol_out vbg out vdd vss                        tia_gain
-cw_in      in       vss  25f
-cw_tia     tia_out  vss  10f
-cw_fol     fol_out  vss  10f
-cw_out     out      vss  15f
-cw_vbp     vbp      vss  20f
-cw_vcas    vcas     vss  20f
-cw_vbf     vbf      vss  10f
-cw_vbg     vbg      vss  10f
-.ends open_channel
 
 * supply
 vsupply vdd 0 {vdd}
@@ -40,7 +17,7 @@ vsupply vdd 0 {vdd}
 * signal from one copy to the other through the switch gates.
 xreference_v iref_v vdd bench_reference
 xbits_v g0_v g1_v g2_v vdd 0 bench_bits code={gain_code}
-xchannel_v in_v gate_v out_v g0_v g1_v g2_v iref_v vdd 0 open_channel
+xchannel_v in_v gate_v out_v g0_v g1_v g2_v iref_v vdd 0 tia_channel_open
 vprobe_v gate_v in_v dc 0 ac 1
 cdet_v in_v 0 {cdet}
 xload_v out_v 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -50,7 +27,7 @@ xload_v out_v 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 * ------------------------------------------------------------------------------
 xreference_i iref_i vdd bench_reference
 xbits_i g0_i g1_i g2_i vdd 0 bench_bits code={gain_code}
-xchannel_i in_i gate_i out_i g0_i g1_i g2_i iref_i vdd 0 open_channel
+xchannel_i in_i gate_i out_i g0_i g1_i g2_i iref_i vdd 0 tia_channel_open
 vprobe_i gate_i in_i dc 0 ac 0
 iinject_i 0 in_i dc 0 ac 1
 cdet_i in_i 0 {cdet}

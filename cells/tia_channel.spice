@@ -6,17 +6,21 @@
 .include tia_follower.spice
 .include tia_gain.spice
 
-.subckt tia_channel in out g0 g1 g2 iref vdd vss
+* ------------------------------------------------------------------------------
+* Channel with the loop open at the input gate
+* ------------------------------------------------------------------------------
+* Every block and wire load of the channel lives here, with in and gate as
+* separate ports. The stability bench probes the loop between them, so it sees
+* the same wiring as every other bench.
+.subckt tia_channel_open in gate out g0 g1 g2 iref vdd vss
 
 * blocks
 xbias  iref vbp vcas vbf vbg vdd vss                  tia_bias
-xcore  in in tia_out g0 g1 g2 vbp vcas vdd vss        tia_core
+xcore  in gate tia_out g0 g1 g2 vbp vcas vdd vss      tia_core
 xfol   tia_out fol_out vbf vdd vss                    tia_follower
 xgain  fol_out vbg out vdd vss                        tia_gain
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
+* estimated wire loads
 * input bump and route to the core
 cw_in      in       vss  25f
 cw_tia     tia_out  vss  10f
@@ -26,4 +30,11 @@ cw_vbp     vbp      vss  20f
 cw_vcas    vcas     vss  20f
 cw_vbf     vbf      vss  10f
 cw_vbg     vbg      vss  10f
+.ends tia_channel_open
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+.subckt tia_channel in out g0 g1 g2 iref vdd vss
+xopen  in in out g0 g1 g2 iref vdd vss                tia_channel_open
 .ends tia_channel

@@ -181,6 +181,31 @@ def test_phase_margin_takes_the_worst_crossing(phases, worst):
     assert measure.phase_margin_deg(frequency, gain) == pytest.approx(worst, abs=0.5)
 
 
+def three_pole(frequency, gain=200.0, first=10e6, second=300e6):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)) ** 2)
+
+
+def test_unstable_loop_reads_negative():
+    # crosses unity near 513 MHz with about 208 degrees of lag: margin -28
+    frequency = np.logspace(4, 11, 701)
+    margin = measure.phase_margin_deg(frequency, three_pole(frequency))
+    assert margin == pytest.approx(-28.3, abs=0.5)
+
+
+def test_margin_near_half_a_turn():
+    # constant 2 degrees of lag through the crossing: margin 178, not -182
+    frequency = np.logspace(4, 10, 601)
+    magnitude = 10 ** np.interp(np.log10(frequency), [4, 10], [1, -1])
+    margin = measure.phase_margin_deg(frequency, magnitude * np.exp(-1j * np.radians(2.0)))
+    assert margin == pytest.approx(178.0, abs=0.01)
+
+
+@pytest.mark.parametrize("angle, folded", [(-208.0 + 180.0, -28.0), (332.0, -28.0), (180.0, 180.0), (-180.0, 180.0), (540.5, 180.5 - 360.0)])
+def test_principal_angle(angle, folded):
+    assert measure.principal_deg(angle) == pytest.approx(folded)
+
+
 def test_reversed_loop_fails():
     frequency = np.logspace(3, 11, 641)
     with pytest.raises(measure.MeasureError):
