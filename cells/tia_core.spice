@@ -6,9 +6,10 @@
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
-* input device, 400 um in 5 um fingers: moderate inversion, gm near 30 mS at 1.8 mA
+* input device, 400 um in 5 um fingers at 1.8 mA. L = 0.18 um, because at 0.15 um
+* gm/gds was near 7 and held A0 near 50 at ff; here A0 is 68 to 106 over corners
 xm1   drain1   gate     vss      vss  sky130_fd_pr__nfet_01v8
-+     l=0.15 w=400   nf=80 ad=58     as=59.45  pd=423.2  ps=433.8
++     l=0.18 w=400    nf=80  ad=58      as=59.45   pd=423.2   ps=433.8
 * cascode, 100/0.3: L = 0.3 um for output resistance (A0 at ff), and the
 * narrow device keeps its drain capacitance off tia_out
 xm2   tia_out  vcas     drain1   vss  sky130_fd_pr__nfet_01v8
@@ -21,18 +22,20 @@ xm3   tia_out  vbp      vdd      vdd  sky130_fd_pr__pfet_01v8
 * Feedback legs
 * ------------------------------------------------------------------------------
 * 2.5 kohm units, 1.41 um wide so the contact heads match within 0.5% of a leg
-* Each switch is sized for about 1% of its leg at tt. At ss, 1.7 V and -30 C
-* its gate has only 0.9 V over in, so the 5 kohm switch rises to about 0.4 kohm.
+* A switch gate has only 0.9 V over in at ss, 1.7 V and -30 C, so its
+* resistance there is set by width. The 5 kohm switch is 180 um for 94 ohm (2%).
+* The other two stay small, because a disabled switch's capacitance reaches
+* tia_out through its leg and slows the loop like a larger Cf.
 
 * 5 kohm leg
 xs0   in       g0       leg0     vss  sky130_fd_pr__nfet_01v8
-+     l=0.15 w=40    nf=8  ad=5.8    as=7.25   pd=42.32  ps=52.9
++     l=0.15 w=180    nf=36  ad=26.1    as=27.55   pd=190.4   ps=201
 xr0a  leg0     leg0a    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 xr0b  leg0a    tia_out  vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * 15 kohm leg
 xs1   in       g1       leg1     vss  sky130_fd_pr__nfet_01v8
-+     l=0.15 w=15    nf=3  ad=2.9    as=2.9    pd=21.16  ps=21.16
++     l=0.15 w=15     nf=3   ad=2.9     as=2.9     pd=21.16   ps=21.16
 xr1a  leg1     leg1a    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 xr1b  leg1a    leg1b    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 xr1c  leg1b    leg1c    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -42,7 +45,7 @@ xr1f  leg1e    tia_out  vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 
 * 30 kohm leg
 xs2   in       g2       leg2     vss  sky130_fd_pr__nfet_01v8
-+     l=0.15 w=8     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
++     l=0.15 w=8      nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16
 xr2a  leg2     leg2a    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 xr2b  leg2a    leg2b    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 xr2c  leg2b    leg2c    vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
@@ -59,6 +62,6 @@ xr2l  leg2k    tia_out  vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 * ------------------------------------------------------------------------------
 * Feedback capacitor
 * ------------------------------------------------------------------------------
-* 50 fF: damping 0.7 to 0.8 on 1.8 and 3.8 pF
-xcf   tia_out  in  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* 57 fF: 62 deg worst phase margin at ff_hot, 57 deg with 60 fF more on tia_out
+xcf   tia_out  in  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
 .ends tia_core
