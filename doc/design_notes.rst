@@ -12,8 +12,11 @@ Caspar-TIA design notes
 Each note records one failure met while the channel was designed, with its
 cause and the fix. A figure names the run that gave it. "Scratch run" means a
 block or channel deck run by hand on the schematics at one corner, outside the
-sign-off configuration. "Sign-off run" means ``signoff run
-signoff/caspar_tia.toml`` on the schematics of all four blocks.
+sign-off configuration. "Bench run" means ``signoff sim
+signoff/caspar_tia.toml BENCH --corner CORNER`` on the schematics, which runs
+one bench of the configuration as sign-off would. "Sign-off run" means
+``signoff run signoff/caspar_tia.toml`` on the schematics of all four blocks,
+unless the note says that the core is extracted.
 
 2 Core
 ======
@@ -48,18 +51,96 @@ because a 0.15 um cascode at 0.25 V below it gave only about 2 kohm of output
 resistance, and the output node carried about 267 fF. The cascode was changed to
 100/0.3, which raised its output resistance from 6.7 to 16 kohm and took about
 60 fF off ``tia_out``, and the load to 45 fingers of 3.5/0.5, which took about
-25 fF more. The output capacitance is near 192 fF. The sign-off run now gives
-6.51 mV/fC and 28.6% at ff_hot. A0 at ff is still about 45 to 48, below the
-planned 60, because ``tia_out`` sits at the Vgs of M1 and leaves little room for
-the stack.
+25 fF more. The output capacitance is near 192 fF. The first-cut sign-off run
+gave 6.51 mV/fC and 28.6% at ff_hot. A0 at ff was still about 54, below the
+planned 60, which section 2.4 takes up.
 
 2.3 Switch resistance at ss and 1.7 V
 -------------------------------------
 
-The 40/0.15 switch of the 5 kohm leg is near 60 ohm at tt but about 0.42 kohm at
-ss, 1.7 V and -30 C (scratch run), because its gate is only 0.9 V above ``in``.
-The plan asked for 2% of 5 kohm there. The charge gain at ss_cold is 9.15 mV/fC,
-so the row holds, but the switch has not been resized yet.
+The 40/0.15 switch of the 5 kohm leg was near 60 ohm at tt but about 0.32 kohm
+at ss_cold (scratch operating point), because its gate is only 0.9 V above
+``in``. The plan asked for 2% of 5 kohm there. The switch is now 180 um in 36
+fingers, which gives 94 ohm at ss_cold. The 15 and 30 kohm switches were
+widened in the same ratio in one scratch run (60 and 32 um), and the charge gain
+at ff_hot fell from 6.85 to 6.50 mV/fC, because a disabled switch's drain and
+source capacitance reaches ``tia_out`` through the long leg and acts like a
+larger Cf. They were kept at 15 and 8 um, where they are about 5.5% of their
+legs at ss_cold. Those legs are not the timing setting.
+
+2.4 Peak change without room for the layout
+-------------------------------------------
+
+The first cut gave 28.6% peak change at ff_hot, and a scratch run with 60 fF
+more on ``tia_out`` (the order of what the drawn core adds) gave 30.7%. The
+schematic was to be closed at 25% or less before drawing. The table below
+gives the attempts, all bench runs of pulse, cdet_sweep and stability at
+ff_hot without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Change
+     - Peak change (%)
+     - Charge gain (mV/fC)
+     - Worst phase margin (deg)
+   * - First cut (M1 400/0.15, Cf 50 fF)
+     - 28.6
+     - 6.51
+     - 59.5
+   * - M1 500, 600 and 700 um at L = 0.15 um
+     - 28.2, 27.9, 27.6
+     - 6.44, 6.36, 6.28
+     - 59.6 to 60.2
+   * - Cf 43, 57 and 67 fF at L = 0.15 um
+     - 29.9, 27.4, 26.3
+     - 6.79, 6.24, 5.99
+     - 55.2, 63.7, 67.2
+   * - M1 at L = 0.18 and 0.22 um, Cf 50 fF
+     - 20.7, 21.6
+     - 7.20, 7.11
+     - 54.8, 54.5
+   * - M1 at L = 0.18 um, Cf 57 fF, 5 kohm switch 180 um
+     - 19.1
+     - 6.63
+     - 62.6
+
+A wider M1 adds gate capacitance as fast as it adds gm, and a larger Cf trades
+charge gain for peak change one for one. The cause was A0. At L = 0.15 um and
+0.26 V of drain-source voltage, M1 had a gm/gds near 7, so the cascode's output
+resistance was only about 7 kohm and A0 = gm1 (r_out || Rf) about 54 at ff_hot.
+At L = 0.18 um gm/gds is 18 to 27, the cascode gives 18 to 35 kohm, and A0 is
+68 at ff_hot, 86 at tt and 106 at ss_cold (scratch operating points). The
+longer channel also raised gm1 at the same current, to 27.6, 31.0 and 36.6 mS.
+A0 at ss_cold is a little above the planned 100, and the phase margin there is
+67.8 degrees or more, so the damping term that a high A0 removes is not missed.
+
+With 60 fF more on ``tia_out`` (cw_tia raised by hand) the chosen core gives
+21.2% and a worst phase margin of 57.3 degrees in bench runs at ff_hot, which
+is the room left for the layout.
+
+2.5 Stability bench blind to the channel's wire loads
+-----------------------------------------------------
+
+The stability deck held its own copy of the blocks and wire loads, so a scratch
+run with 60 fF more on ``tia_out`` in tia_channel moved the peak change and the
+overshoot while the phase margin stayed at exactly 59.48 degrees. The blocks and
+wire loads now live once, in ``tia_channel_open``, with ``in`` and ``gate`` as
+separate ports. tia_channel joins them and the stability deck instantiates the
+open level. The same change (cw_tia from 10 to 70 fF, first-cut core, bench run of
+stability at ff_hot) now moves the worst phase margin from 59.48 to 53.54
+degrees.
+
+2.6 Unstable loop read as stable
+--------------------------------
+
+measure.py took the phase margin as 180 degrees plus the phase folded into
+[-180, 180), so every negative margin came out above 180 degrees. A loop gain
+with A0 = 200, one pole at 10 MHz and two at 300 MHz read 331.9 degrees. The
+margin is now the principal value of (phase + 180 degrees) in (-180, 180], and
+the same loop reads -28.3 degrees. Tests cover a negative margin and one near
+180 degrees.
 
 3 Bias
 ======
