@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff crossings overload code-change clean
 
 all: check
 
@@ -36,6 +36,40 @@ signoff:
 check: test signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+JOBS             ?= 2
+OUTSIDE_CONFIG   := crossings/caspar_tia_crossings.toml
+CROSSINGS        := ss_cold_1v7,ss_cold_1v9,ff_hot_1v7,ff_cold_1v9,ss_cold_1v7_res_cap_low,ff_hot_1v9_res_cap_high
+CROSSING_BENCHES := quiescent pulse cdet_sweep stability
+SIGNOFF_CORNERS  := tt,ss_cold,ff_hot
+CROSSINGS_OUT    ?= build/crossings
+OVERLOAD_OUT     ?= build/overload
+CODE_CHANGE_OUT  ?= build/code_change
+
+CROSSINGS_RUN = signoff sim $(OUTSIDE_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)
+
+# crossing corners, then doc/crossings.rst from the run
+# The datasheet is written even when a run fails, so that the failure is
+# recorded, and the target then exits with signoff's status.
+crossings:
+	@mkdir -p $(dir $(CROSSINGS_OUT))
+	@echo "$(CROSSINGS_RUN)"
+	@{ $(CROSSINGS_RUN); echo $$? > $(CROSSINGS_OUT).status; } 2>&1 | tee $(CROSSINGS_OUT).log
+	$(PYTHON) crossings/crossings_datasheet.py --config $(OUTSIDE_CONFIG) --corners $(CROSSINGS) \
+	  --benches "$(CROSSING_BENCHES)" --out $(CROSSINGS_OUT) --log $(CROSSINGS_OUT).log \
+	  --command "$(CROSSINGS_RUN)" --output doc/crossings.rst
+	@exit $$(cat $(CROSSINGS_OUT).status)
+
+# 200 fC overload and its recovery
+overload:
+	signoff sim $(OUTSIDE_CONFIG) overload --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(OVERLOAD_OUT)
+
+# settling after each change of gain code
+code-change:
+	signoff sim $(OUTSIDE_CONFIG) code_change --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(CODE_CHANGE_OUT)
 
 clean:
 	rm -rf build

@@ -369,6 +369,236 @@ BENCHES = {
 }
 
 
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+def transient_table(folder, stem):
+    """Columns of a transient table, with a time column that rises."""
+    path = Path(folder, f"{stem}.dat")
+    table = read_table(path)
+    time = column(table, "time", path)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return path, table, time
+
+
+# ------------------------------------------------------------------------------
+# Quiescent figures
+# ------------------------------------------------------------------------------
+
+RESTING_VOLTAGE = 1e-3   # V, largest movement of a level at rest
+RESTING_CURRENT = 1e-6   # A, the same for a current
+
+QUIESCENT_CURRENTS = (
+    ("supply_ma",   "supply_current"),
+    ("bias_ma",     "bias_current"),
+    ("core_ma",     "core_current"),
+    ("follower_ma", "follower_current"),
+    ("gain_ma",     "gain_current"),
+)
+
+QUIESCENT_LEVELS = (
+    ("vbp_v",     "v(vbp)"),
+    ("vcas_v",    "v(vcas)"),
+    ("vbf_v",     "v(vbf)"),
+    ("vbg_v",     "v(vbg)"),
+    ("in_v",      "v(in)"),
+    ("tia_out_v", "v(tia_out)"),
+    ("fol_out_v", "v(fol_out)"),
+    ("out_v",     "v(out)"),
+)
+
+# figure, upper node, lower node (None is ground)
+QUIESCENT_HEADROOM = (
+    ("m1_vds_v",                     "v(xcore.drain1)",     None),
+    ("m2_vds_v",                     "v(tia_out)",          "v(xcore.drain1)"),
+    ("load_vsd_v",                   "v(vdd)",              "v(tia_out)"),
+    ("follower_vds_v",               "v(vdd)",              "v(fol_out)"),
+    ("follower_sink_vds_v",          "v(fol_out)",          None),
+    ("gain_vds_v",                   "v(out)",              "v(xgain.source)"),
+    ("gain_vgs_v",                   "v(xgain.gate)",       "v(xgain.source)"),
+    ("gain_load_drop_v",             "v(vdd)",              "v(out)"),
+    ("gain_degeneration_drop_v",     "v(xgain.source)",     None),
+    ("reference_vds_v",              "v(xbias.ref_mid)",    None),
+    ("reference_cascode_vds_v",      "v(xbias.vbn)",        "v(xbias.ref_mid)"),
+    ("master_sink_vds_v",            "v(xbias.sink_mid)",   None),
+    ("master_sink_cascode_vds_v",    "v(xbias.vgp)",        "v(xbias.sink_mid)"),
+    ("master_vsd_v",                 "v(vdd)",              "v(xbias.master_mid)"),
+    ("master_cascode_vsd_v",         "v(xbias.master_mid)", "v(xbias.vcp)"),
+    ("load_diode_vsd_v",             "v(vdd)",              "v(xbias.load_drain)"),
+    ("load_shift_vsd_v",             "v(xbias.load_drain)", "v(vbp)"),
+    ("load_sink_vds_v",              "v(xbias.load_mid)",   None),
+    ("load_sink_cascode_vds_v",      "v(xbias.load_drain)", "v(xbias.load_mid)"),
+    ("load_pull_vds_v",              "v(vbp)",              None),
+    ("cascode_source_vsd_v",         "v(vdd)",              "v(xbias.cas_mid)"),
+    ("cascode_source_cascode_vsd_v", "v(xbias.cas_mid)",    "v(vcas)"),
+    ("follower_bias_vsd_v",          "v(vdd)",              "v(xbias.fol_mid)"),
+    ("follower_bias_cascode_vsd_v",  "v(xbias.fol_mid)",    "v(vbf)"),
+    ("gain_bias_vsd_v",              "v(vdd)",              "v(xbias.gain_mid)"),
+    ("gain_bias_cascode_vsd_v",      "v(xbias.gain_mid)",   "v(vbg)"),
+)
+
+
+def resting_value(time, value, tolerance, share=0.5):
+    """Time-weighted mean over the last `share` of a run that must be at rest.
+
+    A value that moves by more than `tolerance` over that stretch has not
+    settled, and fails.
+    """
+    start = time[-1] - share * (time[-1] - time[0])
+    inside = window(time, start, time[-1])
+    movement = float(np.ptp(value[inside]))
+    if movement > tolerance:
+        raise MeasureError(f"not at rest: moves by {movement:.3g} over the last {share:.0%} of the run")
+    return baseline(time, value, start, time[-1])
+
+
+def bench_quiescent(folder):
+    path, table, time = transient_table(folder, "quiescent")
+
+    def rest(name, tolerance=RESTING_VOLTAGE):
+        return resting_value(time, column(table, name, path), tolerance)
+
+    figures = {}
+    for figure, name in QUIESCENT_CURRENTS:
+        figures[figure] = rest(name, RESTING_CURRENT) * 1e3
+        if figures[figure] <= 0:
+            raise MeasureError(f"{path}: {name} is not positive")
+    for figure, name in QUIESCENT_LEVELS:
+        figures[figure] = rest(name)
+    for figure, upper, lower in QUIESCENT_HEADROOM:
+        figures[figure] = rest(upper) - (0.0 if lower is None else rest(lower))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Overload recovery
+# ------------------------------------------------------------------------------
+
+RECOVERY_SHARE = 0.01   # band around the baseline, as a share of the 10 fC peak
+
+
+def recovery_time(time, value, base, band, start, hold=0.2):
+    """Time from `start` until the waveform stays within `band` of `base`.
+
+    As in settle_time, the last `hold` share of the run must lie inside the
+    band, so a run that ends before the output has recovered fails.
+    """
+    outside = np.abs(value - base) > band
+    tail = time >= time[-1] - hold * (time[-1] - time[0])
+    if np.any(outside & tail):
+        raise MeasureError("the output is not back at its baseline by the end of the run")
+    late = np.nonzero(outside & (time >= start))[0]
+    if len(late) == 0:
+        return 0.0
+    return float(time[late[-1] + 1]) - start
+
+
+def bench_overload(folder):
+    reference = single_pulse(folder, "overload_reference")[3]
+    time, value, base, size, when = single_pulse(folder, "overload")
+    band = RECOVERY_SHARE * reference
+    after = window(time, when, time[-1])
+    return {
+        "reference_peak_mv": reference * 1e3,
+        "overload_peak_mv": size * 1e3,
+        "overload_overshoot_mv": max(float(np.max(value[after] - base)), 0.0) * 1e3,
+        "band_mv": band * 1e3,
+        "recovery_us": recovery_time(time, value, base, band, PULSE_START) * 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Gain-code change
+# ------------------------------------------------------------------------------
+
+CODE_BAND = 1e-3      # V, the start-up row's band
+CODE_MERGE = 100e-9   # s, bit edges closer than this are one change
+CODE_GUARD = 50e-9    # s, left out before the next change
+
+
+def gain_codes(supply, bits):
+    """Gain code at each sample, with a bit set above half the supply."""
+    supply = np.asarray(supply, float)
+    codes = np.zeros(len(supply), dtype=int)
+    for index, bit in enumerate(bits):
+        codes += (np.asarray(bit, float) > 0.5 * supply).astype(int) << index
+    return codes
+
+
+def code_changes(time, codes, merge=CODE_MERGE):
+    """(first sample, old code, new code) of each change of gain code.
+
+    Bits that cross half the supply a few picoseconds apart belong to one
+    change, so edges closer than `merge` are joined. Code 000 must never occur.
+    """
+    if np.any(codes == 0):
+        raise MeasureError("code 000 occurs, which leaves the loop with no DC path")
+    groups = []
+    for edge in np.nonzero(np.diff(codes))[0] + 1:
+        if groups and time[edge] - time[groups[-1][1]] < merge:
+            groups[-1][1] = edge
+        else:
+            groups.append([edge, edge])
+    changes = []
+    for first, last in groups:
+        old, new = int(codes[first - 1]), int(codes[last])
+        if old == new:
+            raise MeasureError(f"a bit glitches at {time[first]:.4g} s and leaves code {old}")
+        changes.append((int(first), old, new))
+    if not changes:
+        raise MeasureError("the gain code never changes")
+    return changes
+
+
+def code_change_settling(time, value, changes, band=CODE_BAND, hold=0.2, guard=CODE_GUARD):
+    """Settling time and largest excursion after each change: (old, new, s, V).
+
+    Each change is judged up to `guard` before the next one, against the value
+    there, which is the new baseline. That stretch must end at rest (see
+    settle_time). The guard is needed because the output starts to move as soon
+    as a bit edge begins, before the bit crosses half the supply.
+    """
+    ends = [int(np.searchsorted(time, time[first] - guard)) for first, _, _ in changes[1:]] + [len(time)]
+    results = []
+    for (first, old, new), end in zip(changes, ends):
+        stretch_time, stretch = time[first:end], value[first:end]
+        if len(stretch_time) < 3:
+            raise MeasureError(f"no samples after the change from code {old} to {new}")
+        try:
+            settle = settle_time(stretch_time, stretch, band, stretch_time[0], hold)
+        except MeasureError as error:
+            raise MeasureError(f"change from code {old} to {new}: {error}") from None
+        results.append((old, new, settle, float(np.max(np.abs(stretch - stretch[-1])))))
+    return results
+
+
+def bench_code_change(folder):
+    path, table, time = transient_table(folder, "code_change")
+    bits = [column(table, f"v(g{index})", path) for index in range(3)]
+    codes = gain_codes(column(table, "v(vdd)", path), bits)
+    settling = code_change_settling(time, column(table, "v(out)", path), code_changes(time, codes))
+
+    figures, seen = {}, {}
+    for old, new, settle, excursion in settling:
+        name = f"{old}_to_{new}"
+        seen[name] = seen.get(name, 0) + 1
+        if seen[name] > 1:
+            name += f"_{seen[name]}"
+        figures[f"excursion_{name}_mv"] = excursion * 1e3
+        figures[f"settle_{name}_us"] = settle * 1e6
+    figures["settle_max_us"] = max(settle for _, _, settle, _ in settling) * 1e6
+    return figures
+
+
+BENCHES.update({
+    "quiescent": bench_quiescent,
+    "overload": bench_overload,
+    "code_change": bench_code_change,
+})
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
     parser.add_argument("bench", choices=sorted(BENCHES))

@@ -279,3 +279,210 @@ def test_train_bench_uses_the_first_baseline(tmp_path, capsys):
 def test_bench_without_data_fails(tmp_path, capsys):
     assert measure.main(["jitter", "--dir", str(tmp_path)]) == 1
     assert "no such" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Quiescent figures
+# ------------------------------------------------------------------------------
+
+QUIESCENT_LEVELS = {
+    "v(vdd)": 1.8, "supply_current": 2.8e-3, "bias_current": 0.18e-3, "core_current": 1.8e-3,
+    "follower_current": 0.2e-3, "gain_current": 0.6e-3,
+    "v(in)": 0.74, "v(out)": 1.07, "v(vbp)": 0.43, "v(vcas)": 1.15, "v(vbf)": 0.9, "v(vbg)": 0.98,
+    "v(tia_out)": 0.75, "v(fol_out)": 0.76, "v(xcore.drain1)": 0.25,
+    "v(xgain.gate)": 0.98, "v(xgain.source)": 0.24,
+    "v(xbias.vbn)": 0.72, "v(xbias.ref_mid)": 0.29, "v(xbias.vgp)": 0.73, "v(xbias.sink_mid)": 0.29,
+    "v(xbias.master_mid)": 1.53, "v(xbias.vcp)": 0.88, "v(xbias.load_drain)": 0.74,
+    "v(xbias.load_mid)": 0.29, "v(xbias.cas_mid)": 1.53, "v(xbias.fol_mid)": 1.52,
+    "v(xbias.gain_mid)": 1.51,
+}
+
+
+def write_quiescent(folder, levels):
+    # every level starts 10% away and rests from 100 ns on
+    time = np.linspace(0.0, 400e-9, 401)
+    names = ["time"] + list(levels)
+    columns = [time] + [np.where(time < 100e-9, value * 1.1, value) for value in levels.values()]
+    write_table(Path(folder, "quiescent.dat"), names, columns)
+
+
+def test_resting_value_ignores_the_start():
+    time = np.linspace(0.0, 400e-9, 401)
+    value = np.where(time < 150e-9, 0.2, 0.7)
+    assert measure.resting_value(time, value, 1e-3) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_resting_value_fails_on_a_drift():
+    time = np.linspace(0.0, 400e-9, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.resting_value(time, 0.7 + 1e4 * time, 1e-3)
+
+
+def test_quiescent_figures(tmp_path):
+    write_quiescent(tmp_path, QUIESCENT_LEVELS)
+    figures = measure.bench_quiescent(tmp_path)
+    assert figures["core_ma"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["bias_ma"] == pytest.approx(0.18, rel=1e-6)
+    assert figures["vcas_v"] == pytest.approx(1.15, rel=1e-6)
+    assert figures["m1_vds_v"] == pytest.approx(0.25, rel=1e-6)
+    assert figures["m2_vds_v"] == pytest.approx(0.50, rel=1e-6)
+    assert figures["load_vsd_v"] == pytest.approx(1.05, rel=1e-6)
+    assert figures["follower_sink_vds_v"] == pytest.approx(0.76, rel=1e-6)
+    assert figures["gain_vds_v"] == pytest.approx(0.83, rel=1e-6)
+    assert figures["load_shift_vsd_v"] == pytest.approx(0.31, rel=1e-6)
+
+
+def test_quiescent_reversed_current_fails(tmp_path):
+    write_quiescent(tmp_path, dict(QUIESCENT_LEVELS, gain_current=-0.6e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_quiescent(tmp_path)
+
+
+def test_quiescent_missing_node_fails(tmp_path):
+    levels = dict(QUIESCENT_LEVELS)
+    del levels["v(xcore.drain1)"]
+    write_quiescent(tmp_path, levels)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_quiescent(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Overload recovery
+# ------------------------------------------------------------------------------
+
+def recovering(base=1.07, size=0.05, tau=0.4e-6, start=20e-9, stop=6e-6, step=1e-9):
+    time = np.arange(0.0, stop + step / 2, step)
+    return time, base + np.where(time > start, size * np.exp(-(time - start) / tau), 0.0)
+
+
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_recovery_of_known_exponential(size):
+    time, value = recovering(size=size)
+    expected = 0.4e-6 * math.log(0.05 / 0.8e-3)
+    assert measure.recovery_time(time, value, 1.07, 0.8e-3, 20e-9) == pytest.approx(expected, abs=2e-9)
+
+
+def test_recovery_is_to_the_baseline_not_the_end():
+    # a tail that settles 2 mV off the baseline has not recovered
+    time, value = recovering()
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(time, value + np.where(time > 1e-6, 2e-3, 0.0), 1.07, 0.8e-3, 20e-9)
+
+
+def test_recovery_fails_on_a_short_run():
+    time, value = recovering(stop=1.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(time, value, 1.07, 0.8e-3, 20e-9)
+
+
+def test_overload_bench_figures(tmp_path, capsys):
+    time, value = triangle(base=1.07, size=0.08)
+    write_table(tmp_path / "overload_reference.dat", ["time", "v(out)"], [time, value])
+    time = np.arange(0.0, 6e-6, 0.5e-9)
+    value = 1.07 - np.interp(time, [0, 20e-9, 20.5e-9, 30e-9, 1], [0, 0, 0.6, 0, 0])
+    value += np.where(time > 30e-9, 0.05 * np.exp(-(time - 30e-9) / 0.4e-6), 0.0)
+    write_table(tmp_path / "overload.dat", ["time", "v(out)"], [time, value])
+    assert measure.main(["overload", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["reference_peak_mv"]) == pytest.approx(80.0, rel=1e-4)
+    assert float(printed["overload_peak_mv"]) == pytest.approx(600.0, rel=1e-4)
+    assert float(printed["band_mv"]) == pytest.approx(0.8, rel=1e-4)
+    expected = 10e-9 + 0.4e-6 * math.log(0.05 / 0.8e-3)
+    assert float(printed["recovery_us"]) == pytest.approx(expected * 1e6, abs=2e-3)
+
+
+def test_overload_bench_garbled_fails(tmp_path, capsys):
+    time, value = triangle()
+    write_table(tmp_path / "overload_reference.dat", ["time", "v(out)"], [time, value])
+    (tmp_path / "overload.dat").write_text((CASES / "garbled_table.dat").read_text())
+    assert measure.main(["overload", "--dir", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Gain-code change
+# ------------------------------------------------------------------------------
+
+def code_run(codes=(1, 7, 4), taus=(0.1e-6, 0.25e-6), kicks=(0.1, -0.3), dwell=4e-6, step=1e-9, vdd=1.8):
+    # codes change at 1 us and then every dwell, with 2 ns bit edges and an
+    # exponential kick in the output after each change
+    changes = [1e-6 + index * dwell for index in range(len(codes) - 1)]
+    time = np.arange(0.0, changes[-1] + dwell, step)
+    bits = [np.full_like(time, vdd * ((codes[0] >> index) & 1)) for index in range(3)]
+    out = np.full_like(time, 1.07)
+    for when, old, new, tau, kick in zip(changes, codes, codes[1:], taus, kicks):
+        for index in range(3):
+            target = vdd * ((new >> index) & 1)
+            ramp = np.clip((time - when) / 2e-9, 0.0, 1.0)
+            bits[index] = np.where(time >= when, bits[index] + (target - bits[index]) * ramp, bits[index])
+        out += np.where(time > when, kick * np.exp(-(time - when) / tau), 0.0)
+    return time, out, np.full_like(time, vdd), bits
+
+
+def test_gain_codes_from_bits():
+    supply = np.array([1.8, 1.8, 1.7])
+    bits = [np.array([1.8, 0.0, 1.7]), np.array([0.0, 1.8, 1.7]), np.array([0.0, 0.1, 1.6])]
+    assert list(measure.gain_codes(supply, bits)) == [1, 2, 7]
+
+
+def test_code_changes_join_close_edges():
+    time = np.arange(6) * 1e-9
+    codes = np.array([7, 7, 6, 4, 4, 4])
+    assert measure.code_changes(time, codes) == [(2, 7, 4)]
+
+
+def test_code_zero_fails():
+    time = np.arange(4) * 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.code_changes(time, np.array([1, 0, 2, 2]))
+
+
+def test_code_glitch_fails():
+    time = np.arange(6) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.code_changes(time, np.array([1, 1, 3, 1, 1, 1]))
+
+
+def test_code_that_never_changes_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.code_changes(np.arange(4) * 1e-6, np.array([4, 4, 4, 4]))
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.25e-6), (0.25e-6, 0.1e-6)])
+def test_code_change_settling_of_known_kicks(taus):
+    time, out, supply, bits = code_run(taus=taus)
+    changes = measure.code_changes(time, measure.gain_codes(supply, bits))
+    settling = measure.code_change_settling(time, out, changes)
+    assert [(old, new) for old, new, _, _ in settling] == [(1, 7), (7, 4)]
+    for (_, _, settle, excursion), tau, kick in zip(settling, taus, (0.1, -0.3)):
+        # the change is found where the first bit crosses half the supply, 1 ns in
+        assert settle == pytest.approx(tau * math.log(abs(kick) / 1e-3) - 1e-9, abs=3e-9)
+        assert excursion == pytest.approx(abs(kick), rel=1e-2)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.25e-6), (0.25e-6, 0.1e-6)])
+def test_code_change_bench_takes_the_largest(tmp_path, capsys, taus):
+    time, out, supply, bits = code_run(taus=taus)
+    write_table(tmp_path / "code_change.dat", ["time", "v(out)", "v(vdd)", "v(g0)", "v(g1)", "v(g2)"],
+                [time, out, supply] + bits)
+    assert measure.main(["code_change", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    slow = max(tau * math.log(abs(kick) / 1e-3) for tau, kick in zip(taus, (0.1, -0.3)))
+    assert float(printed["settle_max_us"]) == pytest.approx(slow * 1e6, abs=5e-3)
+    assert float(printed["settle_max_us"]) == max(float(printed["settle_1_to_7_us"]), float(printed["settle_7_to_4_us"]))
+
+
+def test_code_change_still_moving_fails():
+    # the second kick is too slow to settle within its 4 us
+    time, out, supply, bits = code_run(taus=(0.1e-6, 2e-6))
+    changes = measure.code_changes(time, measure.gain_codes(supply, bits))
+    with pytest.raises(measure.MeasureError):
+        measure.code_change_settling(time, out, changes)
+
+
+def test_code_change_bench_without_bits_fails(tmp_path, capsys):
+    time, out, supply, bits = code_run()
+    write_table(tmp_path / "code_change.dat", ["time", "v(out)", "v(vdd)", "v(g0)", "v(g1)"],
+                [time, out, supply] + bits[:2])
+    assert measure.main(["code_change", "--dir", str(tmp_path)]) == 1
+    assert "no column v(g2)" in capsys.readouterr().err

@@ -62,6 +62,11 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make pulse` | runs the pulse bench at the typical corner and prints its figures |
 | `make check` | runs the measurement tests and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=jitter CORNER=ff_hot` | runs one bench at one corner |
+| `make crossings` | runs the quiescent, pulse, cdet_sweep and stability benches at the six crossing corners and writes doc/crossings.rst from the run |
+| `make overload` | runs 200 fC on 1.8 pF at tt, ss_cold and ff_hot and prints the recovery time |
+| `make code-change` | steps the gain code through 1, 7, 4, 7, 2, 7 and 1 at tt, ss_cold and ff_hot and prints the settling after each change |
+
+The last three targets run outside CI on crossings/caspar_tia_crossings.toml, which includes the sign-off configuration and adds the crossing corners and the quiescent, overload and code_change benches. They take a few minutes at most with `JOBS=2`.
 
 ## 5 Files
 
@@ -72,5 +77,6 @@ The design files are listed below.
 | cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain) and the channel tia_channel |
 | benches/ | ngspice decks of the benches, the shared bench fixture and measure.py, which takes the figures from their waveforms |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of measure.py, their cases, and the planted faults in tests/faults/ |
-| doc/ | design review record and design notes |
+| crossings/ | the configuration of the runs outside CI and the script that writes doc/crossings.rst |
+| tests/ | tests of measure.py and of the crossing record script, their cases, and the planted faults in tests/faults/ |
+| doc/ | design review record, design notes and the generated record of the crossing corners |
