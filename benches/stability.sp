@@ -34,6 +34,7 @@ cdet_i in_i 0 {cdet}
 xload_i out_i 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 40 10k 100g

@@ -20,6 +20,7 @@ xdut in out g0 g1 g2 iref vdd 0 tia_channel
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 15u uic
