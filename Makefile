@@ -1,33 +1,53 @@
 # ------------------------------------------------------------------------------
 # Makefile  Caspar-TIA benches, tests and sign-off
 # ------------------------------------------------------------------------------
-CONFIG  ?= signoff/caspar_tia.toml
-CORNER  ?= tt
-BENCH   ?= pulse
-PYTHON  ?= python3
+CONFIG     ?= signoff/caspar_tia.toml
+CORNER     ?= tt
+BENCH      ?= pulse
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/gds/tia_core.gds
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff crossings overload code-change clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout plot crossings overload code-change clean
 
 all: check
 
 # main job: pulse bench at the typical corner
-pulse:
+pulse: layout
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
 
 # any bench at any corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(filter-out pulse,$(BENCHES)):
+$(filter-out pulse,$(BENCHES)): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core, from its Magic script
+layout: $(LAYOUT)
+
+# Magic exits 0 even when the script stops on an error, so the GDS is
+# removed first and must exist afterwards.
+$(LAYOUT): layout/tia_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null >$(@:.gds=.log) 2>&1 || true
+	@test -s $@ || { tail -20 $(@:.gds=.log); echo "layout: no $@"; exit 1; }
+
+# layout plot for the documents
+plot: doc/tia_core_layout.png
+
+doc/tia_core_layout.png: $(LAYOUT) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT) $@
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -54,7 +74,7 @@ CROSSINGS_RUN = signoff sim $(OUTSIDE_CONFIG) $(CROSSING_BENCHES) --corner $(CRO
 # crossing corners, then doc/crossings.rst from the run
 # The datasheet is written even when a run fails, so that the failure is
 # recorded, and the target then exits with signoff's status.
-crossings:
+crossings: layout
 	@mkdir -p $(dir $(CROSSINGS_OUT))
 	@echo "$(CROSSINGS_RUN)"
 	@{ $(CROSSINGS_RUN); echo $$? > $(CROSSINGS_OUT).status; } 2>&1 | tee $(CROSSINGS_OUT).log
@@ -64,11 +84,11 @@ crossings:
 	@exit $$(cat $(CROSSINGS_OUT).status)
 
 # 200 fC overload and its recovery
-overload:
+overload: layout
 	signoff sim $(OUTSIDE_CONFIG) overload --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(OVERLOAD_OUT)
 
 # settling after each change of gain code
-code-change:
+code-change: layout
 	signoff sim $(OUTSIDE_CONFIG) code_change --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(CODE_CHANGE_OUT)
 
 clean:

@@ -137,3 +137,70 @@ The minor findings are listed in the table below.
      - Not yet covered. The drawn core and its configuration stand on the
        pending list, and a configuration that includes its own limits needs
        a locked limits file of its name.
+
+4 Review of the first cut
+=========================
+
+The first cut of the whole channel was reviewed on its netlists, benches and
+waveforms, with single benches run at single corners and one reading of the
+measurement code against a made-up loop. Its findings are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A loop gain with A0 = 200, one pole at 10 MHz and two at 300 MHz
+       crosses unity with 208 degrees of lag, a margin of -28 degrees, and
+       the measurement returned 331.9 degrees. Every negative margin was
+       folded above 180 degrees.
+     - serious
+     - The margin is the principal value of (phase + 180 degrees), in
+       (-180, 180].
+     - stability row, and the measurement tests of a negative margin
+       (-28.3 degrees on that loop) and of one near 180 degrees.
+   * - C2
+     - Peak change at ff_hot was 28.6% on the schematic and 30.7% with
+       60 fF more on ``tia_out``, so the layout had no room.
+     - serious
+     - M1 at L = 0.18 um for A0 of 68 or more, Cf of 57 fF. The schematic
+       gives 19.1% at ff_hot, and 21.2% with 60 fF more.
+     - peak_change row on the extracted core (caspar_tia.toml), the
+       crossing runs (doc/crossings.rst) and design note 2.4.
+   * - C3
+     - With 60 fF more on ``tia_out`` in tia_channel the stability row did
+       not move, because the stability deck kept its own copy of the blocks
+       and wire loads.
+     - serious
+     - One level, ``tia_channel_open``, holds the blocks and wire loads with
+       ``in`` and ``gate`` apart. tia_channel and the stability deck both
+       instantiate it.
+     - stability row, and design note 2.5 (the same change now moves the
+       worst margin from 59.48 to 53.54 degrees).
+   * - C4
+     - Charge gain 6.51 mV/fC at ff_hot, 6.42 on the lowest of ten mismatch
+       samples, with extraction still to come.
+     - serious
+     - Higher A0 in the core and more gain in the gain stage, closed at
+       6.5 mV/fC or more on every sample at ff_hot on the schematic.
+     - charge_gain_mismatch on the extracted core, in both configurations,
+       and the crossing runs.
+   * - C5
+     - Linearity 5.24% at ss_cold against 5%.
+     - minor
+     - Headroom of the gain stage at 1.7 V, to 4% or less at every corner.
+     - linearity row at every corner, and the crossing runs.
+   * - C6
+     - The 5 kohm switch was about 0.42 kohm at ss, 1.7 V and -30 C, A0 at ff
+       was 45 to 48, and the gain stage's gain was 1.94 against 2.2.
+     - minor
+     - The switch is 180 um (94 ohm at ss_cold), A0 is 68 or more (design
+       note 2.4), and the gain stage is reworked (design note 4).
+     - the corner rows, and the scratch operating points in the design
+       notes.

@@ -55,13 +55,15 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -30 C, res and cap high) a
 
 ## 4 Use
 
-The project needs the sign-off command `signoff`, installed on the design machines and in CI. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list. The other tools are ngspice, Python 3 with NumPy and pytest, and the SKY130 kit under `$PDK_ROOT`.
+The project needs the sign-off command `signoff`, installed on the design machines and in CI. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list. The other tools are ngspice, Magic, Python 3 with NumPy and pytest, and the SKY130 kit under `$PDK_ROOT`. The layout plot needs a Python with the klayout module, named by `PYTHON_EXE`.
 
 | Command | Does |
 |---|---|
 | `make pulse` | runs the pulse bench at the typical corner and prints its figures |
 | `make check` | runs the measurement tests and `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=jitter CORNER=ff_hot` | runs one bench at one corner |
+| `make layout` | draws tia_core with Magic into build/gds/tia_core.gds |
+| `make plot` | draws doc/tia_core_layout.png from that layout |
 | `make crossings` | runs the quiescent, pulse, cdet_sweep and stability benches at the six crossing corners and writes doc/crossings.rst from the run |
 | `make overload` | runs 200 fC on 1.8 pF at tt, ss_cold and ff_hot and prints the recovery time |
 | `make code-change` | steps the gain code through 1, 7, 4, 7, 2, 7 and 1 at tt, ss_cold and ff_hot and prints the settling after each change |
@@ -76,7 +78,8 @@ The design files are listed below.
 |---|---|
 | cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain) and the channel tia_channel |
 | benches/ | ngspice decks of the benches, the shared bench fixture and measure.py, which takes the figures from their waveforms |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws tia_core |
 | crossings/ | the configuration of the runs outside CI and the script that writes doc/crossings.rst |
 | tests/ | tests of measure.py and of the crossing record script, their cases, and the planted faults in tests/faults/ |
-| doc/ | design review record, design notes and the generated record of the crossing corners |
+| doc/ | design review record, design notes, the generated record of the crossing corners, and the layout plot with its script |
