@@ -88,9 +88,9 @@ xmfol_diode        vbf         vbf    vss         vss         sky130_fd_pr__nfet
 * ------------------------------------------------------------------------------
 * Gain stage bias
 * ------------------------------------------------------------------------------
-* 30 uA source and cascode, one and a half master units
-xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=120   nf=3  ad=23.2   as=23.2   pd=161.2  ps=161.2
-xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=60    nf=3  ad=11.6   as=11.6   pd=81.16  ps=81.16
+* 60 uA source and cascode, three master units
+xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=240   nf=6  ad=34.8   as=46.4   pd=241.74 ps=322.32
+xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=120   nf=6  ad=17.4   as=23.2   pd=121.74 ps=162.32
 
 * ------------------------------------------------------------------------------
 * Decoupling
@@ -106,28 +106,15 @@ xcvbp              vdd         vbp    vdd         vdd         sky130_fd_pr__pfet
 * ------------------------------------------------------------------------------
 * Gain stage replica
 * ------------------------------------------------------------------------------
-* one finger of the gain device, body on its source, at 1/20 of its current
-xmgain_copy        vbg         vbg    gain_src    gain_src    sky130_fd_pr__nfet_01v8     l=0.15 w=4     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* twenty RS units in series (8 kohm), so the source tracks the resistor corner
-xrgain0           gain_src    degen1  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain1           degen1      degen2  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain2           degen2      degen3  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain3           degen3      degen4  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain4           degen4      degen5  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain5           degen5      degen6  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain6           degen6      degen7  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain7           degen7      degen8  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain8           degen8      degen9  vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain9           degen9      degen10 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain10          degen10     degen11 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain11          degen11     degen12 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain12          degen12     degen13 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain13          degen13     degen14 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain14          degen14     degen15 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain15          degen15     degen16 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain16          degen16     degen17 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain17          degen17     degen18 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain18          degen18     degen19 vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
-xrgain19          degen19     vss     vss                     sky130_fd_pr__res_high_po   w=2.85 l=2.25
+* Two fingers of the gain device at 1/10 of its current, body on its source. The
+* replica's Vt offset sets the stage current, and with a single 1.6 um finger the
+* ss_cold linearity of ten mismatch samples reached 3.5%.
+xmgain_copy        vbg         vbg    gain_src    gain_src    sky130_fd_pr__nfet_01v8     l=0.16 w=3.2   nf=2  ad=0.464  as=0.928  pd=3.78   ps=7.56
+* five units of the RS and RL type in series (2.6 kohm, ten times RS), so the source tracks the resistor corner
+xrgain0            gain_src    degen1 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
+xrgain1            degen1      degen2 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
+xrgain2            degen2      degen3 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
+xrgain3            degen3      degen4 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
+xrgain4            degen4      vss    vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
 
 .ends tia_bias

@@ -5,7 +5,7 @@
 .subckt tia_gain fol_out vbg out vdd vss
 
 * coupling capacitor
-* Two 1 pF plates give 2 pF, large against the 56 fF gate load.
+* Two 1 pF plates give 2 pF against about 55 fF at the gate, Miller included.
 xcc1     gate     fol_out  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 xcc2     gate     fol_out  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 * Estimated bottom-plate load of both plates (990 um2 at 0.04 fF/um2),
@@ -26,21 +26,25 @@ xrb9     bias8    bias9    vss  sky130_fd_pr__res_high_po  w=0.69 l=41.4
 xrb10    bias9    gate     vss  sky130_fd_pr__res_high_po  w=0.69 l=41.4
 
 * gain device
-* 80 um gives about 9 mS at 0.6 mA, enough for RL / (RS + 1/gm) of 2.26 or more
-* over corners. Wider parts add drain capacitance and lower the output pole.
+* 32/0.16 in 1.6 um fingers at 0.6 mA runs in strong inversion, where gm rises
+* more slowly with current. An 80 um device sits nearer moderate inversion and,
+* at the same gain, gave 3 to 4% linearity error at ff_hot. Keep L off 0.18 um:
+* at that bin edge the ff model's gm/gds drops by a third and hides the
+* expansion.
 * The body sits on the source in its own p-well to avoid body effect.
 xm1      out      gate     source  source  sky130_fd_pr__nfet_01v8
-+        l=0.15 w=80 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
++        l=0.16 w=32 nf=20 ad=4.64 as=5.104 pd=37.8 ps=41.58
 
 * degeneration
-* One 400 ohm unit. It is the same unit as the load, so the gain tracks the
-* resistor corner.
-xrs1     source   vss      vss  sky130_fd_pr__res_high_po  w=2.85 l=2.25
+* Two 520 ohm units in parallel give 260 ohm. RS and RL use one unit, so the
+* gain tracks the resistor corner.
+xrs1     source   vss      vss  sky130_fd_pr__res_high_po  w=2.85 l=3.3
+xrs2     source   vss      vss  sky130_fd_pr__res_high_po  w=2.85 l=3.3
 
 * load
-* Three 400 ohm units give 1.2 kohm and a 0.73 V drop at 0.6 mA.
-xrl1     vdd      load1    vss  sky130_fd_pr__res_high_po  w=2.85 l=2.25
-xrl2     load1    load2    vss  sky130_fd_pr__res_high_po  w=2.85 l=2.25
-xrl3     load2    out      vss  sky130_fd_pr__res_high_po  w=2.85 l=2.25
+* Two units in series give 1.04 kohm, four times RS. Both resistors drop 0.87 V
+* at ss_cold, which leaves the device 0.37 V at the 40 fC peak.
+xrl1     vdd      load1    vss  sky130_fd_pr__res_high_po  w=2.85 l=3.3
+xrl2     load1    out      vss  sky130_fd_pr__res_high_po  w=2.85 l=3.3
 
 .ends tia_gain

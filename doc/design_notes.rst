@@ -116,6 +116,13 @@ longer channel also raised gm1 at the same current, to 27.6, 31.0 and 36.6 mS.
 A0 at ss_cold is a little above the planned 100, and the phase margin there is
 67.8 degrees or more, so the damping term that a high A0 removes is not missed.
 
+L = 0.18 um is the edge between two model bins of nfet_01v8 (section 4.2), so
+M1's length was swept across it in bench runs at ff_hot with the gain stage of
+section 4. The peak change was 22.3, 20.5, 20.1, 19.8, 19.9 and 20.4% at 0.16,
+0.17, 0.175, 0.18, 0.19 and 0.20 um, and the charge gain 7.41 to 7.64 mV/fC.
+The figures move smoothly through the edge, so the gain of the longer device is
+not an artefact of the bin.
+
 With 60 fF more on ``tia_out`` (cw_tia raised by hand) the chosen core gives
 21.2% and a worst phase margin of 57.3 degrees in bench runs at ff_hot, which
 is the room left for the layout.
@@ -168,23 +175,82 @@ the sink enters at the diode drain and an lvt level shift holds that drain near
 4 Gain stage
 ============
 
-4.1 Gain below the planned 2.2
-------------------------------
+4.1 Gain and linearity of the first stage
+-----------------------------------------
 
-RL / (RS + 1/gm) is 2.36 at tt, but the small-signal gain is 1.94 and the gain
-on a 0.5 ns ramp 1.62 (scratch block bench at tt), because the 0.15 um device's
-own gm/gds of about 21 costs about 13%. RL and RS were kept at 1.2 kohm and
-400 ohm. The charge gain of the whole channel still meets its row at every
-corner, with 6.51 mV/fC at ff_hot.
+The first stage was an 80/0.15 device in 4 um fingers at 0.6 mA with RS of
+400 ohm and RL of 1.2 kohm. Its small-signal gain was 1.94 against the planned
+2.2, because the device's gm/gds of about 21 cost about 13%. The sign-off run
+gave 5.24% linearity at ss_cold, where the 40 fC peak fell short of the line.
+At that peak the device had 0.17 V of drain-source voltage against a vdsat of
+0.09 V, because RL and RS together dropped 1.05 V at 1.7 V with high resistors.
+With the core of section 2.4 the same stage gives 3.56% there (table below).
 
-4.2 Linearity at ss_cold
-------------------------
+A longer device alone does not solve it. The same 80 um device at 0.18 um gave
+7% more gain but 4.3% at ss_cold, and once the resistor drop was cut to clear
+the knee, ff_hot expanded to between 3 and 3.7% (scratch runs). At 7.5 uA/um
+the device sits near moderate inversion, where gm rises quickly with current,
+and ff_hot with low resistors has the smallest drop across RL, so the current
+swings furthest there.
 
-The sign-off run gives 5.24% at ss_cold against 5%, where the 40 fC peak falls
-short of the line. At that peak the gain device has 0.17 V of drain-source
-voltage against a vdsat of 0.09 V (scratch run at ss_cold), close to its knee,
-because res high raises the drop across RL and the supply is 1.7 V. No fix has
-been tried yet, and the row stands on the pending list.
+The stage now takes its gain from the split of the resistors and runs the
+device in strong inversion. The device is 32/0.16 in 20 fingers of 1.6 um at
+0.6 mA (vdsat near 0.1 V). RS is two 520 ohm units in parallel (260 ohm) and
+RL two of the same units in series (1.04 kohm). Both drop 0.87 V at ss_cold,
+which leaves 0.37 V of drain-source voltage at the 40 fC peak against a vdsat
+of 0.12 V. The smaller device also cuts the Miller load on the coupling
+capacitor, which now passes 97% of the follower output instead of 95%. The
+replica in tia_bias is two fingers of the device at 60 uA over five units
+(2.6 kohm). With a single 1.6 um finger the replica's Vt offset moved the stage
+current enough to spread the ss_cold linearity of ten mismatch samples from
+0.7 to 3.5%. With two fingers the spread is 0.8 to 2.6%.
+
+The figures below come from bench runs on the schematics, with the core of
+section 2.4, before and after the change. The stage gain
+is out over gate at 10 MHz from a scratch AC run of the channel.
+
+=====================================================  ============  ============  ============
+Figure (before / after)                                tt            ss_cold       ff_hot
+=====================================================  ============  ============  ============
+Stage gain at 10 MHz                                   2.05 / 2.20   2.15 / 2.32   1.93 / 2.10
+Linearity, 3 to 40 fC (%)                              1.24 / 0.50   3.56 / 1.63   1.98 / 2.13
+Charge gain (mV/fC)                                    7.45 / 8.43   8.09 / 9.21   6.63 / 7.65
+Charge gain, lowest of 10 mismatch samples (mV/fC)     7.35 / 8.34   7.98 / 9.12   6.54 / 7.57
+10-90% rise on 3.8 pF (ns)                             0.66 / 0.64   0.68 / 0.66   0.64 / 0.63
+Overshoot, worst of the four cases (%)                 3.61 / 3.69   2.45 / 2.52   4.87 / 4.93
+Peak change, 0.5 to 3.8 pF (%)                         16.6 / 17.4   15.2 / 15.9   19.1 / 20.0
+Jitter estimate (ps)                                   12.8 / 13.0   10.6 / 10.7   15.4 / 15.6
+Pulse train repeat error (%)                           1.24 / 1.27   1.12 / 1.14   1.41 / 1.46
+Start-up settling (us)                                 2.37 / 2.25   3.37 / 3.22   1.04 / 1.09
+=====================================================  ============  ============  ============
+
+The supply power at tt rose from 4.98 to 5.05 mW, of which 30 uA is the
+replica's second finger. The faster stage passes more of the 0.5 pF peak than
+of the 3.8 pF one, so the peak change at ff_hot rose by 0.9 points.
+
+The crossings were run with the same benches, as bench runs of a configuration
+that adds the crossing corners. Linearity and charge gain after
+the change are listed below, with the figures before it in parentheses.
+
+=======================================  ==============  ==============  ==============
+Crossing                                 Linearity (%)   Gain (mV/fC)    Lowest sample
+=======================================  ==============  ==============  ==============
+ss, -30 C, 1.7 V, res and cap nominal    0.33 (1.75)     8.91 (7.99)     8.82 (7.87)
+ss, -30 C, 1.7 V, res and cap low        0.96 (0.53)     8.27 (7.59)     8.17 (7.48)
+ff, 85 C, 1.7 V, res and cap nominal     0.25 (3.98)     7.90 (6.51)     7.82 (6.42)
+ff, 85 C, 1.7 V, res and cap low         1.61 (2.75)     7.33 (6.26)     7.26 (6.18)
+ff, 85 C, 1.9 V, res and cap high        0.18 (4.03)     8.52 (6.93)     8.44 (6.84)
+=======================================  ==============  ==============  ==============
+
+4.2 Model bin edge at 0.18 um
+-----------------------------
+
+At L = 0.18 um the ff corner of nfet_01v8 in 2 um fingers drops gm/gds from 25
+just below the bin edge to 17 at it, while tt stays continuous. A stage with
+0.18 um fingers read 0.12% linearity at ff_hot, but 2.0% at 0.185 um and 3.1%
+at 0.19 um (scratch runs), so the low figure came from the model. The stage
+uses 0.16 um, inside the 0.15 to 0.18 um bin, where its ff_hot linearity moves
+by about 0.15% for 0.005 um of length.
 
 5 Follower
 ==========

@@ -38,8 +38,8 @@ The serious findings are listed in the table below.
      - tia_core has a separate port ``gate``. tia_channel joins ``in`` and
        ``gate``, and benches/stability.sp puts a two-injection probe between
        them.
-     - stability row (benches/stability.sp). LVS of the drawn core with both
-       pins is not yet covered.
+     - stability row (benches/stability.sp), and LVS of the drawn core with
+       both pins (signoff/caspar_tia_core.toml).
    * - R2
      - Charge gain at ff_hot with res low (Rf 4.39 kohm), 10 fC on 1.8 pF,
        came to 5.3 to 6.4 mV/fC once body effect in the gain device was
@@ -48,8 +48,9 @@ The serious findings are listed in the table below.
      - Gain device with its body on its source in an isolated p-well, gain
        stage sized for RL / (RS + 1/gm) of 2.2 or more, chain budgeted at
        ff_hot.
-     - charge_gain and charge_gain_mismatch rows at ff_hot. The res low
-       crossing at -30 C is not yet covered.
+     - charge_gain and charge_gain_mismatch rows at ff_hot in both
+       configurations, and the crossing ss_cold_1v7_res_cap_low
+       (doc/crossings.rst).
    * - R3
      - Peak change and damping at 10 fC, 0.5 against 3.8 pF: A0 of 31 to 40
        gave 30 to 37% peak change, and A0 near 150 gave 25% undershoot and
@@ -64,8 +65,8 @@ The serious findings are listed in the table below.
        at tt.
      - serious
      - Cf between 40 and 80 fF.
-     - charge_gain, peak_change, overshoot and stability rows. The Cf sweep
-       in doc/design_notes.rst.
+     - charge_gain, peak_change, overshoot and stability rows, and the Cf
+       sweep in design note 2.4.
    * - R5
      - Ten mismatch samples at ff_hot on 1.8 pF: 0.35 um resistor heads gave
        a 2.6% spread of Rf and 5.3% on RS, and the lowest sample fell to
@@ -122,7 +123,7 @@ The minor findings are listed in the table below.
      - minor
      - The gain bits are static, code 000 is not a setting, and the
        datasheet gives the settling time after a change of code.
-     - Gain-code change run outside CI. Not yet covered.
+     - ``make code-change`` outside CI, recorded in design note 6.2.
    * - S1
      - Charge gain, rise time and jitter must hold on the extracted core, but
        every row sits in one configuration of kind models, which judges the
@@ -134,9 +135,9 @@ The minor findings are listed in the table below.
      - A second configuration of kind analog with tia_core drawn and the
        other blocks as schematics, holding the charge gain, rise time and
        jitter rows. Those rows stay open until it passes.
-     - Not yet covered. The drawn core and its configuration stand on the
-       pending list, and a configuration that includes its own limits needs
-       a locked limits file of its name.
+     - signoff/caspar_tia_core.toml, which holds charge_gain,
+       charge_gain_mismatch, rise_time and jitter on the extracted core and
+       requires zero DRC errors and an LVS match.
 
 4 Review of the first cut
 =========================
