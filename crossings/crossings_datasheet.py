@@ -64,13 +64,12 @@ def load_configuration(path, root):
 # ------------------------------------------------------------------------------
 
 def read_log(path, benches):
-    """Printed lines of the run: (bench, where, text) for each run, row verdicts, last line."""
-    runs, verdicts, last = [], {}, ""
+    """Printed lines of the run: (bench, where, text) for each run, and row verdicts."""
+    runs, verdicts = [], {}
     for line in Path(path).read_text().splitlines():
         line = line.rstrip()
         if not line:
             continue
-        last = line
         row = ROW.match(line)
         if row:
             verdicts[row.group(1)] = (row.group(2), row.group(3))
@@ -79,7 +78,7 @@ def read_log(path, benches):
         words = head.split(" ", 1)
         if colon and words[0] in benches and len(words) == 2:
             runs.append((words[0], words[1], text))
-    return runs, verdicts, last
+    return runs, verdicts
 
 
 def run_folder(out, bench, where):
@@ -157,6 +156,42 @@ def condition_of(where):
 
 
 # ------------------------------------------------------------------------------
+# Netlists of the run
+# ------------------------------------------------------------------------------
+
+def read_netlists(out):
+    """Each cell of the run as 'schematic' or 'extracted layout', from the run's netlists folder.
+
+    signoff writes CELL.schematic.spice for a cell simulated as its schematic
+    and CELL.spice for one simulated as its extracted layout.
+    """
+    folder = Path(out, "netlists")
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: no netlists folder")
+    cells = {}
+    for path in sorted(folder.glob("*.spice")):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            cells[name.removesuffix(".schematic")] = "schematic"
+        else:
+            cells[name] = "extracted layout"
+    if not cells:
+        raise RecordError(f"{folder}: no netlist")
+    return cells
+
+
+def netlist_words(cells):
+    """A sentence part naming which cells ran as schematics and which as extracted layouts."""
+    parts = []
+    for kind in ("extracted layout", "schematic"):
+        names = [cell for cell, found in sorted(cells.items()) if found == kind]
+        if names:
+            plural = "s" if len(names) > 1 else ""
+            parts.append(f"the {kind}{plural} of {', '.join(names)}")
+    return " and ".join(parts)
+
+
+# ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
 
@@ -170,10 +205,10 @@ def write(arguments):
         raise RecordError(f"{arguments.config}: no corner {', '.join(missing)}")
     benches = arguments.benches.split()
 
-    runs, verdicts, last = read_log(arguments.log, benches)
+    runs, verdicts = read_log(arguments.log, benches)
     values = read_values(arguments.out)
-    netlists = sorted({value["netlist"] for value in values})
-    source = last.split(";")[0].removeprefix("Not a sign-off.").strip() if last.startswith("Not a sign-off.") else ""
+    cells = read_netlists(arguments.out)
+    source = "; ".join(f"{cell} {kind}" for cell, kind in sorted(cells.items()))
 
     figures, failures = {}, []
     for bench, where, text in runs:
@@ -228,7 +263,7 @@ def write(arguments):
     out.append(table(["Item", "Value"], [
         ["Configuration", arguments.config],
         ["Benches", ", ".join(benches)],
-        ["Netlists", source or ", ".join(netlists) or "not printed"],
+        ["Netlists", source],
     ]))
     out.append("")
     out.append(
@@ -242,8 +277,8 @@ def write(arguments):
     rows = [spec for spec in specs if any(value["row"] == spec["name"] for value in values)]
     out.append(
         "The rows of the specification that these benches measure are listed below with "
-        "the verdict that signoff printed over all crossings. The figures are on the "
-        f"{' and '.join(netlists) or 'unknown'} netlists.")
+        "the verdict that signoff printed over all crossings. The figures come from "
+        f"{netlist_words(cells)}.")
     out.append("")
     summary = []
     for spec in rows:

@@ -262,3 +262,112 @@ The plan placed ``fol_out`` 0.3 to 0.5 V above ground. The native 20/0.5 device
 at 0.2 mA has a Vgs near -0.02 V, so ``fol_out`` sits at 0.76 V with
 ``tia_out`` at 0.74 V (scratch operating point at tt). The sink has more
 headroom than planned, and the gain stage is AC-coupled, so nothing was changed.
+
+6 Overload and gain-code change
+===============================
+
+Both runs are outside CI, on crossings/caspar_tia_crossings.toml with the core
+extracted from its layout and the other blocks as schematics, at tt, ss_cold
+and ff_hot on the 5 kohm setting unless stated.
+
+6.1 Recovery from 200 fC
+------------------------
+
+``make overload`` puts 200 fC on 1.8 pF and takes the time from the pulse until
+``out`` stays within 1% of a 10 fC peak of its baseline. The results are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 10 fC peak (mV)
+     - 200 fC peak (mV)
+     - Overshoot after it (mV)
+     - Recovery (us)
+   * - tt
+     - 80.8
+     - 749
+     - 37.3
+     - 0.70
+   * - ss_cold
+     - 88.8
+     - 629
+     - 23.7
+     - 0.79
+   * - ff_hot
+     - 73.2
+     - 867
+     - 66.8
+     - 0.61
+
+The 200 fC peak is far from twenty times the 10 fC peak because the TIA and the
+gain stage leave their linear range. The tail is set by the 400 ns coupling
+network of the gain stage, so a hit within about 0.8 us of an overload reads
+low or high by more than 1% of a 10 fC peak.
+
+6.2 Settling after a change of gain code
+----------------------------------------
+
+``make code-change`` drives the bits through 1 kohm with 2 ns edges, in the
+order 1, 7, 4, 7, 2, 7 and 1, 4 us apart, so that one bit stays set through
+every edge. The settling time is taken to within 1 mV of the new baseline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - 7 to 4 (us)
+     - 7 to 2 (us)
+     - 4 to 7 (us)
+     - 2 to 7 (us)
+     - 1 to 7, 7 to 1 (us)
+   * - tt
+     - 1.27
+     - 0.96
+     - 0.55
+     - 0.52
+     - under 0.01
+   * - ss_cold
+     - 1.40
+     - 1.03
+     - 0.56
+     - 0.51
+     - under 0.01
+   * - ff_hot
+     - 1.08
+     - 0.84
+     - 0.52
+     - 0.50
+     - under 0.01
+
+A change that turns the 5 kohm leg off or on moves ``out`` by 0.56 to 0.88 V,
+because the switch charge lands on ``in`` while the loop runs on the 15 or
+30 kohm leg. The 180 um switch of section 2.3 puts more charge there than the
+first 40 um switch did. With the 40 um switch the largest settling time at tt
+was 0.69 us and the largest excursion 0.52 V (same run with that switch), and
+with the 180 um switch it is 1.27 us. The bits are static in use, so a channel
+must be left 1.5 us after a change of code before its hits are used. Changes
+that keep the 5 kohm leg on (1 to 7 and 7 to 1) settle within 10 ns.
+
+7 Layout
+========
+
+7.1 Wiring capacitance at tia_out
+---------------------------------
+
+The first drawn core put 56 fF of wiring on ``tia_out`` (C-only extraction with
+``signoff extract``), against the 10 fF or so that the plan leaves above the
+devices. The drain stripes of M2 and M3 were strapped to a wide metal2 bus
+over the devices. They now leave on short metal1 stubs to one narrow strap, and
+the extraction gives 36.5 fF. Of that, about 12.5 fF lies on M3's own drain
+stripes inside the kit generator's device, 7 fF on M2, 3.5 fF on the M3 strap,
+3 fF on the rest of the routing, and 3.1 fF couples the top plate of Cf to its
+bottom plate at ``in``, which acts as a slightly larger Cf. In bench runs at
+ff_hot the extracted core gives 7.32 mV/fC and 21.2% peak change, against 7.64
+mV/fC and 19.8% on the schematic, which is inside the margin kept in section
+2.4. The extraction holds no resistance, so the local-interconnect resistance
+of the short stubs is not in any run.
+

@@ -25,6 +25,10 @@ def record(folder, with_values=True):
     run = spec / "quiescent" / "ff_hot_1v7"
     run.mkdir(parents=True)
     (run / "post.log").write_text("measure quiescent: not at rest\n")
+    netlists = folder / "out" / "netlists"
+    netlists.mkdir(parents=True)
+    for name in ("tia_bias.schematic", "tia_core", "tia_follower.schematic", "tia_gain.schematic"):
+        (netlists / f"{name}.spice").write_text("* netlist\n")
     if with_values:
         (spec / "values.csv").write_text(
             "row,where,value,unit,netlist\n"
@@ -54,7 +58,8 @@ def test_datasheet_keeps_values_verdicts_and_failures(tmp_path):
     assert "missed on the schematic" in text
     assert "at least 6 mV/fC" in text
     assert "5.9" in text and "1.804" in text
-    assert "Schematic of tia_bias, tia_core, tia_follower, tia_gain" in text
+    assert "tia_core extracted layout" in text and "tia_bias schematic" in text
+    assert "the extracted layout of tia_core and the schematics of tia_bias, tia_follower, tia_gain" in " ".join(text.split())
     failures = text.split("5 Failed runs")[1]
     assert "quiescent" in failures and "not at rest" in failures
 
@@ -68,3 +73,12 @@ def test_datasheet_without_values_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     record(tmp_path)
     assert crossings_datasheet.main(arguments(tmp_path)[:2] + ["--corners", "tt_fast"] + arguments(tmp_path)[4:]) == 1
+
+
+def test_datasheet_without_netlists_fails(tmp_path):
+    record(tmp_path)
+    for path in (tmp_path / "out" / "netlists").iterdir():
+        path.unlink()
+    (tmp_path / "out" / "netlists").rmdir()
+    assert crossings_datasheet.main(arguments(tmp_path)) == 1
+    assert not (tmp_path / "crossings.rst").exists()

@@ -33,25 +33,57 @@ At least one gain bit must be set, since code 000 leaves the loop with no DC pat
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/caspar_tia.toml` on the schematics of all four blocks (no layout is extracted yet), on 10 fC and 1.8 pF on the 5 kohm setting unless the row says otherwise. The rows marked open stand on the pending list (signoff/pending).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -30 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Every figure is on 10 fC and 1.8 pF on the 5 kohm setting unless its row says otherwise. The jitter is an estimate, the output `.noise` RMS from 1 MHz to 5 GHz over the transient slope at 30% of the peak.
+
+### 3.1 Channel on the drawn core
+
+The figures below come from bench runs of every bench of signoff/caspar_tia.toml at the three corners (`signoff sim signoff/caspar_tia.toml pulse cdet_sweep jitter linearity power train stability startup --corner tt,ss_cold,ff_hot`), which simulate tia_core extracted from its layout (capacitance only) and the bias, follower and gain stage as schematics. signoff prints these rows as "on the schematic" because three blocks stay schematics. The rows charge gain, its mismatch samples, rise and jitter are the same runs in signoff/caspar_tia_core.toml, where signoff prints them as extracted.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
-| Charge gain (mV/fC) | 7.95 | 9.15 | 6.51 | at least 6 | met |
-| Charge gain, lowest of 10 mismatch samples (mV/fC) | 7.84 | 9.02 | 6.42 | at least 6 | met |
-| Peak change, 0.5 to 3.8 pF (%) | 20.3 | 17.0 | 28.6 | at most 30 | met |
-| 10-90% rise on 3.8 pF (ns) | 0.66 | 0.67 | 0.66 | at most 2.0 | met |
-| Jitter estimate (ps) | 11.6 | 9.4 | 14.8 | at most 30, stretch 20 | met |
-| Output noise, 1 MHz to 5 GHz (mV rms) | 1.33 | | | | |
-| Slope at 30% of peak (mV/ns) | 115 | | | | |
-| Linearity, 3 to 40 fC (%) | 1.27 | 5.24 | 0.85 | at most 5 | open at ss_cold |
-| Overshoot, worst of 0.5 and 3.8 pF on codes 1 and 4 (%) | 4.49 | 3.51 | 3.14 | at most 15 | met |
-| Supply power (mW) | 4.98 | | | at most 5.5 at tt | met |
-| Pulse train repeat error (%) | 1.17 | 1.04 | 1.43 | 3 at tt, 5 | met |
-| Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 61.4 | 63.2 | 59.5 | at least 45 | met |
-| Start-up settling (us) | 2.43 | 3.44 | 1.34 | at most 5 | met |
+| Charge gain (mV/fC) | 8.08 | 8.88 | 7.32 | at least 6 | met |
+| Charge gain, lowest of 10 mismatch samples (mV/fC) | 7.93 | 8.71 | 7.18 | at least 6 | met |
+| Peak change, 0.5 to 3.8 pF (%) | 18.6 | 17.0 | 21.2 | at most 30 | met |
+| 10-90% rise on 3.8 pF (ns) | 0.66 | 0.67 | 0.64 | at most 2.0 | met |
+| Jitter estimate (ps) | 13.0 | 10.8 | 15.5 | at most 30, stretch 20 | met |
+| Output noise, 1 MHz to 5 GHz (mV rms) | 1.52 | 1.35 | 1.67 | | |
+| Slope at 30% of peak (mV/ns) | 116 | 125 | 107 | | |
+| Linearity, 3, 10, 20 and 40 fC (%) | 0.56 | 1.45 | 2.12 | at most 5 | met |
+| Overshoot, worst of 0.5 and 3.8 pF on codes 1 and 4 (%) | 3.56 | 2.40 | 4.96 | at most 15 | met |
+| Supply power (mW) | 5.05 | 4.73 | 5.41 | at most 5.5 at tt | met |
+| Pulse train repeat error (%) | 1.32 | 1.19 | 1.52 | 3 at tt, 5 | met |
+| Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 63.4 | 65.8 | 61.2 | at least 45 | met |
+| Start-up settling (us) | 2.24 | 3.22 | 1.08 | at most 5 | met |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -30 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). The jitter is an estimate, the output `.noise` RMS over the transient slope at 30% of the peak. The behavioural model and the drawn core are not built yet, so the model rows and every figure on the extracted layout are open.
+The full 3 to 40 fC sweep and the model's agreement with the transistors wait for the behavioural model and stand on the pending list (signoff/pending).
+
+### 3.2 Design targets on the schematic
+
+The schematic was closed with margin for the layout before the core was drawn. The targets below are design targets, tighter than the rows, and the figures come from the same bench runs with `--schematic`, which simulate all four blocks as schematics.
+
+| Figure | Target | Row limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Peak change, 0.5 to 3.8 pF (%) | at most 25 at ff_hot | 30 | 17.3 | 15.8 | 19.8 |
+| Charge gain, every mismatch sample (mV/fC) | at least 6.5 at ff_hot | 6 | 8.34 | 9.12 | 7.57 |
+| Linearity, 3 to 40 fC (%) | at most 4 | 5 | 0.51 | 1.62 | 2.14 |
+| Phase margin, worst case (deg) | at least 55 | 45 | 66.4 | 68.4 | 63.4 |
+| Supply power (mW) | at most 5.3 at tt | 5.5 | 5.05 | | |
+
+Every target is met. The layout costs about 4% of charge gain and 1.3 points of peak change at ff_hot.
+
+### 3.3 Drawn core
+
+tia_core is drawn by layout/tia_core.tcl with the kit's device generators in Magic. Its outline is about 51.7 by 54.5 um (2815 um2 by signoff's figure), with zero DRC errors and an LVS match in a partial run of signoff/caspar_tia_core.toml (`--only drc,lvs,pex`). The extraction adds 36.5 fF of wiring at `tia_out`, 36.1 fF at `in` and 38.0 fF at `gate`. The input device has 80 fingers with a dummy at each end, and the twenty 2.5 kohm units lie in one row, each leg symmetric about the centre with the 5 kohm leg in the middle and a dummy unit at each end.
+
+![tia_core layout](doc/tia_core_layout.png)
+
+The plot is generated by doc/plot_layout.py (`make plot`).
+
+The wire loads in cells/tia_channel.spice now stand only for routes between blocks, which no layout draws yet. The input bump and its route (25 fF), the bias lines from tia_bias to the core (20 fF each on `vbp` and `vcas`), the follower's and gain stage's bias lines (10 fF each), `fol_out` (10 fF) and `out` (15 fF) stay as they were. `tia_out` keeps 5 fF for the short route from the core's pin to the follower, since the core's own wiring on that net comes from its extraction.
+
+### 3.4 Crossings, overload and gain-code change
+
+The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, on the extracted core) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.56 mV/fC and the largest peak change 21.7%, both at ff, 85 C and 1.7 V. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.61 to 0.79 us, and a change of gain code settles in at most 1.40 us.
 
 ## 4 Use
 
