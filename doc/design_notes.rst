@@ -360,9 +360,8 @@ that keep the 5 kohm leg on (1 to 7 and 7 to 1) settle within 10 ns.
 
 The first drawn core put 56 fF of wiring on ``tia_out`` (C-only extraction with
 ``signoff extract``), against the 10 fF or so that the plan leaves above the
-devices. The drain stripes of M2 and M3 were strapped to a wide metal2 bus
-over the devices. They now leave on short metal1 stubs to one narrow strap, and
-the extraction gives 36.5 fF. Of that, about 12.5 fF lies on M3's own drain
+devices. The drain stripes of M2 and M3 now reach 0.32 um straps on short
+metal1 stubs, which brought the extraction to 36.5 fF. Of that, about 12.5 fF lies on M3's own drain
 stripes inside the kit generator's device, 7 fF on M2, 3.5 fF on the M3 strap,
 3 fF on the rest of the routing, and 3.1 fF couples the top plate of Cf to its
 bottom plate at ``in``, which acts as a slightly larger Cf. In bench runs at
