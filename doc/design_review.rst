@@ -170,8 +170,8 @@ below.
      - Peak change at ff_hot was 28.6% on the schematic and 30.7% with
        60 fF more on ``tia_out``, so the layout had no room.
      - serious
-     - M1 at L = 0.18 um for A0 of 68 or more, Cf of 57 fF. The schematic
-       gives 19.1% at ff_hot, and 21.2% with 60 fF more.
+     - M1 at L = 0.18 um for A0 of 68 or more, Cf of 57 fF. Bench runs at
+       ff_hot give 19.8% on the schematic and 21.2% on the extracted core.
      - peak_change row on the extracted core (caspar_tia.toml), the
        crossing runs (doc/crossings.rst) and design note 2.4.
    * - C3
@@ -188,14 +188,18 @@ below.
      - Charge gain 6.51 mV/fC at ff_hot, 6.42 on the lowest of ten mismatch
        samples, with extraction still to come.
      - serious
-     - Higher A0 in the core and more gain in the gain stage, closed at
-       6.5 mV/fC or more on every sample at ff_hot on the schematic.
+     - Higher A0 in the core and more gain in the gain stage. Bench runs at
+       ff_hot give 7.57 mV/fC on the lowest sample on the schematic and 7.18
+       on the extracted core.
      - charge_gain_mismatch on the extracted core, in both configurations,
        and the crossing runs.
    * - C5
      - Linearity 5.24% at ss_cold against 5%.
      - minor
-     - Headroom of the gain stage at 1.7 V, to 4% or less at every corner.
+     - Gain stage in strong inversion with a 4:1 split of RL and RS and
+       0.37 V of headroom at the 40 fC peak at ss_cold (design note 4.1).
+       Bench runs give 2.14% at worst (ff_hot) on the schematic and 2.12% on
+       the extracted core.
      - linearity row at every corner, and the crossing runs.
    * - C6
      - The 5 kohm switch was about 0.42 kohm at ss, 1.7 V and -30 C, A0 at ff
