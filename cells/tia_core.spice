@@ -62,6 +62,6 @@ xr2l  leg2k    tia_out  vss  sky130_fd_pr__res_high_po w=1.41 l=9.65
 * ------------------------------------------------------------------------------
 * Feedback capacitor
 * ------------------------------------------------------------------------------
-* 57 fF: 62 deg worst phase margin at ff_hot, 57 deg with 60 fF more on tia_out
+* 57 fF: worst phase margin 63 deg at ff_hot, 61 deg with the core extracted
 xcf   tia_out  in  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
 .ends tia_core
