@@ -29,7 +29,9 @@ The channel subcircuit `tia_channel` (cells/tia_channel.spice) has the ports bel
 | iref | input | 20 uA reference current, sunk by the channel |
 | vdd, vss | supply | 1.7 to 1.9 V, and ground |
 
-At least one gain bit must be set, since code 000 leaves the loop with no DC path.
+At least one gain bit must be set, since code 000 leaves the loop with no DC path. The bits are static, and a change of code needs about 1.5 us to settle (doc/design_notes.rst, section 6.2).
+
+The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring.
 
 ## 3 Results
 
