@@ -68,13 +68,19 @@ def column(table, name, path="table"):
     return table[name]
 
 
-def waveform(folder, stem, node="v(out)"):
-    """Time and one node of a transient table."""
+def transient_table(folder, stem):
+    """Columns of a transient table, with a time column that rises."""
     path = Path(folder, f"{stem}.dat")
     table = read_table(path)
     time = column(table, "time", path)
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not rise")
+    return path, table, time
+
+
+def waveform(folder, stem, node="v(out)"):
+    """Time and one node of a transient table."""
+    path, table, time = transient_table(folder, stem)
     return time, column(table, node, path)
 
 
@@ -255,17 +261,18 @@ def phase_margin_deg(frequency, gain):
 # Settling
 # ------------------------------------------------------------------------------
 
-def settle_time(time, value, band, start, hold=0.2):
-    """Time from `start` until the waveform stays within `band` of its final value.
+def settle_time(time, value, band, start, hold=0.2, target=None):
+    """Time from `start` until the waveform stays within `band` of `target`.
 
-    The last `hold` share of the run must already lie inside the band, so a
-    waveform still drifting at the end fails instead of settling on itself.
+    The target is the final value unless one is given. The last `hold` share of
+    the run must already lie inside the band, so a waveform still drifting at
+    the end fails instead of settling on itself.
     """
-    final = value[-1]
-    outside = np.abs(value - final) > band
+    target = value[-1] if target is None else target
+    outside = np.abs(value - target) > band
     tail = time >= time[-1] - hold * (time[-1] - time[0])
     if np.any(outside & tail):
-        raise MeasureError("the waveform is still moving at the end of the run")
+        raise MeasureError(f"the waveform is not within {band:.3g} of {target:.6g} at the end of the run")
     if not np.any(outside):
         return 0.0
     last = int(np.nonzero(outside)[0][-1])
@@ -374,16 +381,6 @@ BENCHES = {
 # Runs outside CI
 # ------------------------------------------------------------------------------
 
-def transient_table(folder, stem):
-    """Columns of a transient table, with a time column that rises."""
-    path = Path(folder, f"{stem}.dat")
-    table = read_table(path)
-    time = column(table, "time", path)
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return path, table, time
-
-
 # ------------------------------------------------------------------------------
 # Quiescent figures
 # ------------------------------------------------------------------------------
@@ -481,19 +478,11 @@ RECOVERY_SHARE = 0.01   # band around the baseline, as a share of the 10 fC peak
 
 
 def recovery_time(time, value, base, band, start, hold=0.2):
-    """Time from `start` until the waveform stays within `band` of `base`.
+    """Time from `start` until the waveform stays within `band` of the baseline.
 
-    As in settle_time, the last `hold` share of the run must lie inside the
-    band, so a run that ends before the output has recovered fails.
+    A run that ends before the output is back at `base` fails (settle_time).
     """
-    outside = np.abs(value - base) > band
-    tail = time >= time[-1] - hold * (time[-1] - time[0])
-    if np.any(outside & tail):
-        raise MeasureError("the output is not back at its baseline by the end of the run")
-    late = np.nonzero(outside & (time >= start))[0]
-    if len(late) == 0:
-        return 0.0
-    return float(time[late[-1] + 1]) - start
+    return settle_time(time, value, band, start, hold, target=base)
 
 
 def bench_overload(folder):
