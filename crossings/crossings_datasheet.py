@@ -207,8 +207,8 @@ def write(arguments):
 
     runs, verdicts = read_log(arguments.log, benches)
     values = read_values(arguments.out)
-    cells = read_netlists(arguments.out)
-    source = "; ".join(f"{cell} {kind}" for cell, kind in sorted(cells.items()))
+    netlists = read_netlists(arguments.out)
+    source = "; ".join(f"{cell} {kind}" for cell, kind in sorted(netlists.items()))
 
     figures, failures = {}, []
     for bench, where, text in runs:
@@ -278,7 +278,7 @@ def write(arguments):
     out.append(
         "The rows of the specification that these benches measure are listed below with "
         "the verdict that signoff printed over all crossings. The figures come from "
-        f"{netlist_words(cells)}.")
+        f"{netlist_words(netlists)}.")
     out.append("")
     summary = []
     for spec in rows:
