@@ -376,7 +376,6 @@ BENCHES = {
 }
 
 
-
 # ------------------------------------------------------------------------------
 # Runs outside CI
 # ------------------------------------------------------------------------------
@@ -587,6 +586,7 @@ BENCHES.update({
     "overload": bench_overload,
     "code_change": bench_code_change,
 })
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
