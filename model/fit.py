@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------------------
+# fit.py  channel model parameters from block runs
+# ------------------------------------------------------------------------------
+"""Fits of the channel model and the statistics of its timing run.
+
+Every fit is linear least squares on a form whose parameters are the model's,
+and each checks that the form describes the data before it returns.
+"""
+
+import math
+
+import numpy as np
+
+
+class FitError(Exception):
+    """Data that the model's form does not describe."""
+
+
+TWO_POLE_TOLERANCE = 0.05    # largest misfit in the band, share of the DC value
+LINE_TOLERANCE = 0.05        # pole pair against its line in Cdet
+STAGE_TOLERANCE = 0.05       # stage transfer against its one-pole form
+FLAT_PHASE = 0.02            # rad, a DC value must be real to this
+
+
+def _solve(columns, target):
+    """Least squares over real columns, each scaled to unit norm first so that
+    coefficients many decades apart are resolved."""
+    matrix = np.vstack(columns).T
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0):
+        raise FitError("a fitted term is zero at every point")
+    solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    return solution / scale
+
+
+def _band(frequency, response, name):
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 5:
+        raise FitError(f"{name}: needs five or more frequencies, each with a response")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FitError(f"{name}: frequencies must be positive and rise")
+    if not np.all(np.isfinite(response)):
+        raise FitError(f"{name}: a response is not finite")
+    return frequency, response
+
+
+# ------------------------------------------------------------------------------
+# Loop transimpedance
+# ------------------------------------------------------------------------------
+
+def two_pole(frequency, response):
+    """DC value and pole pair of H = dc / (1 + b1 s + b2 s^2).
+
+    The DC value is the lowest frequency's response. The pole pair is fitted
+    over the band where |H| stays within 3 dB of it, so poles far above the
+    band do not pull it.
+    """
+    frequency, response = _band(frequency, response, "two-pole fit")
+    dc = response[0].real
+    if dc <= 0 or abs(math.atan2(response[0].imag, dc)) > FLAT_PHASE:
+        raise FitError("two-pole fit: the lowest frequency is not in the flat band")
+
+    inside = np.abs(response) >= dc / math.sqrt(2)
+    stop = np.argmin(inside) if not np.all(inside) else len(inside)
+    if stop < 5:
+        raise FitError("two-pole fit: fewer than five points within 3 dB")
+    if np.all(inside):
+        raise FitError("two-pole fit: the response never falls 3 dB")
+    omega, band = 2 * math.pi * frequency[:stop], response[:stop]
+
+    # dc / H - 1 = b1 j w - b2 w^2
+    rest = dc / band - 1
+    zeros = np.zeros_like(omega)
+    b1, b2 = _solve([np.concatenate([zeros, omega]), np.concatenate([-omega ** 2, zeros])],
+                    np.concatenate([rest.real, rest.imag]))
+    if b1 <= 0 or b2 <= 0:
+        raise FitError(f"two-pole fit: no damped pole pair (b1 {b1:.3g}, b2 {b2:.3g})")
+
+    fitted = dc / (1 + 1j * omega * b1 - omega ** 2 * b2)
+    misfit = float(np.max(np.abs(fitted - band)) / dc)
+    if misfit > TWO_POLE_TOLERANCE:
+        raise FitError(f"two-pole fit: misfit {misfit:.1%} of the DC value in the band")
+    return {"dc": float(dc), "b1": float(b1), "b2": float(b2),
+            "band_hz": float(frequency[stop - 1]), "misfit": misfit}
+
+
+def pole_pair_line(cdets, b1s, b2s):
+    """b1 and b2 as straight lines in the detector capacitance.
+
+    A shunt-feedback loop's denominator has both coefficients linear in the
+    input capacitance, so three capacitances over-determine the two lines.
+    """
+    cdets, b1s, b2s = (np.asarray(values, float) for values in (cdets, b1s, b2s))
+    if len(cdets) < 3 or not len(cdets) == len(b1s) == len(b2s):
+        raise FitError("pole-pair line: needs three or more capacitances, each with b1 and b2")
+    if len(set(cdets.tolist())) != len(cdets):
+        raise FitError("pole-pair line: a capacitance stands twice")
+    result = {}
+    for name, values in (("b1", b1s), ("b2", b2s)):
+        slope, offset = np.polyfit(cdets, values, 1)
+        deviation = float(np.max(np.abs(offset + slope * cdets - values) / values))
+        if deviation > LINE_TOLERANCE:
+            raise FitError(f"pole-pair line: {name} is {deviation:.1%} off its line in Cdet")
+        result[name + "_0"], result[name + "_c"] = float(offset), float(slope)
+        result[name + "_deviation"] = deviation
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+def one_pole(frequency, response, top, coupled=False):
+    """Gain and pole of H = gain / (1 + s tau), up to `top` Hz.
+
+    A coupled stage also has the high-pass s tc / (1 + s tc) of its coupling
+    capacitor, and 1/H = (1 + tau/tc + s tau + 1/(s tc)) / gain is linear in
+    three unknowns.
+    """
+    frequency, response = _band(frequency, response, "one-pole fit")
+    inside = frequency <= top
+    if np.count_nonzero(inside) < 5:
+        raise FitError("one-pole fit: fewer than five points below the top frequency")
+    s, band = 2j * math.pi * frequency[inside], response[inside]
+    inverse = 1 / band
+
+    columns = [np.ones_like(s), s] + ([1 / s] if coupled else [])
+    solution = _solve([np.concatenate([c.real, c.imag]) for c in columns],
+                      np.concatenate([inverse.real, inverse.imag]))
+
+    if coupled:
+        constant, slope, reciprocal = solution
+        # constant = u + slope reciprocal / u with u = 1 / gain
+        discriminant = constant ** 2 - 4 * slope * reciprocal
+        if discriminant <= 0 or constant <= 0:
+            raise FitError("one-pole fit: no real gain for the coupled form")
+        u = (constant + math.sqrt(discriminant)) / 2
+        gain, tau, coupling = 1 / u, slope / u, u / reciprocal
+        fitted = gain * (s * coupling / (1 + s * coupling)) / (1 + s * tau)
+    else:
+        constant, slope = solution
+        if constant <= 0:
+            raise FitError("one-pole fit: the gain is not positive")
+        gain, tau, coupling = 1 / constant, slope / constant, None
+        fitted = gain / (1 + s * tau)
+    if tau <= 0 or (coupled and coupling <= 0):
+        raise FitError("one-pole fit: a time constant is not positive")
+
+    misfit = float(np.max(np.abs(fitted - band)) / gain)
+    if misfit > STAGE_TOLERANCE:
+        raise FitError(f"one-pole fit: misfit {misfit:.1%} of the gain below {top:g} Hz")
+    result = {"gain": float(gain), "tau": float(tau), "misfit": misfit}
+    if coupled:
+        result["coupling_tau"] = float(coupling)
+    return result
+
+
+def curvature(swing, transfer, points):
+    """Signed curvature k of transfer = a (x + k x^2) at the given swings.
+
+    `swing` and `transfer` are a DC transfer as changes from the quiescent
+    point. A positive k with a positive slope a is an expanding stage.
+    """
+    swing, transfer, points = (np.asarray(values, float) for values in (swing, transfer, points))
+    if len(swing) < 2 or swing.shape != transfer.shape or np.any(np.diff(swing) <= 0):
+        raise FitError("curvature: the transfer must have two or more rising swings")
+    if len(points) < 2 or np.any(points <= 0) or points.max() > swing[-1] or points.min() < swing[0]:
+        raise FitError("curvature: the points must be positive and inside the transfer")
+    values = np.interp(points, swing, transfer) - np.interp(0.0, swing, transfer)
+    linear, square = _solve([points, points ** 2], values)
+    if linear == 0:
+        raise FitError("curvature: the transfer has no slope")
+    return {"slope": float(linear), "curvature": float(square / linear)}
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise_source(frequency, density, low, high):
+    """RMS and correlation time of a one-pole source with the output's noise.
+
+    `density` is the output noise in V/sqrt(Hz). The corner fc splits the
+    power between low and high in half, which a one-pole spectrum does at fc.
+    The source's total RMS is set so that its power between low and high
+    equals the output's: band share (2/pi)(atan(high/fc) - atan(low/fc)).
+    """
+    frequency, density = (np.asarray(values, float) for values in (frequency, density))
+    if len(frequency) < 5 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise FitError("noise: needs five or more rising frequencies, each with a density")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise FitError("noise: a density is negative or not finite")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    frequency, power = frequency[inside], density[inside] ** 2
+    if len(frequency) < 5:
+        raise FitError("noise: fewer than five frequencies in the band")
+
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)])
+    band_rms = math.sqrt(cumulative[-1])
+    if band_rms <= 0:
+        raise FitError("noise: no power in the band")
+    corner = float(np.interp(cumulative[-1] / 2, cumulative, frequency))
+    share = 2 / math.pi * (math.atan(high / corner) - math.atan(low / corner))
+    return {"band_rms": band_rms, "corner_hz": corner,
+            "rms": band_rms / math.sqrt(share), "tau": 1 / (2 * math.pi * corner)}
+
+
+# ------------------------------------------------------------------------------
+# Charge set
+# ------------------------------------------------------------------------------
+
+LANDAU_MODE = -0.22278   # most probable value of the standard Landau density
+
+
+def landau(count, most_probable, width, seed):
+    """Landau-distributed values, `most_probable` at the peak, scale `width`.
+
+    Chambers-Mallows-Stuck draws the stable law of index 1 and skewness 1.
+    (pi/2) X + ln(pi/2) is then the standard Landau variable.
+    """
+    if count < 1 or width <= 0:
+        raise FitError("landau: needs a positive count and width")
+    generator = np.random.default_rng(seed)
+    angle = generator.uniform(-math.pi / 2, math.pi / 2, count)
+    weight = generator.exponential(1.0, count)
+    half = math.pi / 2 + angle
+    stable = 2 / math.pi * (half * np.tan(angle) - np.log(math.pi / 2 * weight * np.cos(angle) / half))
+    standard = math.pi / 2 * stable + math.log(math.pi / 2)
+    return most_probable + width * (standard - LANDAU_MODE)
+
+
+def charge_set(count, most_probable, width, low, high, seed):
+    """`count` Landau charges inside [low, high]; those outside are drawn again."""
+    if not low < most_probable < high:
+        raise FitError("charge set: the most probable value lies outside the range")
+    generator_seed, kept = seed, []
+    while sum(len(part) for part in kept) < count:
+        values = landau(count, most_probable, width, generator_seed)
+        kept.append(values[(values >= low) & (values <= high)])
+        generator_seed += 1
+    return np.concatenate(kept)[:count]
+
+
+# ------------------------------------------------------------------------------
+# Timing statistics
+# ------------------------------------------------------------------------------
+
+def walk_and_jitter(clean, noisy):
+    """Time walk (spread of the noise-free crossings) and jitter (RMS of the
+    noise's shift of each crossing), in the unit of the inputs."""
+    clean, noisy = np.asarray(clean, float), np.asarray(noisy, float)
+    if len(clean) < 2 or clean.shape != noisy.shape:
+        raise FitError("timing: needs two or more events, each with both crossings")
+    if not (np.all(np.isfinite(clean)) and np.all(np.isfinite(noisy))):
+        raise FitError("timing: a crossing is not finite")
+    return float(np.ptp(clean)), float(np.std(noisy - clean))

@@ -1,0 +1,138 @@
+// ------------------------------------------------------------------------------
+// tia_model.sv  real-number model of the timing channel
+// ------------------------------------------------------------------------------
+
+// ------------------------------------------------------------------------------
+// Channel
+// ------------------------------------------------------------------------------
+// Signals are changes from the quiescent point. The sensor draws current out of
+// the input, tia_out rises and out falls.
+module tia_model;
+
+  localparam real DT      = 2e-12;     // s, integration step
+  localparam real T_RISE  = 0.5e-9;    // s, sensor triangle
+  localparam real T_WIDTH = 1.3e-9;
+  localparam real PI      = 3.14159265358979;
+
+  // loop: rf / (1 + b1 s + b2 s^2), b1 and b2 linear in cdet
+  real rf;                // ohm, enabled legs at DC
+  real b1_0, b1_c;        // s,   s/F
+  real b2_0, b2_c;        // s^2, s^2/F
+
+  // follower: fol_gain / (1 + s fol_tau)
+  real fol_gain, fol_tau;
+
+  // gain stage: -gain (x + curvature x^2) / (1 + s gain_tau), x behind the
+  // coupling high-pass of coupling_tau
+  real gain, gain_tau, coupling_tau, curvature;
+
+  // output noise: one-pole Gaussian process
+  real noise_rms, noise_tau;
+
+  // state
+  real v_tia, dv_tia, v_fol, v_gate, v_out, noise, noise_decay;
+  integer seed;
+
+  // ----------------------------------------------------------------------------
+  // Sensor
+  // ----------------------------------------------------------------------------
+  function automatic real sensor(input real charge, input real t);
+    real peak;
+    peak = 2.0 * charge / T_WIDTH;
+    if (t < 0.0 || t >= T_WIDTH) return 0.0;
+    if (t < T_RISE) return peak * t / T_RISE;
+    return peak * (T_WIDTH - t) / (T_WIDTH - T_RISE);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Noise source
+  // ----------------------------------------------------------------------------
+  // open interval (0, 1) from the signed 32-bit $random
+  function automatic real uniform();
+    return ($itor($random(seed)) + 2147483648.5) / 4294967296.0;
+  endfunction
+
+  // Box-Muller, both values of each pair used
+  real spare;
+  bit  has_spare = 0;
+
+  function automatic real gauss();
+    real radius, angle;
+    if (has_spare) begin
+      has_spare = 0;
+      return spare;
+    end
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    angle = 2.0 * PI * uniform();
+    spare = radius * $sin(angle);
+    has_spare = 1;
+    return radius * $cos(angle);
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Time step
+  // ----------------------------------------------------------------------------
+  task automatic clear();
+    v_tia = 0.0; dv_tia = 0.0; v_fol = 0.0; v_gate = 0.0; v_out = 0.0;
+    noise_decay = $exp(-DT / noise_tau);
+    noise = gauss();
+  endtask
+
+  task automatic step(input real i_in, input real cdet);
+    real b1, b2, v_fol_next, x;
+
+    // loop, b2 v'' + b1 v' + v = rf i
+    b1 = b1_0 + b1_c * cdet;
+    b2 = b2_0 + b2_c * cdet;
+    dv_tia = dv_tia + DT * (rf * i_in - v_tia - b1 * dv_tia) / b2;
+    v_tia  = v_tia + DT * dv_tia;
+
+    // follower
+    v_fol_next = v_fol + DT * (fol_gain * v_tia - v_fol) / fol_tau;
+
+    // coupling capacitor and gate bias
+    v_gate = v_gate + (v_fol_next - v_fol) - DT * v_gate / coupling_tau;
+    v_fol  = v_fol_next;
+
+    // gain stage
+    x = v_gate + curvature * v_gate * v_gate;
+    v_out = v_out + DT * (-gain * x - v_out) / gain_tau;
+
+    // noise of unit variance, correlation exp(-t / noise_tau)
+    noise = noise_decay * noise + $sqrt(1.0 - noise_decay * noise_decay) * gauss();
+  endtask
+
+  function automatic real noisy_out();
+    return v_out + noise_rms * noise;
+  endfunction
+
+endmodule
+
+// ------------------------------------------------------------------------------
+// Constant-fraction timing
+// ------------------------------------------------------------------------------
+// The crossing is the last rise through the fraction of the peak before the
+// peak itself, so noise ahead of the pulse cannot trigger it.
+module constant_fraction #(parameter int SIZE = 4096);
+
+  real trace[0:SIZE-1];
+
+  // crossing time in samples, -1 when there is none
+  function automatic real crossing(input int count, input real fraction, input real polarity);
+    int top, k;
+    real level, above, below;
+    top = 0;
+    for (k = 1; k < count; k++)
+      if (polarity * trace[k] > polarity * trace[top]) top = k;
+    level = fraction * polarity * trace[top];
+    if (level <= 0.0) return -1.0;
+    for (k = top; k > 0; k--) begin
+      above = polarity * trace[k];
+      below = polarity * trace[k - 1];
+      if (below < level && above >= level)
+        return (k - 1) + (level - below) / (above - below);
+    end
+    return -1.0;
+  endfunction
+
+endmodule

@@ -1,0 +1,163 @@
+// ------------------------------------------------------------------------------
+// tia_model_run.sv  pulses, charge sweep and timing run of the model
+// ------------------------------------------------------------------------------
+// +params=FILE   `name value` lines of one corner
+// +charges=FILE  one charge (C) a line, the timing run's events
+// +job=swing     gate swing at 40 fC on 1.8 pF, for the curvature fit
+// +job=all       model_pulses.dat, model_sweep.dat and model_events.dat
+module tia_model_run;
+
+  localparam real DT             = 2e-12;
+  localparam real CDET_MAIN      = 1.8e-12;
+  localparam real FRACTION       = 0.3;
+  localparam int  PULSE_SAMPLES  = 10000;   // 20 ns, tail of the largest Cdet
+  localparam int  EVENT_SAMPLES  = 1250;    // 2.5 ns, edge and peak
+  localparam int  PULSE_DECIMATE = 5;       // 10 ps rows in model_pulses.dat
+  localparam int  NOISE_SEED     = 20261;
+
+  tia_model channel();
+  constant_fraction #(.SIZE(PULSE_SAMPLES)) clean();
+  constant_fraction #(.SIZE(EVENT_SAMPLES)) noisy();
+
+  real cdets[0:2] = '{0.5e-12, 1.8e-12, 3.8e-12};
+  real pulses[0:2][0:PULSE_SAMPLES-1];
+
+  string params_path, charges_path;
+  logic [8*8-1:0] job;
+
+  // ----------------------------------------------------------------------------
+  // Parameters
+  // ----------------------------------------------------------------------------
+  // The name is a byte vector, because Icarus does not match a string type
+  // in a case statement.
+  task automatic load(input string path);
+    integer fd;
+    logic [12:0] seen;
+    logic [8*16-1:0] name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: no parameter file %s", path);
+    seen = '0;
+    while ($fscanf(fd, "%s %f", name, value) == 2) begin
+      case (name)
+        "rf":           begin channel.rf = value;           seen[0] = 1; end
+        "b1_0":         begin channel.b1_0 = value;         seen[1] = 1; end
+        "b1_c":         begin channel.b1_c = value;         seen[2] = 1; end
+        "b2_0":         begin channel.b2_0 = value;         seen[3] = 1; end
+        "b2_c":         begin channel.b2_c = value;         seen[4] = 1; end
+        "fol_gain":     begin channel.fol_gain = value;     seen[5] = 1; end
+        "fol_tau":      begin channel.fol_tau = value;      seen[6] = 1; end
+        "gain":         begin channel.gain = value;         seen[7] = 1; end
+        "gain_tau":     begin channel.gain_tau = value;     seen[8] = 1; end
+        "coupling_tau": begin channel.coupling_tau = value; seen[9] = 1; end
+        "curvature":    begin channel.curvature = value;    seen[10] = 1; end
+        "noise_rms":    begin channel.noise_rms = value;    seen[11] = 1; end
+        "noise_tau":    begin channel.noise_tau = value;    seen[12] = 1; end
+        default: $fatal(1, "model: unknown parameter %s in %s", name, path);
+      endcase
+    end
+    if (!$feof(fd)) $fatal(1, "model: unparsed line in %s", path);
+    $fclose(fd);
+    if (seen !== '1) $fatal(1, "model: parameters missing in %s (found %b)", path, seen);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // One pulse
+  // ----------------------------------------------------------------------------
+  // Fills clean.trace, and noisy.trace when events are run. Returns the
+  // largest excursion of the gate (swing) or of out (peak).
+  task automatic pulse(input real charge, input real cdet, input int count, input bit with_noise,
+                       output real gate_peak, output real out_peak);
+    gate_peak = 0.0;
+    out_peak = 0.0;
+    channel.clear();
+    for (int k = 0; k < count; k++) begin
+      channel.step(channel.sensor(charge, k * DT), cdet);
+      clean.trace[k] = channel.v_out;
+      if (with_noise) noisy.trace[k] = channel.noisy_out();
+      if (channel.v_gate > gate_peak) gate_peak = channel.v_gate;
+      if (-channel.v_out > out_peak) out_peak = -channel.v_out;
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Jobs
+  // ----------------------------------------------------------------------------
+  task automatic swing();
+    real gate_peak, out_peak;
+    pulse(40e-15, CDET_MAIN, EVENT_SAMPLES, 0, gate_peak, out_peak);
+    $display("gate_swing_v = %.9g", gate_peak);
+  endtask
+
+  task automatic write_pulses();
+    integer fd;
+    real gate_peak, out_peak;
+    for (int c = 0; c < 3; c++) begin
+      pulse(10e-15, cdets[c], PULSE_SAMPLES, 0, gate_peak, out_peak);
+      for (int k = 0; k < PULSE_SAMPLES; k++) pulses[c][k] = clean.trace[k];
+      $display("peak%0d_mv = %.9g", c, out_peak * 1e3);
+    end
+    fd = $fopen("model_pulses.dat", "w");
+    $fdisplay(fd, "time_ns out0_mv out1_mv out2_mv");
+    for (int k = 0; k < PULSE_SAMPLES; k += PULSE_DECIMATE)
+      $fdisplay(fd, "%.6g %.6g %.6g %.6g", k * DT * 1e9, pulses[0][k] * 1e3, pulses[1][k] * 1e3, pulses[2][k] * 1e3);
+    $fclose(fd);
+  endtask
+
+  task automatic write_sweep();
+    integer fd;
+    real gate_peak, out_peak, when;
+    fd = $fopen("model_sweep.dat", "w");
+    $fdisplay(fd, "charge_fc peak_mv crossing_ps");
+    for (int q = 3; q <= 40; q++) begin
+      pulse(q * 1e-15, CDET_MAIN, EVENT_SAMPLES, 0, gate_peak, out_peak);
+      when = clean.crossing(EVENT_SAMPLES, FRACTION, -1.0);
+      if (when < 0.0) $fatal(1, "model: no crossing at %0d fC", q);
+      $fdisplay(fd, "%0d %.9g %.9g", q, out_peak * 1e3, when * DT * 1e12);
+    end
+    $fclose(fd);
+  endtask
+
+  task automatic write_events(input string path);
+    integer source, fd, events;
+    real charge, gate_peak, out_peak, clean_time, noisy_time;
+    source = $fopen(path, "r");
+    if (source == 0) $fatal(1, "model: no charge file %s", path);
+    fd = $fopen("model_events.dat", "w");
+    $fdisplay(fd, "charge_fc clean_ps noisy_ps");
+    events = 0;
+    while ($fscanf(source, "%f", charge) == 1) begin
+      for (int k = 0; k < EVENT_SAMPLES; k++) noisy.trace[k] = 0.0;
+      pulse(charge, CDET_MAIN, EVENT_SAMPLES, 1, gate_peak, out_peak);
+      clean_time = clean.crossing(EVENT_SAMPLES, FRACTION, -1.0);
+      noisy_time = noisy.crossing(EVENT_SAMPLES, FRACTION, -1.0);
+      if (clean_time < 0.0 || noisy_time < 0.0) $fatal(1, "model: no crossing at %g C", charge);
+      $fdisplay(fd, "%.6g %.9g %.9g", charge * 1e15, clean_time * DT * 1e12, noisy_time * DT * 1e12);
+      events = events + 1;
+    end
+    if (!$feof(source)) $fatal(1, "model: unparsed line in %s", path);
+    $fclose(source);
+    $fclose(fd);
+    $display("events = %0d", events);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model: +params=FILE is missing");
+    if (!$value$plusargs("job=%s", job)) $fatal(1, "model: +job= is missing");
+    load(params_path);
+    channel.seed = NOISE_SEED;
+
+    case (job)
+      "swing": swing();
+      "all": begin
+        if (!$value$plusargs("charges=%s", charges_path)) $fatal(1, "model: +charges=FILE is missing");
+        write_pulses();
+        write_sweep();
+        write_events(charges_path);
+      end
+      default: $fatal(1, "model: unknown job %s", job);
+    endcase
+    $finish;
+  end
+
+endmodule
