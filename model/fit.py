@@ -178,13 +178,19 @@ def curvature(swing, transfer, points):
 # Noise
 # ------------------------------------------------------------------------------
 
+def one_pole_median(corner, low, high):
+    """Frequency that halves the power of a one-pole spectrum between low and high."""
+    return corner * math.tan((math.atan(high / corner) + math.atan(low / corner)) / 2)
+
+
 def noise_source(frequency, density, low, high):
     """RMS and correlation time of a one-pole source with the output's noise.
 
-    `density` is the output noise in V/sqrt(Hz). The corner fc splits the
-    power between low and high in half, which a one-pole spectrum does at fc.
-    The source's total RMS is set so that its power between low and high
-    equals the output's: band share (2/pi)(atan(high/fc) - atan(low/fc)).
+    `density` is the output noise in V/sqrt(Hz). The corner fc is the one whose
+    one-pole spectrum halves its power between low and high at the frequency
+    where the output's noise does. The source's total RMS is set so that its
+    power between low and high equals the output's, a band share of
+    (2/pi)(atan(high/fc) - atan(low/fc)).
     """
     frequency, density = (np.asarray(values, float) for values in (frequency, density))
     if len(frequency) < 5 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
@@ -200,9 +206,20 @@ def noise_source(frequency, density, low, high):
     band_rms = math.sqrt(cumulative[-1])
     if band_rms <= 0:
         raise FitError("noise: no power in the band")
-    corner = float(np.interp(cumulative[-1] / 2, cumulative, frequency))
+    median = float(np.interp(cumulative[-1] / 2, cumulative, frequency))
+
+    # the median rises with the corner, so bisect in log frequency
+    below, above = low * 1e-3, high * 1e3
+    if not one_pole_median(below, low, high) < median < one_pole_median(above, low, high):
+        raise FitError(f"noise: no one-pole spectrum has its median at {median:.4g} Hz")
+    for _ in range(200):
+        corner = math.sqrt(below * above)
+        if one_pole_median(corner, low, high) < median:
+            below = corner
+        else:
+            above = corner
     share = 2 / math.pi * (math.atan(high / corner) - math.atan(low / corner))
-    return {"band_rms": band_rms, "corner_hz": corner,
+    return {"band_rms": band_rms, "median_hz": median, "corner_hz": corner,
             "rms": band_rms / math.sqrt(share), "tau": 1 / (2 * math.pi * corner)}
 
 

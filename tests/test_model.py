@@ -1,0 +1,360 @@
+# ------------------------------------------------------------------------------
+# test_model.py  model fits, charge set, timing and Icarus runs
+# ------------------------------------------------------------------------------
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit      # noqa: E402
+import model    # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FREQUENCY = np.logspace(6, 10, 201)
+S = 2j * math.pi * FREQUENCY
+
+
+# ------------------------------------------------------------------------------
+# Loop fits
+# ------------------------------------------------------------------------------
+
+def two_pole_response(dc=4953.0, f0=430e6, q=0.66):
+    omega = 2 * math.pi * f0
+    return dc / (1 + S / (q * omega) + (S / omega) ** 2), dc, 1 / (q * omega), 1 / omega ** 2
+
+
+def test_two_pole_recovers_dc_and_pole_pair():
+    response, dc, b1, b2 = two_pole_response()
+    result = fit.two_pole(FREQUENCY, response)
+    assert result["dc"] == pytest.approx(dc, rel=0.01)
+    assert result["b1"] == pytest.approx(b1, rel=0.01)
+    assert result["b2"] == pytest.approx(b2, rel=0.01)
+
+
+def test_two_pole_separates_a_doubled_q():
+    low = fit.two_pole(FREQUENCY, two_pole_response(q=0.5)[0])
+    high = fit.two_pole(FREQUENCY, two_pole_response(q=1.0)[0])
+    assert high["b1"] == pytest.approx(low["b1"] / 2, rel=0.01)
+    assert high["b2"] == pytest.approx(low["b2"], rel=0.01)
+
+
+def test_two_pole_rejects_an_inverted_response():
+    with pytest.raises(fit.FitError):
+        fit.two_pole(FREQUENCY, -two_pole_response()[0])
+
+
+def test_two_pole_rejects_a_response_of_another_form():
+    # a lightly damped pair behind a far real pole, which no single pair fits
+    response = two_pole_response(q=3.0)[0] / (1 + S / (2 * math.pi * 300e6))
+    with pytest.raises(fit.FitError):
+        fit.two_pole(FREQUENCY, response)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "falling"])
+def test_two_pole_rejects_garbled_input(damage):
+    response = two_pole_response()[0].copy()
+    frequency = FREQUENCY.copy()
+    if damage == "nan":
+        response[10] = np.nan
+    elif damage == "short":
+        frequency, response = frequency[:4], response[:4]
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(fit.FitError):
+        fit.two_pole(frequency, response)
+
+
+def test_pole_pair_line_recovers_slopes():
+    cdets = [0.5e-12, 1.8e-12, 3.8e-12]
+    result = fit.pole_pair_line(cdets, [4.3e-10 + 73 * c for c in cdets], [5.7e-20 + 4.6e-8 * c for c in cdets])
+    assert result["b1_0"] == pytest.approx(4.3e-10, rel=0.01)
+    assert result["b1_c"] == pytest.approx(73, rel=0.01)
+    assert result["b2_0"] == pytest.approx(5.7e-20, rel=0.01)
+    assert result["b2_c"] == pytest.approx(4.6e-8, rel=0.01)
+
+
+def test_pole_pair_line_rejects_a_bent_set():
+    cdets = [0.5e-12, 1.8e-12, 3.8e-12]
+    with pytest.raises(fit.FitError):
+        fit.pole_pair_line(cdets, [4.3e-10, 8.0e-10, 7.0e-10], [1e-19, 2e-19, 3e-19])
+
+
+def test_pole_pair_line_rejects_a_repeated_capacitance():
+    with pytest.raises(fit.FitError):
+        fit.pole_pair_line([1e-12, 1e-12, 2e-12], [1e-10, 1e-10, 2e-10], [1e-19, 1e-19, 2e-19])
+
+
+# ------------------------------------------------------------------------------
+# Stage fits
+# ------------------------------------------------------------------------------
+
+def test_one_pole_recovers_gain_and_pole():
+    tau = 1 / (2 * math.pi * 4e9)
+    result = fit.one_pole(FREQUENCY, 0.86 / (1 + S * tau), 1e9)
+    assert result["gain"] == pytest.approx(0.86, rel=0.01)
+    assert result["tau"] == pytest.approx(tau, rel=0.01)
+
+
+def test_one_pole_recovers_a_coupled_stage():
+    tau, coupling = 1 / (2 * math.pi * 1.26e9), 0.42e-6
+    response = 2.15 * (S * coupling / (1 + S * coupling)) / (1 + S * tau)
+    result = fit.one_pole(FREQUENCY, response, 1e9, coupled=True)
+    assert result["gain"] == pytest.approx(2.15, rel=0.01)
+    assert result["tau"] == pytest.approx(tau, rel=0.01)
+    assert result["coupling_tau"] == pytest.approx(coupling, rel=0.01)
+
+
+def test_one_pole_rejects_an_inverting_stage_left_unsigned():
+    tau = 1 / (2 * math.pi * 1.26e9)
+    with pytest.raises(fit.FitError):
+        fit.one_pole(FREQUENCY, -2.15 / (1 + S * tau), 1e9)
+
+
+def test_curvature_keeps_its_sign():
+    swing = np.linspace(0, 0.3, 301)
+    points = [0.0116, 0.0385, 0.077, 0.154]
+    expanding = fit.curvature(swing, 2.1 * (swing + 0.08 * swing ** 2), points)
+    compressing = fit.curvature(swing, 2.1 * (swing - 0.08 * swing ** 2), points)
+    assert expanding["curvature"] == pytest.approx(0.08, rel=0.01)
+    assert compressing["curvature"] == pytest.approx(-0.08, rel=0.01)
+    assert expanding["slope"] == pytest.approx(2.1, rel=0.01)
+
+
+def test_curvature_rejects_points_outside_the_transfer():
+    swing = np.linspace(0, 0.1, 101)
+    with pytest.raises(fit.FitError):
+        fit.curvature(swing, swing, [0.05, 0.2])
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def one_pole_density(rms, corner, frequency):
+    return np.sqrt(rms ** 2 * (2 / math.pi) / corner / (1 + (frequency / corner) ** 2))
+
+
+@pytest.mark.parametrize("corner", [150e6, 500e6, 1.5e9])
+def test_noise_source_recovers_a_one_pole_spectrum(corner):
+    frequency = np.logspace(6, math.log10(5e9), 800)
+    result = fit.noise_source(frequency, one_pole_density(1.5e-3, corner, frequency), 1e6, 5e9)
+    assert result["corner_hz"] == pytest.approx(corner, rel=0.01)
+    assert result["rms"] == pytest.approx(1.5e-3, rel=0.01)
+
+
+def test_noise_source_band_rms_is_the_integral():
+    frequency = np.linspace(1e6, 5e9, 20000)
+    corner = 500e6
+    result = fit.noise_source(frequency, one_pole_density(1.5e-3, corner, frequency), 1e6, 5e9)
+    share = 2 / math.pi * (math.atan(5e9 / corner) - math.atan(1e6 / corner))
+    assert result["band_rms"] == pytest.approx(1.5e-3 * math.sqrt(share), rel=0.001)
+
+
+def test_noise_source_rejects_a_negative_density():
+    frequency = np.logspace(6, 9, 50)
+    density = np.full_like(frequency, 1e-8)
+    density[3] = -1e-8
+    with pytest.raises(fit.FitError):
+        fit.noise_source(frequency, density, 1e6, 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Charge set
+# ------------------------------------------------------------------------------
+
+def standard_landau_median():
+    """Median of the standard Landau density, by direct integration of
+    p(x) = (1/pi) int_0^inf exp(-t ln t - x t) sin(pi t) dt."""
+    t = np.linspace(1e-9, 60, 300001)
+    # below -3.5 the density is negligible and the integral loses its precision
+    x = np.linspace(-3.5, 40, 2176)
+    density = np.array([np.trapezoid(np.exp(-t * np.log(t) - value * t) * np.sin(np.pi * t), t) for value in x]) / np.pi
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(x) * (density[1:] + density[:-1]) / 2)])
+    return float(np.interp(0.5, cumulative, x))
+
+
+def test_landau_repeats_with_its_seed():
+    first = fit.landau(1000, 10e-15, 0.82e-15, 7301)
+    assert np.array_equal(first, fit.landau(1000, 10e-15, 0.82e-15, 7301))
+    assert not np.array_equal(first, fit.landau(1000, 10e-15, 0.82e-15, 7302))
+
+
+def test_landau_median_lies_where_its_parameters_say():
+    median = standard_landau_median()
+    values = fit.landau(400000, 10.0, 1.0, 11)
+    assert np.median(values) == pytest.approx(10.0 + median - fit.LANDAU_MODE, abs=0.05)
+    wide = fit.landau(400000, 10.0, 2.0, 11)
+    assert np.median(wide) == pytest.approx(10.0 + 2.0 * (median - fit.LANDAU_MODE), abs=0.1)
+
+
+def test_charge_set_stays_in_range_and_repeats():
+    charges = fit.charge_set(1000, 10e-15, 0.82e-15, 3e-15, 40e-15, 7301)
+    assert len(charges) == 1000
+    assert charges.min() >= 3e-15 and charges.max() <= 40e-15
+    assert np.array_equal(charges, fit.charge_set(1000, 10e-15, 0.82e-15, 3e-15, 40e-15, 7301))
+
+
+def test_charge_set_rejects_a_peak_outside_the_range():
+    with pytest.raises(fit.FitError):
+        fit.charge_set(10, 50e-15, 1e-15, 3e-15, 40e-15, 1)
+
+
+# ------------------------------------------------------------------------------
+# Timing statistics and peak agreement
+# ------------------------------------------------------------------------------
+
+def test_walk_and_jitter():
+    walk, jitter = fit.walk_and_jitter([100.0, 103.0, 101.0], [100.5, 102.5, 101.0])
+    assert walk == pytest.approx(3.0)
+    assert jitter == pytest.approx(np.std([0.5, -0.5, 0.0]))
+
+
+@pytest.mark.parametrize("clean, noisy", [([1.0, 2.0], [1.0]), ([1.0, np.nan], [1.0, 2.0]), ([1.0], [1.0])])
+def test_walk_and_jitter_reject_bad_sets(clean, noisy):
+    with pytest.raises(fit.FitError):
+        fit.walk_and_jitter(clean, noisy)
+
+
+def test_peak_error_picks_the_worst_in_either_order():
+    reference, modelled = [80.0, 70.0, 90.0], [81.0, 63.0, 90.0]
+    assert model.peak_error_pct(reference, modelled) == pytest.approx(10.0)
+    assert model.peak_error_pct(reference[::-1], modelled[::-1]) == pytest.approx(10.0)
+    assert model.peak_error_pct([70.0, 80.0], [63.0, 88.0]) == pytest.approx(10.0)
+    assert model.peak_error_pct([80.0, 70.0], [88.0, 63.7]) == pytest.approx(10.0)
+
+
+def test_peak_error_rejects_unpaired_peaks():
+    with pytest.raises(model.BenchError):
+        model.peak_error_pct([80.0, 70.0], [81.0])
+
+
+def test_read_rows_fails_on_missing_or_garbled_files(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.read_rows(tmp_path / "model_sweep.dat", ("charge_fc", "peak_mv", "crossing_ps"))
+    path = tmp_path / "model_sweep.dat"
+    path.write_text("charge_fc peak_mv crossing_ps\n3 24.5 630\n4 x 630\n")
+    with pytest.raises(model.BenchError):
+        model.read_rows(path, ("charge_fc", "peak_mv", "crossing_ps"))
+    path.write_text("charge peak_mv crossing_ps\n3 24.5 630\n")
+    with pytest.raises(model.BenchError):
+        model.read_rows(path, ("charge_fc", "peak_mv", "crossing_ps"))
+
+
+def test_bench_without_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main() == 1
+
+
+def test_composed_deck_takes_models_cells_and_parameters_first():
+    deck = model.compose("model_stages.sp", "/run/header.spice", "/run/cells.spice", {"tia_level": 0.75})
+    lines = deck.splitlines()
+    assert lines[0] == "Caspar-TIA model stage runs"
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any(line.startswith(".include ../") or line == ".include fixture.spice" for line in lines)
+    assert lines.index(".param tia_level=0.75") < lines.index(".control")
+
+
+# ------------------------------------------------------------------------------
+# Icarus runs
+# ------------------------------------------------------------------------------
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            values[words[0].strip()] = float(words[1])
+    return values
+
+
+@pytest.fixture(scope="module")
+def icarus():
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not found")
+    return True
+
+
+def compile_and_run(folder, sources, top_args=()):
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "run.vvp"), *map(str, sources)], check=True)
+    return subprocess.run(["vvp", "-n", str(folder / "run.vvp"), *top_args], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_constant_fraction_crossing(icarus, tmp_path):
+    result = compile_and_run(tmp_path, [ROOT / "model" / "tia_model.sv", CASES / "cfd_check.sv"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["base"] == pytest.approx(230.0, abs=1e-6)
+    assert values["scaled"] == pytest.approx(values["base"], abs=1e-6)
+    assert values["delayed"] == pytest.approx(values["base"] + 37.0, abs=1e-6)
+    assert values["positive"] == pytest.approx(230.0, abs=1e-6)
+    assert values["spike"] == pytest.approx(230.0, abs=1e-6)
+    assert values["wrong_sign"] == -1.0
+
+
+PARAMS = {
+    "rf": 4953.4, "b1_0": 4.3e-10, "b1_c": 73.0, "b2_0": 5.7e-20, "b2_c": 4.6e-8,
+    "fol_gain": 0.856, "fol_tau": 4.0e-11, "gain": 2.148, "gain_tau": 1.26e-10,
+    "coupling_tau": 4.2e-7, "curvature": 0.0, "noise_rms": 1.6e-3, "noise_tau": 3.1e-10,
+}
+
+
+def run_model(folder, params, job="all", charges=(10e-15, 12e-15, 30e-15)):
+    Path(folder, "params.txt").write_text("".join(f"{name} {value!r}\n" for name, value in params.items()))
+    Path(folder, "charges.txt").write_text("".join(f"{charge!r}\n" for charge in charges))
+    sources = [ROOT / "model" / "tia_model.sv", ROOT / "model" / "tia_model_run.sv"]
+    return compile_and_run(folder, sources, ["+params=params.txt", f"+job={job}", "+charges=charges.txt"])
+
+
+def sweep_error(folder):
+    rows = np.loadtxt(Path(folder, "model_sweep.dat"), skiprows=1)
+    charge, peak = rows[:, 0], rows[:, 1]
+    line = np.polyval(np.polyfit(charge, peak, 1), charge)
+    return peak - line, rows[:, 2]
+
+
+def test_model_without_curvature_is_linear_and_has_no_walk(icarus, tmp_path):
+    result = run_model(tmp_path, PARAMS)
+    assert result.returncode == 0, result.stdout + result.stderr
+    deviation, crossing = sweep_error(tmp_path)
+    assert np.max(np.abs(deviation)) < 1e-6
+    assert np.ptp(crossing) < 1e-6
+    assert figures(result.stdout)["events"] == 3
+
+
+def test_expanding_stage_bends_the_sweep_upward(icarus, tmp_path):
+    result = run_model(tmp_path, dict(PARAMS, curvature=0.5))
+    assert result.returncode == 0, result.stdout + result.stderr
+    deviation, _ = sweep_error(tmp_path)
+    # above the line at both ends and below it in the middle
+    assert deviation[0] > 0 and deviation[-1] > 0 and deviation[len(deviation) // 2] < 0
+
+
+def test_model_peak_scales_with_transimpedance(icarus, tmp_path):
+    first = figures(run_model(tmp_path, PARAMS, job="swing").stdout)["gate_swing_v"]
+    second = figures(run_model(tmp_path, dict(PARAMS, rf=2 * PARAMS["rf"]), job="swing").stdout)["gate_swing_v"]
+    assert second == pytest.approx(2 * first, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "unknown"])
+def test_model_rejects_a_bad_parameter_file(icarus, tmp_path, damage):
+    params = dict(PARAMS)
+    if damage == "missing":
+        del params["noise_tau"]
+    elif damage == "unknown":
+        params["gain_pole"] = 1.0
+    result = run_model(tmp_path, params, job="swing")
+    if damage == "garbled":
+        Path(tmp_path, "params.txt").write_text("rf 4953.4\nb1_0 fast\n")
+        result = subprocess.run(["vvp", "-n", str(tmp_path / "run.vvp"), "+params=params.txt", "+job=swing"],
+                                cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
