@@ -29,7 +29,7 @@ MAIN = 1                     # index of 1.8 pF
 REFERENCE_CHARGE = 10e-15
 STAGE_TOP = 1e9              # Hz, top of the stage fits, above the loop's poles
 NOISE_BAND = (1e6, 5e9)      # Hz, the jitter row's band
-CURVATURE_CHARGES = (3, 10, 20, 40)   # fC, where the gain stage's curvature is fitted
+CURVATURE_CHARGES = (3, 10, 20, 40)   # fC, where the stages' curvatures are fitted
 
 # Landau charge set of the timing run
 EVENTS = 1000
@@ -121,7 +121,7 @@ def fit_blocks(folder):
     params = {
         "rf": float(np.mean(dcs)),
         "b1_0": line["b1_0"], "b1_c": line["b1_c"], "b2_0": line["b2_0"], "b2_c": line["b2_c"],
-        "fol_gain": follower["gain"], "fol_tau": follower["tau"],
+        "fol_gain": follower["gain"], "fol_tau": follower["tau"], "fol_curvature": 0.0,
         "gain": gain["gain"], "gain_tau": gain["tau"], "coupling_tau": gain["coupling_tau"],
         "curvature": 0.0,
         "noise_rms": noise["rms"], "noise_tau": noise["tau"],
@@ -210,6 +210,7 @@ def bench(folder, header, netlist):
     params["curvature"] = stage["curvature"]
     tia, follower = dc_transfer(folder, "model_follower_dc", "fol_out")
     follower_stage = fit.curvature(tia, follower - follower[0], [point / params["fol_gain"] for point in points])
+    params["fol_curvature"] = follower_stage["curvature"]
     write_params(folder, params)
 
     # model
@@ -251,7 +252,7 @@ def bench(folder, header, netlist):
         "gain_stage_pole_mhz": 1e-6 / (2 * np.pi * params["gain_tau"]),
         "gain_stage_misfit_pct": 100 * quality["gain"]["misfit"],
         "gain_stage_curvature_per_v": params["curvature"],
-        "follower_curvature_per_v": follower_stage["curvature"],
+        "follower_curvature_per_v": params["fol_curvature"],
         "gate_swing_40fc_mv": swing * 1e3,
         "noise_mv": quality["noise"]["band_rms"] * 1e3,
         "noise_corner_mhz": quality["noise"]["corner_hz"] * 1e-6,

@@ -19,8 +19,8 @@ module tia_model;
   real b1_0, b1_c;        // s,   s/F
   real b2_0, b2_c;        // s^2, s^2/F
 
-  // follower: fol_gain / (1 + s fol_tau)
-  real fol_gain, fol_tau;
+  // follower: fol_gain (x + fol_curvature x^2) / (1 + s fol_tau)
+  real fol_gain, fol_tau, fol_curvature;
 
   // gain stage: -gain (x + curvature x^2) / (1 + s gain_tau), x behind the
   // coupling high-pass of coupling_tau
@@ -88,7 +88,8 @@ module tia_model;
     v_tia  = v_tia + DT * dv_tia;
 
     // follower
-    v_fol_next = v_fol + DT * (fol_gain * v_tia - v_fol) / fol_tau;
+    x = v_tia + fol_curvature * v_tia * v_tia;
+    v_fol_next = v_fol + DT * (fol_gain * x - v_fol) / fol_tau;
 
     // coupling capacitor and gate bias
     v_gate = v_gate + (v_fol_next - v_fol) - DT * v_gate / coupling_tau;

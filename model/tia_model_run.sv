@@ -32,7 +32,7 @@ module tia_model_run;
   // in a case statement.
   task automatic load(input string path);
     integer fd;
-    logic [12:0] seen;
+    logic [13:0] seen;
     logic [8*16-1:0] name;
     real value;
     fd = $fopen(path, "r");
@@ -53,6 +53,7 @@ module tia_model_run;
         "curvature":    begin channel.curvature = value;    seen[10] = 1; end
         "noise_rms":    begin channel.noise_rms = value;    seen[11] = 1; end
         "noise_tau":    begin channel.noise_tau = value;    seen[12] = 1; end
+        "fol_curvature": begin channel.fol_curvature = value; seen[13] = 1; end
         default: $fatal(1, "model: unknown parameter %s in %s", name, path);
       endcase
     end

@@ -303,7 +303,7 @@ def test_constant_fraction_crossing(icarus, tmp_path):
 
 PARAMS = {
     "rf": 4953.4, "b1_0": 4.3e-10, "b1_c": 73.0, "b2_0": 5.7e-20, "b2_c": 4.6e-8,
-    "fol_gain": 0.856, "fol_tau": 4.0e-11, "gain": 2.148, "gain_tau": 1.26e-10,
+    "fol_gain": 0.856, "fol_tau": 4.0e-11, "fol_curvature": 0.0, "gain": 2.148, "gain_tau": 1.26e-10,
     "coupling_tau": 4.2e-7, "curvature": 0.0, "noise_rms": 1.6e-3, "noise_tau": 3.1e-10,
 }
 
@@ -337,6 +337,13 @@ def test_expanding_stage_bends_the_sweep_upward(icarus, tmp_path):
     deviation, _ = sweep_error(tmp_path)
     # above the line at both ends and below it in the middle
     assert deviation[0] > 0 and deviation[-1] > 0 and deviation[len(deviation) // 2] < 0
+
+
+def test_compressing_follower_bends_the_sweep_downward(icarus, tmp_path):
+    result = run_model(tmp_path, dict(PARAMS, fol_curvature=-0.5))
+    assert result.returncode == 0, result.stdout + result.stderr
+    deviation, _ = sweep_error(tmp_path)
+    assert deviation[0] < 0 and deviation[-1] < 0 and deviation[len(deviation) // 2] > 0
 
 
 def test_model_peak_scales_with_transimpedance(icarus, tmp_path):
