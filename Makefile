@@ -1,18 +1,19 @@
 # ------------------------------------------------------------------------------
 # Makefile  Caspar-TIA benches, tests and sign-off
 # ------------------------------------------------------------------------------
-CONFIG     ?= signoff/caspar_tia.toml
-CORNER     ?= tt
-BENCH      ?= pulse
-PYTHON     ?= python3
-PYTHON_EXE ?= python3
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT     := build/gds/tia_core.gds
+CONFIG      ?= signoff/caspar_tia.toml
+CORNER      ?= tt
+BENCH       ?= pulse
+PYTHON      ?= python3
+PYTHON_EXE  ?= python3
+SIGNOFF_OUT ?= build/signoff
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT      := build/gds/tia_core.gds
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout plot crossings overload code-change clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout plot plots crossings overload code-change gain-map clean
 
 all: check
 
@@ -47,6 +48,16 @@ plot: doc/tia_core_layout.png
 doc/tia_core_layout.png: $(LAYOUT) doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT) $@
 
+# datasheet plots and tables from the sign-off runs and the gain map
+# Both scripts run even when one fails, so that every missing run is named.
+plots: plot
+	@status=0; \
+	$(PYTHON) doc/characteristics.py --channel-run $(SIGNOFF_OUT)/caspar_tia --core-run $(SIGNOFF_OUT)/caspar_tia_core \
+	  --gain-map $(GAIN_MAP_OUT) --output doc || status=1; \
+	$(PYTHON) doc/plots.py --gain-map $(GAIN_MAP_OUT) --signoff $(SIGNOFF_OUT)/caspar_tia --output doc \
+	  --corners $(SIGNOFF_CORNERS) --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES) || status=1; \
+	exit $$status
+
 signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -68,6 +79,9 @@ SIGNOFF_CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS_OUT    ?= build/crossings
 OVERLOAD_OUT     ?= build/overload
 CODE_CHANGE_OUT  ?= build/code_change
+GAIN_MAP_OUT     ?= build/gain_map
+GAIN_MAP_CDET    := 0.5p,1p,1.8p,2.8p,3.8p
+GAIN_MAP_CODES   := 1,2,4,7
 
 CROSSINGS_RUN = signoff sim $(OUTSIDE_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)
 
@@ -82,6 +96,22 @@ crossings: layout
 	  --benches "$(CROSSING_BENCHES)" --out $(CROSSINGS_OUT) --log $(CROSSINGS_OUT).log \
 	  --command "$(CROSSINGS_RUN)" --output doc/crossings.rst
 	@exit $$(cat $(CROSSINGS_OUT).status)
+
+# charge gain over detector capacitance and gain code
+# The limit of charge_gain is meant for code 1, and code 7 falls below it on a
+# large detector, so signoff prints a miss and exits with 1. The status is
+# recorded, and the target fails only when a run folder, its waveform or its
+# gain is missing.
+GAIN_MAP_RUN = signoff sim signoff/caspar_tia.toml pulse --corner $(SIGNOFF_CORNERS) --samples 0 \
+	--at cdet=$(GAIN_MAP_CDET) --at gain_code=$(GAIN_MAP_CODES) -j $(JOBS) --out $(GAIN_MAP_OUT)
+
+gain-map: layout
+	@mkdir -p $(dir $(GAIN_MAP_OUT))
+	@echo "$(GAIN_MAP_RUN)"
+	@{ $(GAIN_MAP_RUN); echo $$? > $(GAIN_MAP_OUT).status; } 2>&1 | tee $(GAIN_MAP_OUT).log
+	$(PYTHON) doc/plots.py --check-gain-map --gain-map $(GAIN_MAP_OUT) --corners $(SIGNOFF_CORNERS) \
+	  --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES)
+	@echo "gain-map: signoff exited with $$(cat $(GAIN_MAP_OUT).status); the log is $(GAIN_MAP_OUT).log"
 
 # 200 fC overload and its recovery
 overload: layout

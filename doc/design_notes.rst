@@ -370,3 +370,80 @@ mV/fC and 19.8% on the schematic, which is inside the margin kept in section
 2.4. The extraction holds no resistance, so the local-interconnect resistance
 of the short stubs is not in any run.
 
+
+8 Behavioural model
+===================
+
+The model's figures below come from the model bench (``benches/model.py``) in
+bench runs at the named corner, on the extracted core with the other blocks as
+schematics. Its final figures are in section 7 of doc/datasheet.rst.
+
+8.1 Coupling term lost in the stage fit
+---------------------------------------
+
+The first fit of the gain stage stopped the bench at tt with a coupling time
+constant that was not positive. The fit solves 1/H against the terms 1, s and
+1/s, which differ by about seventeen decades over 1 MHz to 1 GHz, and the
+least-squares solver dropped the 1/s term as rounding noise (it returned
+-2e-29 for a coefficient near 1e6). Every fit now scales its columns to unit
+norm before the solve. The gain stage then fits a gain of 2.15, a pole at
+1.26 GHz and a coupling time constant of 0.42 us at tt.
+
+8.2 Follower beyond one pole
+----------------------------
+
+With the stage fits taken to 2 GHz, the follower missed its one-pole form by
+6.9% of its gain at tt and the bench stopped. Its gain falls from 0.863 at
+1 MHz to 0.80 at 1 GHz with only 12.6 degrees of phase, which no single pole
+follows. The stage fits now end at 1 GHz, above the loop's pole pair (330 to
+600 MHz), where the follower misses its form by 3.6 to 4.4% and the gain stage
+by 2.2 to 2.5% at the three corners. The peak agreement stays within 1.04%.
+
+8.3 Noise corner of the source
+------------------------------
+
+The first noise source took the median frequency of the output's ``.noise``
+power between 1 MHz and 5 GHz as its one-pole corner. Over that band a
+one-pole spectrum with a 500 MHz corner has its median at 453 MHz, so the
+corner came out about 10% low (test on a synthetic spectrum). The corner is
+now the one whose band-limited one-pole spectrum has the measured median, which
+moved it from 514 to 576 MHz at tt. The source's RMS is set so that its power
+in the band equals the output's, 1.52 mV at tt, which is the jitter bench's
+noise.
+
+8.4 First planted fault stopped the bench
+-----------------------------------------
+
+The first fault planted for the model drew the gain stage's load with three
+units instead of two. It put the model's sweep at 11.2% at tt and 29.2% at
+ss_cold, but at ff_hot the gain stage missed its one-pole form by 5.5% and the
+bench stopped. signoff counts a row that a corner cannot measure as an error,
+not as a caught fault. A gain device of twice its width stopped the bench the
+same way at every corner (5.7 to 6.8%). In both cases the stage's response
+below 1 GHz no longer fits one pole. The planted
+fault is now the gain stage's bias replica source drawn with twelve fingers
+instead of six. It nearly doubles the gain device's current, the stage
+compresses near the edge of triode, and the model's sweep reads 27.5 to 50.7%
+at the three corners of the sign-off run while every fit holds.
+
+8.5 Nonlinearity against the transistors
+----------------------------------------
+
+The model holds the static curvatures of the follower and the gain stage from
+their DC transfers. The gain stage expands (+0.028 to +0.143 per volt) and the
+follower compresses slightly (-0.019 per volt). The core's own compression
+during a fast pulse is not in the model, because under feedback its DC
+transfer is nearly straight while its loop gain at the pulse's frequencies is
+low. At the four charges of the linearity row the model reads 1.03, 0.12 and
+2.26% at tt, ss_cold and ff_hot, against 0.56, 1.45 and 2.12% on the
+transistors. At ss_cold the transistors fall 1.45% below their line at 3 fC
+while the model sits slightly above it (doc/linearity.png). The model's full
+sweep stays within 3.2% at every corner.
+
+8.6 Parameter names in Icarus
+-----------------------------
+
+Icarus Verilog 13 matched no ``string`` variable in a ``case`` statement, so
+the first parameter reader left every parameter unset without an error. The
+names are now read into a byte vector, and the reader fails unless each of the
+14 parameters is set exactly once.

@@ -13,8 +13,7 @@ The channel plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and with small
 linear models of the loop, and reported only faults with a failing case. A
 second reading of the plan added case S1. Each finding below has its fix and
-the run that covers it. "Not yet covered" marks a run that belongs to a later
-part of the work and stands on the pending list (signoff/pending).
+the run that covers it.
 
 2 Serious findings
 ==================
@@ -103,7 +102,12 @@ The minor findings are listed in the table below.
      - minor
      - The model fits a signed curvature from block runs at 3, 10, 20 and
        40 fC.
-     - linearity_sweep row. Not yet covered, since the model is not built.
+     - linearity_sweep row at every corner, where the gain stage's fitted
+       curvature is positive (expanding) and the follower's negative, and
+       model_agreement at 0.5, 1.8 and 3.8 pF. The model's tests check that
+       a positive curvature bends the sweep upward and a negative one
+       downward. The planted fault gain_bias_source_doubled drives the gain
+       stage into compression and is caught by linearity_sweep.
    * - R8
      - Pulse train at tt with a 200 ns coupling time constant left a 2.1 to
        2.5% error against 3%, and the baseline of a peak was not defined.
@@ -123,7 +127,8 @@ The minor findings are listed in the table below.
      - minor
      - The gain bits are static, code 000 is not a setting, and the
        datasheet gives the settling time after a change of code.
-     - ``make code-change`` outside CI, recorded in design note 6.2.
+     - ``make code-change`` outside CI, recorded in design note 6.2 and in
+       section 6.2 of the datasheet.
    * - S1
      - Charge gain, rise time and jitter must hold on the extracted core, but
        every row sits in one configuration of kind models, which judges the

@@ -35,10 +35,13 @@ module tia_model_run;
     logic [13:0] seen;
     logic [8*16-1:0] name;
     real value;
+    int lines;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: no parameter file %s", path);
     seen = '0;
+    lines = 0;
     while ($fscanf(fd, "%s %f", name, value) == 2) begin
+      lines = lines + 1;
       case (name)
         "rf":           begin channel.rf = value;           seen[0] = 1; end
         "b1_0":         begin channel.b1_0 = value;         seen[1] = 1; end
@@ -60,6 +63,7 @@ module tia_model_run;
     if (!$feof(fd)) $fatal(1, "model: unparsed line in %s", path);
     $fclose(fd);
     if (seen !== '1) $fatal(1, "model: parameters missing in %s (found %b)", path, seen);
+    if (lines != $bits(seen)) $fatal(1, "model: a parameter stands twice in %s", path);
   endtask
 
   // ----------------------------------------------------------------------------

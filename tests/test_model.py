@@ -352,7 +352,7 @@ def test_model_peak_scales_with_transimpedance(icarus, tmp_path):
     assert second == pytest.approx(2 * first, rel=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "unknown"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "unknown", "twice"])
 def test_model_rejects_a_bad_parameter_file(icarus, tmp_path, damage):
     params = dict(PARAMS)
     if damage == "missing":
@@ -360,8 +360,10 @@ def test_model_rejects_a_bad_parameter_file(icarus, tmp_path, damage):
     elif damage == "unknown":
         params["gain_pole"] = 1.0
     result = run_model(tmp_path, params, job="swing")
-    if damage == "garbled":
-        Path(tmp_path, "params.txt").write_text("rf 4953.4\nb1_0 fast\n")
+    if damage in ("garbled", "twice"):
+        text = "".join(f"{name} {value!r}\n" for name, value in params.items())
+        text += "b1_0 fast\n" if damage == "garbled" else "rf 5000.0\n"
+        Path(tmp_path, "params.txt").write_text(text)
         result = subprocess.run(["vvp", "-n", str(tmp_path / "run.vvp"), "+params=params.txt", "+job=swing"],
                                 cwd=tmp_path, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert result.returncode != 0, result.stdout

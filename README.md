@@ -56,8 +56,12 @@ The figures below come from bench runs of every bench of signoff/caspar_tia.toml
 | Pulse train repeat error (%) | 1.32 | 1.19 | 1.52 | 3 at tt, 5 | met |
 | Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 63.4 | 65.8 | 61.2 | at least 45 | met |
 | Start-up settling (us) | 2.24 | 3.22 | 1.08 | at most 5 | met |
+| Model peak error against the transistors, 0.5, 1.8 and 3.8 pF (%) | 0.96 | 0.86 | 1.04 | at most 10 | met |
+| Model linearity, full 3 to 40 fC sweep (%) | 1.44 | 0.17 | 3.16 | at most 5 | met |
+| Model time walk, 30% CFD over the Landau charge set (ps) | 0.83 | 0.10 | 1.79 | | |
+| Model jitter, 30% CFD over the Landau charge set (ps) | 12.3 | 10.3 | 14.7 | | |
 
-The full 3 to 40 fC sweep and the model's agreement with the transistors wait for the behavioural model and stand on the pending list (signoff/pending).
+The last four lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration. Its peaks are compared with transistor pulses that it never fits. doc/datasheet.rst describes the model and gives every figure of this section with its run, and the sign-off run (`make signoff`) reproduces this table.
 
 ### 3.2 Design targets on the schematic
 
@@ -75,7 +79,7 @@ Every target is met. The layout costs about 4% of charge gain and 1.3 points of 
 
 ### 3.3 Drawn core
 
-tia_core is drawn by layout/tia_core.tcl with the kit's device generators in Magic. Its outline is about 51.7 by 54.5 um (2815 um2 by signoff's figure), with zero DRC errors and an LVS match in a partial run of signoff/caspar_tia_core.toml (`--only drc,lvs,pex`). The extraction adds 36.5 fF of wiring at `tia_out`, 36.1 fF at `in` and 38.0 fF at `gate`. The input device has 80 fingers with a dummy at each end, and the twenty 2.5 kohm units lie in one row, each leg symmetric about the centre with the 5 kohm leg in the middle and a dummy unit at each end.
+tia_core is drawn by layout/tia_core.tcl with the kit's device generators in Magic. Its outline is about 51.7 by 54.5 um (2815 um2 by signoff's figure), with zero DRC errors and an LVS match in the sign-off run of signoff/caspar_tia_core.toml (`make signoff`). Its extraction adds 36.5 fF of wiring at `tia_out`, 36.1 fF at `in` and 38.0 fF at `gate`. The input device has 80 fingers with a dummy at each end, and the twenty 2.5 kohm units lie in one row, each leg symmetric about the centre with the 5 kohm leg in the middle and a dummy unit at each end.
 
 ![tia_core layout](doc/tia_core_layout.png)
 
@@ -87,9 +91,19 @@ The wire loads in cells/tia_channel.spice now stand only for routes between bloc
 
 The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, on the extracted core) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.56 mV/fC and the largest peak change 21.7%, both at ff, 85 C and 1.7 V. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.61 to 0.79 us, and a change of gain code settles in at most 1.40 us.
 
+### 3.5 Planted faults
+
+Three planted faults stand in tests/faults/ as patches that signoff applies to a copy of the project. Each is caught in the sign-off run (`make signoff`), as listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cf_side_doubled | Cf drawn with twice its side, in schematic and layout | charge_gain, 4.18 to 4.41 mV/fC |
+| gain_bias_source_doubled | the gain stage's bias replica source drawn with twelve fingers instead of six | linearity_sweep on the model, 27.5 to 50.7% |
+| switch_on_outer_unit | each switch drawn to the outer unit of its leg's left half instead of the inner one | LVS of tia_core (signoff/caspar_tia_core.toml) |
+
 ## 4 Use
 
-The project needs the sign-off command `signoff`, installed on the design machines and in CI. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list. The other tools are ngspice, Magic, Python 3 with NumPy and pytest, and the SKY130 kit under `$PDK_ROOT`. The layout plot needs a Python with the klayout module, named by `PYTHON_EXE`.
+The project needs the sign-off command `signoff`, installed on the design machines and in CI. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list. The other tools are ngspice, Icarus Verilog (`iverilog`, `vvp`) for the model, Magic, Netgen, Python 3 with NumPy and pytest, and the SKY130 kit under `$PDK_ROOT`. The layout plot needs a Python with the klayout module, named by `PYTHON_EXE`, and the datasheet plots need matplotlib, which CI does not use. The channel has no logic, so there is no RTL, no logic bench and no OpenROAD flow.
 
 | Command | Does |
 |---|---|
@@ -101,8 +115,10 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make crossings` | runs the quiescent, pulse, cdet_sweep and stability benches at the six crossing corners and writes doc/crossings.rst from the run |
 | `make overload` | runs 200 fC on 1.8 pF at tt, ss_cold and ff_hot and prints the recovery time |
 | `make code-change` | steps the gain code through 1, 7, 4, 7, 2, 7 and 1 at tt, ss_cold and ff_hot and prints the settling after each change |
+| `make gain-map` | runs the pulse bench over detector capacitance and gain code at tt, ss_cold and ff_hot into build/gain_map |
+| `make plots` | writes the datasheet's tables and plots in doc/ from the sign-off run in build/signoff and the gain map |
 
-The last three targets run outside CI on crossings/caspar_tia_crossings.toml, which includes the sign-off configuration and adds the crossing corners and the quiescent, overload and code_change benches. They take a few minutes at most with `JOBS=2`.
+The targets `crossings`, `overload` and `code-change` run outside CI on crossings/caspar_tia_crossings.toml, which includes the sign-off configuration and adds the crossing corners and the quiescent, overload and code_change benches. They take a few minutes at most with `JOBS=2`. `make gain-map` also runs outside CI, in about five minutes with `JOBS=2`.
 
 ## 5 Files
 
@@ -111,9 +127,10 @@ The design files are listed below.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain) and the channel tia_channel |
-| benches/ | ngspice decks of the benches, the shared bench fixture and measure.py, which takes the figures from their waveforms |
+| benches/ | ngspice decks of the benches, the shared bench fixture, measure.py, which takes the figures from their waveforms, and model.py with the model's block-run decks |
+| model/ | the real-number channel model and its Icarus run (SystemVerilog), and fit.py, which fits its parameters and its timing statistics |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | layout/ | the Magic Tcl script that draws tia_core |
 | crossings/ | the configuration of the runs outside CI and the script that writes doc/crossings.rst |
-| tests/ | tests of measure.py and of the crossing record script, their cases, and the planted faults in tests/faults/ |
-| doc/ | design review record, design notes, the generated record of the crossing corners, and the layout plot with its script |
+| tests/ | tests of measure.py, the model and its fits, and the document scripts, their cases, and the planted faults in tests/faults/ |
+| doc/ | datasheet with its generated tables and plots and their scripts, design review record, design notes, the generated record of the crossing corners, and the layout plot with its script |
