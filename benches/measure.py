@@ -588,6 +588,11 @@ BENCHES.update({
 })
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -598,8 +603,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -9,7 +9,9 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "crossings"))
 import runs  # noqa: E402
+from crossings_datasheet import table  # noqa: E402
 
 ROOT = runs.ROOT
 TYPICAL = "tt"
@@ -219,17 +221,6 @@ def characteristic_lines(limits_path, run):
 # Text
 # ------------------------------------------------------------------------------
 
-def table(header, rows):
-    """A simple reStructuredText table with its columns aligned."""
-    widths = [max(len(str(line[index])) for line in [header] + rows) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for row in rows:
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    lines.append(rule)
-    return "\n".join(lines)
-
-
 def paragraph(text):
     return textwrap.fill(text, 80, break_long_words=False, break_on_hyphens=False)
 
@@ -345,28 +336,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
 
-    failed = 0
-    try:
-        missing = write_characteristics(arguments.channel_run, arguments.core_run, output / "characteristics.rst")
-        print(f"characteristics: wrote {output / 'characteristics.rst'}")
-        for row in missing:
+    def characteristics(path):
+        for row in write_characteristics(arguments.channel_run, arguments.core_run, path):
             print(f"characteristics: not measured: {row}")
-    except runs.RunError as error:
-        print(f"characteristics: characteristics.rst not written: {error}", file=sys.stderr)
-        failed += 1
-    try:
-        write_model_figures(arguments.channel_run, output / "model_figures.rst")
-        print(f"characteristics: wrote {output / 'model_figures.rst'}")
-    except runs.RunError as error:
-        print(f"characteristics: model_figures.rst not written: {error}", file=sys.stderr)
-        failed += 1
-    try:
-        write_gain_codes(arguments.gain_map, output / "gain_codes.rst")
-        print(f"characteristics: wrote {output / 'gain_codes.rst'}")
-    except runs.RunError as error:
-        print(f"characteristics: gain_codes.rst not written: {error}", file=sys.stderr)
-        failed += 1
-    return 1 if failed else 0
+
+    jobs = (
+        ("characteristics.rst", characteristics),
+        ("model_figures.rst", lambda path: write_model_figures(arguments.channel_run, path)),
+        ("gain_codes.rst", lambda path: write_gain_codes(arguments.gain_map, path)),
+    )
+    return runs.write_all(jobs, output, "characteristics")
 
 
 if __name__ == "__main__":

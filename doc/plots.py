@@ -193,16 +193,7 @@ def main(argv=None):
         ("walk_jitter.png", lambda path: plot_walk_jitter(arguments.signoff, path)),
     )
 
-    # every plot is tried, so that one missing run names all that is missing
-    failed = 0
-    for name, draw in jobs:
-        try:
-            draw(output / name)
-            print(f"plots: wrote {output / name}")
-        except runs.RunError as error:
-            print(f"plots: {name} not written: {error}", file=sys.stderr)
-            failed += 1
-    return 1 if failed else 0
+    return runs.write_all(jobs, output, "plots")
 
 
 if __name__ == "__main__":

@@ -323,3 +323,23 @@ def check_gain_map(out, corners, cdets, codes):
                     raise RunError(f"{folder}: the pulse carries {charge:g} fC, not {REFERENCE_CHARGE_FC:g} fC")
                 count += 1
     return count
+
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+def write_all(jobs, output, program):
+    """Run every (file name, writer) job into `output`; 1 if any failed.
+
+    Every job is tried, so that one missing run names all that is missing.
+    """
+    failed = 0
+    for name, write in jobs:
+        try:
+            write(Path(output, name))
+            print(f"{program}: wrote {Path(output, name)}")
+        except RunError as error:
+            print(f"{program}: {name} not written: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
