@@ -26,7 +26,6 @@ import measure            # noqa: E402
 
 CDETS = (0.5e-12, 1.8e-12, 3.8e-12)
 MAIN = 1                     # index of 1.8 pF
-REFERENCE_CHARGE = 10e-15
 STAGE_TOP = 1e9              # Hz, top of the stage fits, above the loop's poles
 NOISE_BAND = (1e6, 5e9)      # Hz, the jitter row's band
 CURVATURE_CHARGES = (3, 10, 20, 40)   # fC, where the stages' curvatures are fitted
@@ -50,7 +49,7 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 def body(path):
-    """A deck or cell file without its title line and its own includes."""
+    """The lines of a deck or cell file without its own includes."""
     lines = Path(path).read_text().splitlines()
     return [line for line in lines if not line.lower().startswith(".include")]
 
@@ -62,7 +61,9 @@ def compose(deck, header, netlist, params=None):
     lines = [own[0], f".include {header}", f".include {netlist}"]
     lines += body(ROOT / "cells" / "tia_channel.spice")
     lines += body(ROOT / "benches" / "fixture.spice")
-    control = next(index for index, line in enumerate(own) if line.strip().lower() == ".control")
+    control = next((index for index, line in enumerate(own) if line.strip().lower() == ".control"), None)
+    if control is None:
+        raise BenchError(f"{deck}: no .control section")
     lines += own[1:control]
     lines += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
     lines += own[control:]
@@ -150,7 +151,13 @@ def figures_of(text, log):
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure '{line.strip()}', see {log}") from None
+            if not np.isfinite(value):
+                raise BenchError(f"figure {match.group(1)} is not finite, see {log}")
+            figures[match.group(1)] = value
     if not figures:
         raise BenchError(f"the model printed no figure, see {log}")
     return figures

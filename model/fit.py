@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 """Fits of the channel model and the statistics of its timing run.
 
-Every fit is linear least squares on a form whose parameters are the model's,
-and each checks that the form describes the data before it returns.
+Every fit is linear least squares on a form whose parameters are the model's.
+The loop, stage and noise fits check that the form describes the data before
+they return.
 """
 
 import math
@@ -264,8 +265,8 @@ def charge_set(count, most_probable, width, low, high, seed):
 # ------------------------------------------------------------------------------
 
 def walk_and_jitter(clean, noisy):
-    """Time walk (spread of the noise-free crossings) and jitter (RMS of the
-    noise's shift of each crossing), in the unit of the inputs."""
+    """Time walk (spread of the noise-free crossings) and jitter (RMS about
+    its mean of the noise's shift of each crossing), in the unit of the inputs."""
     clean, noisy = np.asarray(clean, float), np.asarray(noisy, float)
     if len(clean) < 2 or clean.shape != noisy.shape:
         raise FitError("timing: needs two or more events, each with both crossings")

@@ -367,3 +367,9 @@ def test_model_rejects_a_bad_parameter_file(icarus, tmp_path, damage):
         result = subprocess.run(["vvp", "-n", str(tmp_path / "run.vvp"), "+params=params.txt", "+job=swing"],
                                 cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0, result.stdout
+
+
+@pytest.mark.parametrize("text", ["peak0_mv = nan\n", "peak0_mv = 8x\n", "no figures here\n"])
+def test_model_output_that_is_not_a_figure_fails(text):
+    with pytest.raises(model.BenchError):
+        model.figures_of(text, "model_all.log")
