@@ -11,6 +11,7 @@ from $SIGNOFF_DIR (or --dir) and prints every figure as `name = value`.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -66,6 +67,23 @@ def column(table, name, path="table"):
     if name not in table:
         raise MeasureError(f"{path}: no column {name}")
     return table[name]
+
+
+def phasor(table, name, path="table"):
+    """A complex column from its .re and .im halves."""
+    return column(table, name + ".re", path) + 1j * column(table, name + ".im", path)
+
+
+def named_columns(path, names):
+    """Columns of a table whose header must be exactly `names`, in that order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    header = path.read_text().split("\n", 1)[0].split()
+    if header != list(names):
+        raise MeasureError(f"{path}: header is not '{' '.join(names)}'")
+    table = read_table(path)
+    return [table[name] for name in names]
 
 
 def transient_table(folder, stem):
@@ -192,8 +210,8 @@ def change_pct(reference, other):
     return 100.0 * abs(other - reference) / abs(reference)
 
 
-def line_error_pct(charges, peaks):
-    """Largest deviation from a least-squares line with offset, relative to the line."""
+def line_deviation_pct(charges, peaks):
+    """Signed deviation of each peak from a least-squares line with offset, relative to the line."""
     charges, peaks = np.asarray(charges, float), np.asarray(peaks, float)
     if len(charges) < 3 or len(charges) != len(peaks):
         raise MeasureError("a line fit needs three or more charges, each with a peak")
@@ -201,7 +219,12 @@ def line_error_pct(charges, peaks):
     line = slope_ * charges + offset
     if np.any(line <= 0):
         raise MeasureError("the fitted line is not positive at every charge")
-    return float(np.max(np.abs(peaks - line) / line) * 100.0)
+    return (peaks - line) / line * 100.0
+
+
+def line_error_pct(charges, peaks):
+    """Largest deviation from a least-squares line with offset, relative to the line."""
+    return float(np.max(np.abs(line_deviation_pct(charges, peaks))))
 
 
 # ------------------------------------------------------------------------------
@@ -349,12 +372,10 @@ def bench_stability(folder):
     table = read_table(path)
     frequency = column(table, "frequency", path)
 
-    def phasor(name):
-        return column(table, name + ".re", path) + 1j * column(table, name + ".im", path)
-
     injected = 1.0
-    forward_current = -phasor("i_probe_current")
-    gain = loop_gain(phasor("v_return_voltage"), phasor("v_forward_voltage"), injected - forward_current, forward_current)
+    forward_current = -phasor(table, "i_probe_current", path)
+    gain = loop_gain(phasor(table, "v_return_voltage", path), phasor(table, "v_forward_voltage", path),
+                     injected - forward_current, forward_current)
     return {"phase_margin_deg": phase_margin_deg(frequency, gain), "low_frequency_gain_db": 20 * math.log10(abs(gain[0]))}
 
 
@@ -591,6 +612,22 @@ BENCHES.update({
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def parse_figures(text, source):
+    """The `name = value` lines of a printout; any such value that is not a finite number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{source}: unparsed figure '{line.strip()}'") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{source}: figure {match.group(1)} is not finite")
+            figures[match.group(1)] = value
+    return figures
 
 
 def main(argv=None):

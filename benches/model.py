@@ -92,17 +92,13 @@ def simulate(deck, folder, header, netlist, params=None):
 # Fits
 # ------------------------------------------------------------------------------
 
-def phasor(table, name, path):
-    return measure.column(table, name + ".re", path) + 1j * measure.column(table, name + ".im", path)
-
-
 def fit_blocks(folder):
     loops, stages = [], None
     for index in range(len(CDETS)):
         path = Path(folder, f"model_ac{index}.dat")
         table = measure.read_table(path)
         frequency = measure.column(table, "frequency", path)
-        tia, follower, out = (phasor(table, node, path) for node in ("tia_out", "fol_out", "out"))
+        tia, follower, out = (measure.phasor(table, node, path) for node in ("tia_out", "fol_out", "out"))
         loops.append(fit.two_pole(frequency, tia))
         if index == MAIN:
             stages = (frequency, follower / tia, -out / follower)
@@ -147,17 +143,10 @@ def write_params(folder, params):
 # ------------------------------------------------------------------------------
 
 def figures_of(text, log):
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unparsed figure '{line.strip()}', see {log}") from None
-            if not np.isfinite(value):
-                raise BenchError(f"figure {match.group(1)} is not finite, see {log}")
-            figures[match.group(1)] = value
+    try:
+        figures = measure.parse_figures(text, log)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
     if not figures:
         raise BenchError(f"the model printed no figure, see {log}")
     return figures
@@ -174,19 +163,10 @@ def model(folder, job, names, extra=()):
 
 
 def read_rows(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != list(names):
-        raise BenchError(f"{path}: header is not {' '.join(names)}")
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise BenchError(f"{path}: unparsed value ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path}: rows are ragged or not finite")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+        return dict(zip(names, measure.named_columns(path, names)))
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -203,8 +183,8 @@ def peak_error_pct(reference, modelled):
 def bench(folder, header, netlist):
     for deck in ("model_loop.sp", "model_reference.sp"):
         simulate(deck, folder, header, netlist)
-    levels = {name: measure.read_number(folder, "model_levels", name) for name in ("tia_out",)}
-    simulate("model_stages.sp", folder, header, netlist, {"tia_level": levels["tia_out"]})
+    tia_level = measure.read_number(folder, "model_levels", "tia_out")
+    simulate("model_stages.sp", folder, header, netlist, {"tia_level": tia_level})
 
     # parameters
     params, quality = fit_blocks(folder)
@@ -226,7 +206,7 @@ def bench(folder, header, netlist):
     peaks = [f"peak{index}_mv" for index in range(len(CDETS))]
     printed = model(folder, "all", peaks + ["events"], ["+charges=model_charges.txt"])
     if printed["events"] != len(charges):
-        raise BenchError(f"the model ran {printed.get('events')} of {len(charges)} events")
+        raise BenchError(f"the model ran {printed['events']:g} of {len(charges)} events")
 
     # agreement with the transistors
     reference = [measure.single_pulse(folder, f"reference{index}")[3] * 1e3 for index in range(len(CDETS))]

@@ -154,14 +154,10 @@ def pulse_charge_fc(folder):
 
 def line_deviation_pct(charges, peaks, source="peaks"):
     """Signed deviation of each peak from a least-squares line with offset, relative to the line."""
-    charges, peaks = np.asarray(charges, float), np.asarray(peaks, float)
     try:
-        measure.line_error_pct(charges, peaks)
+        return measure.line_deviation_pct(charges, peaks)
     except measure.MeasureError as error:
         raise named(error, source) from None
-    slope, offset = np.polyfit(charges, peaks, 1)
-    line = slope * charges + offset
-    return (peaks - line) / line * 100.0
 
 
 def linearity_points(folder, count=4):
@@ -188,17 +184,10 @@ SMALLEST_EVENT_SET = 1000
 
 def read_columns(path, names):
     """Columns of a whitespace table whose header must be exactly `names`."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    first = path.read_text().split("\n", 1)[0].split()
-    if tuple(first) != tuple(names):
-        raise RunError(f"{path}: header is not '{' '.join(names)}'")
     try:
-        table = measure.read_table(path)
+        return measure.named_columns(path, names)
     except measure.MeasureError as error:
         raise RunError(str(error)) from None
-    return [table[name] for name in names]
 
 
 def read_model_pulses(folder):
@@ -235,14 +224,10 @@ def read_printed(folder, names):
     path = Path(folder, "command.log")
     if not path.is_file():
         raise RunError(f"{path}: no such file")
-    printed = {}
-    for line in path.read_text().splitlines():
-        words = line.split(" = ")
-        if len(words) == 2 and re.fullmatch(r"\w+", words[0]):
-            try:
-                printed[words[0]] = float(words[1])
-            except ValueError:
-                raise RunError(f"{path}: unparsed value in '{line}'") from None
+    try:
+        printed = measure.parse_figures(path.read_text(), path)
+    except measure.MeasureError as error:
+        raise RunError(str(error)) from None
     missing = [name for name in names if name not in printed]
     if missing:
         raise RunError(f"{path}: no {', '.join(missing)}")

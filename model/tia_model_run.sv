@@ -132,7 +132,6 @@ module tia_model_run;
     $fdisplay(fd, "charge_fc clean_ps noisy_ps");
     events = 0;
     while ($fscanf(source, "%f", charge) == 1) begin
-      for (int k = 0; k < EVENT_SAMPLES; k++) noisy.trace[k] = 0.0;
       pulse(charge, CDET_MAIN, EVENT_SAMPLES, 1, gate_peak, out_peak);
       clean_time = clean.crossing(EVENT_SAMPLES, FRACTION, -1.0);
       noisy_time = noisy.crossing(EVENT_SAMPLES, FRACTION, -1.0);
