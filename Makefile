@@ -8,7 +8,7 @@ PYTHON      ?= python3
 PYTHON_EXE  ?= python3
 SIGNOFF_OUT ?= build/signoff
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT      := build/gds/tia_core.gds
+LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
@@ -31,22 +31,22 @@ $(filter-out pulse,$(BENCHES)): layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, from its Magic script
-layout: $(LAYOUT)
+# drawn blocks, each from its Magic script
+layout: $(LAYOUTS)
 
 # Magic exits 0 even when the script stops on an error, so the GDS is
 # removed first and must exist afterwards.
-$(LAYOUT): layout/tia_core.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl </dev/null >$(@:.gds=.log) 2>&1 || true
+	rm -f $@ $(@:.gds=.paths)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@:.gds=.log) 2>&1 || true
 	@test -s $@ || { tail -20 $(@:.gds=.log); echo "layout: no $@"; exit 1; }
 
 # layout plot for the documents
 plot: doc/tia_core_layout.png
 
-doc/tia_core_layout.png: $(LAYOUT) doc/plot_layout.py
-	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT) $@
+doc/tia_core_layout.png: build/gds/tia_core.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $< $@
 
 # datasheet plots and tables from the sign-off runs and the gain map
 # Both scripts run even when one fails, so that every missing run is named.
