@@ -13,7 +13,7 @@ LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout plot plots crossings overload code-change gain-map clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map clean
 
 all: check
 
@@ -42,6 +42,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@:.gds=.log) 2>&1 || true
 	@test -s $@ || { tail -20 $(@:.gds=.log); echo "layout: no $@"; exit 1; }
 
+# main current paths of every drawn block against the kit's ratings
+current-paths: layout
+	$(PYTHON) layout/current_paths.py $(LAYOUTS)
+
 # layout plot for the documents
 plot: doc/tia_core_layout.png
 
@@ -64,7 +68,7 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test current-paths signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
