@@ -29,6 +29,7 @@ MAIN = 1                     # index of 1.8 pF
 STAGE_TOP = 1e9              # Hz, top of the stage fits, above the loop's poles
 NOISE_BAND = (1e6, 5e9)      # Hz, the jitter row's band
 CURVATURE_CHARGES = (3, 10, 20, 40)   # fC, where the stages' curvatures are fitted
+CROSSING_FRACTION = 0.3      # share of the peak where the timing rows compare the edges
 
 # Landau charge set of the timing run
 EVENTS = 1000
@@ -55,17 +56,23 @@ def body(path):
 
 
 def compose(deck, header, netlist, params=None):
-    """The run deck: models and cells from signoff, then the channel's wiring,
-    the bench fixture and the deck itself."""
+    """The run deck: the channel's wiring, the bench fixture and the deck
+    itself, then the models, corner and cells from signoff.
+
+    The header comes after every line of the deck's own, because a later
+    .param wins in ngspice, so a deck's default supply never overrides the
+    corner's.
+    """
     own = body(ROOT / "benches" / deck)
-    lines = [own[0], f".include {header}", f".include {netlist}"]
-    lines += body(ROOT / "cells" / "tia_channel.spice")
-    lines += body(ROOT / "benches" / "fixture.spice")
     control = next((index for index, line in enumerate(own) if line.strip().lower() == ".control"), None)
     if control is None:
         raise BenchError(f"{deck}: no .control section")
+    lines = [own[0]]
+    lines += body(ROOT / "cells" / "tia_channel.spice")
+    lines += body(ROOT / "benches" / "fixture.spice")
     lines += own[1:control]
     lines += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
+    lines += [f".include {header}", f".include {netlist}"]
     lines += own[control:]
     return "\n".join(lines) + "\n"
 
@@ -173,6 +180,38 @@ def read_rows(path, names):
 # Bench
 # ------------------------------------------------------------------------------
 
+def edges(time, value, base, size, start, peak_time):
+    """30% crossing time from the sensor's start and 10-90% rise of a pulse (s)."""
+    crossing = measure.level_time(time, value, base, size, CROSSING_FRACTION, start, peak_time, measure.NEGATIVE)
+    rise = measure.rise_time(time, value, base, size, start, peak_time, measure.NEGATIVE)
+    return crossing - start, rise
+
+
+def model_edges(path, count):
+    """Edges of the model's pulses, whose sensor starts at time zero from a zero baseline."""
+    names = ["time_ns"] + [f"out{index}_mv" for index in range(count)]
+    columns = read_rows(path, names)
+    time = columns["time_ns"] * 1e-9
+    found = []
+    for name in names[1:]:
+        value = columns[name] * 1e-3
+        size, when = measure.excursion(time, value, 0.0, time[0], time[-1], measure.NEGATIVE)
+        if size < measure.SMALLEST_PULSE:
+            raise BenchError(f"{path}: {name} holds no pulse")
+        found.append(edges(time, value, 0.0, size, time[0], when))
+    return found
+
+
+def timing_errors(reference, modelled):
+    """Largest crossing difference (s) and largest rise difference (% of the
+    transistor rise) over the capacitances, from (crossing, rise) pairs."""
+    if len(reference) != len(modelled) or not reference:
+        raise BenchError("timing error: needs one model edge for each transistor edge")
+    crossing = max(abs(mod[0] - ref[0]) for ref, mod in zip(reference, modelled))
+    rise = max(measure.change_pct(ref[1], mod[1]) for ref, mod in zip(reference, modelled))
+    return crossing, rise
+
+
 def peak_error_pct(reference, modelled):
     """Largest peak difference over the capacitances, share of the transistor peak."""
     if len(reference) != len(modelled) or not reference:
@@ -209,13 +248,23 @@ def bench(folder, header, netlist):
         raise BenchError(f"the model ran {printed['events']:g} of {len(charges)} events")
 
     # agreement with the transistors
-    reference = [measure.single_pulse(folder, f"reference{index}")[3] * 1e3 for index in range(len(CDETS))]
+    pulses = [measure.single_pulse(folder, f"reference{index}") for index in range(len(CDETS))]
+    reference = [pulse[3] * 1e3 for pulse in pulses]
     modelled = [printed[name] for name in peaks]
+    reference_edges = [edges(*pulse[:4], measure.PULSE_START, pulse[4]) for pulse in pulses]
+    modelled_edges = model_edges(Path(folder, "model_pulses.dat"), len(CDETS))
     figures = {}
     for index in range(len(CDETS)):
         figures[f"reference_peak{index}_mv"] = reference[index]
         figures[f"model_peak{index}_mv"] = modelled[index]
+        figures[f"reference_crossing{index}_ps"] = reference_edges[index][0] * 1e12
+        figures[f"model_crossing{index}_ps"] = modelled_edges[index][0] * 1e12
+        figures[f"reference_rise{index}_ps"] = reference_edges[index][1] * 1e12
+        figures[f"model_rise{index}_ps"] = modelled_edges[index][1] * 1e12
     figures["peak_error_pct"] = peak_error_pct(reference, modelled)
+    crossing, rise = timing_errors(reference_edges, modelled_edges)
+    figures["crossing_error_ps"] = crossing * 1e12
+    figures["rise_error_pct"] = rise
 
     # sweep and timing run
     sweep = read_rows(Path(folder, "model_sweep.dat"), ("charge_fc", "peak_mv", "crossing_ps"))
@@ -239,7 +288,9 @@ def bench(folder, header, netlist):
         "gain_stage_pole_mhz": 1e-6 / (2 * np.pi * params["gain_tau"]),
         "gain_stage_misfit_pct": 100 * quality["gain"]["misfit"],
         "gain_stage_curvature_per_v": params["curvature"],
+        "gain_stage_curvature_misfit_pct": 100 * stage["misfit"],
         "follower_curvature_per_v": params["fol_curvature"],
+        "follower_curvature_misfit_pct": 100 * follower_stage["misfit"],
         "gate_swing_40fc_mv": swing * 1e3,
         "noise_mv": quality["noise"]["band_rms"] * 1e3,
         "noise_corner_mhz": quality["noise"]["corner_hz"] * 1e-6,

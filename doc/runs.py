@@ -240,14 +240,18 @@ def time_walk_ps(charge, crossing):
 
 
 def jitter_bins(charge, clean, noisy, count=10):
-    """Mean charge and RMS of noisy minus clean crossing in bins of equal event count."""
+    """Mean charge and jitter in bins of equal event count.
+
+    The jitter of a bin is the standard deviation of the noise's shift of each
+    crossing about its mean, as in the model bench's cfd_jitter_ps.
+    """
     order = np.argsort(charge)
     centres, jitter = [], []
     for chunk in np.array_split(order, count):
         if len(chunk) < 2:
             raise RunError(f"{len(charge)} events are too few for {count} charge bins")
         centres.append(float(np.mean(charge[chunk])))
-        jitter.append(float(np.sqrt(np.mean((noisy[chunk] - clean[chunk]) ** 2))))
+        jitter.append(float(np.std(noisy[chunk] - clean[chunk])))
     return np.array(centres), np.array(jitter)
 
 

@@ -20,6 +20,7 @@ class FitError(Exception):
 TWO_POLE_TOLERANCE = 0.05    # largest misfit in the band, share of the DC value
 LINE_TOLERANCE = 0.05        # pole pair against its line in Cdet
 STAGE_TOLERANCE = 0.05       # stage transfer against its one-pole form
+CURVATURE_TOLERANCE = 0.05   # quadratic against the DC transfer, share of the transfer
 FLAT_PHASE = 0.02            # rad, a DC value must be real to this
 
 
@@ -168,11 +169,26 @@ def curvature(swing, transfer, points):
         raise FitError("curvature: the transfer must have two or more rising swings")
     if len(points) < 2 or np.any(points <= 0) or points.max() > swing[-1] or points.min() < swing[0]:
         raise FitError("curvature: the points must be positive and inside the transfer")
-    values = np.interp(points, swing, transfer) - np.interp(0.0, swing, transfer)
+    rest = np.interp(0.0, swing, transfer)
+    values = np.interp(points, swing, transfer) - rest
     linear, square = _solve([points, points ** 2], values)
     if linear == 0:
         raise FitError("curvature: the transfer has no slope")
-    return {"slope": float(linear), "curvature": float(square / linear)}
+    curvature = square / linear
+
+    # The quadratic must hold over the whole swing that it stands for, and
+    # must not fold back inside it.
+    used = (swing >= points.min()) & (swing <= points.max())
+    x = swing[used]
+    actual = transfer[used] - rest
+    if np.any(actual == 0):
+        raise FitError("curvature: the transfer is flat inside the swing")
+    misfit = float(np.max(np.abs(linear * (x + curvature * x ** 2) - actual) / np.abs(actual)))
+    if misfit > CURVATURE_TOLERANCE:
+        raise FitError(f"curvature: misfit {misfit:.1%} of the transfer over the swing")
+    if curvature != 0 and 0 < -1 / (2 * curvature) < points.max():
+        raise FitError("curvature: the quadratic turns back inside the swing")
+    return {"slope": float(linear), "curvature": float(curvature), "misfit": misfit}
 
 
 # ------------------------------------------------------------------------------

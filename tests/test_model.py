@@ -128,6 +128,44 @@ def test_curvature_keeps_its_sign():
     assert expanding["slope"] == pytest.approx(2.1, rel=0.01)
 
 
+def test_curvature_misfit_of_an_exact_quadratic_is_small():
+    swing = np.linspace(0, 0.3, 301)
+    points = [0.0116, 0.0385, 0.077, 0.154]
+    result = fit.curvature(swing, 2.1 * (swing + 0.08 * swing ** 2), points)
+    assert result["misfit"] < 1e-3
+
+
+@pytest.mark.parametrize("where", ["small swing", "large swing"])
+def test_curvature_misfit_beyond_the_bound_fails_at_either_end(where):
+    swing = np.linspace(0, 0.3, 3001)
+    points = [0.0116, 0.0385, 0.077, 0.154]
+    if where == "small swing":
+        # gain 12% low below 20 mV, a step that no quadratic follows
+        transfer = np.where(swing < 0.02, 1.85 * swing, 2.1 * swing - 0.005)
+    else:
+        # hard clipping above 120 mV
+        transfer = 2.1 * np.minimum(swing, 0.12)
+    with pytest.raises(fit.FitError, match="misfit"):
+        fit.curvature(swing, transfer, points)
+
+
+def test_curvature_within_the_bound_passes_just_below_it():
+    swing = np.linspace(0, 0.3, 3001)
+    points = [0.0116, 0.0385, 0.077, 0.154]
+    transfer = 2.1 * (swing + 0.08 * swing ** 2) * (1 + 0.02 * np.sin(swing / 0.154 * 6))
+    assert fit.curvature(swing, transfer, points)["misfit"] < fit.CURVATURE_TOLERANCE
+
+
+def test_curvature_turning_back_inside_the_swing_fails():
+    swing = np.linspace(0, 0.3, 3001)
+    points = [0.0116, 0.0385, 0.077, 0.154]
+    # a compression whose quadratic has its vertex near 0.1 V, with the
+    # transfer itself following that quadratic
+    transfer = 2.1 * (swing - 5.0 * swing ** 2)
+    with pytest.raises(fit.FitError):
+        fit.curvature(swing, transfer, points)
+
+
 def test_curvature_rejects_points_outside_the_transfer():
     swing = np.linspace(0, 0.1, 101)
     with pytest.raises(fit.FitError):
@@ -236,6 +274,64 @@ def test_peak_error_rejects_unpaired_peaks():
         model.peak_error_pct([80.0, 70.0], [81.0])
 
 
+def triangle(start, rise, fall, size, base=0.0, step=1e-12, stop=30e-9):
+    """A negative-going triangle from `start`, sampled every `step`."""
+    time = np.arange(0.0, stop, step)
+    shape = np.interp(time, [start, start + rise, start + rise + fall], [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    return time, base - size * shape
+
+
+def test_edges_of_a_known_triangle():
+    time, value = triangle(20e-9, 1e-9, 2e-9, 0.08, base=1.2)
+    crossing, rise = model.edges(time, value, 1.2, 0.08, 20e-9, 21e-9)
+    assert crossing == pytest.approx(0.3e-9, abs=2e-12)
+    assert rise == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_model_edges_read_the_pulse_table(tmp_path):
+    rows = ["time_ns out0_mv out1_mv out2_mv"]
+    time, first = triangle(0.0, 0.5e-9, 1e-9, 0.08, step=10e-12)
+    second = triangle(0.0, 1.0e-9, 1e-9, 0.07, step=10e-12)[1]
+    third = triangle(0.0, 2.0e-9, 1e-9, 0.06, step=10e-12)[1]
+    for values in zip(time * 1e9, first * 1e3, second * 1e3, third * 1e3):
+        rows.append(" ".join(f"{value:.6g}" for value in values))
+    path = tmp_path / "model_pulses.dat"
+    path.write_text("\n".join(rows) + "\n")
+    found = model.model_edges(path, 3)
+    assert [edge[0] for edge in found] == pytest.approx([0.15e-9, 0.3e-9, 0.6e-9], abs=2e-12)
+    assert [edge[1] for edge in found] == pytest.approx([0.4e-9, 0.8e-9, 1.6e-9], abs=2e-12)
+
+
+def test_model_edges_fail_on_a_missing_or_flat_table(tmp_path):
+    path = tmp_path / "model_pulses.dat"
+    with pytest.raises(model.BenchError):
+        model.model_edges(path, 3)
+    path.write_text("time_ns out0_mv out1_mv out2_mv\n0 0 0 0\n0.01 0 0 0\n0.02 0 0 0\n")
+    with pytest.raises(model.BenchError):
+        model.model_edges(path, 3)
+    path.write_text("time_ns out0_mv out1_mv\n0 0 0\n0.01 -1 -1\n")
+    with pytest.raises(model.BenchError):
+        model.model_edges(path, 3)
+
+
+def test_timing_errors_pick_the_worst_in_either_order():
+    reference = [(600e-12, 500e-12), (650e-12, 550e-12), (700e-12, 600e-12)]
+    modelled = [(630e-12, 505e-12), (645e-12, 550e-12), (690e-12, 660e-12)]
+    crossing, rise = model.timing_errors(reference, modelled)
+    assert crossing == pytest.approx(30e-12)
+    assert rise == pytest.approx(10.0)
+    crossing, rise = model.timing_errors(reference[::-1], modelled[::-1])
+    assert crossing == pytest.approx(30e-12)
+    assert rise == pytest.approx(10.0)
+    # an early model counts as much as a late one
+    assert model.timing_errors([(600e-12, 500e-12)], [(570e-12, 450e-12)]) == pytest.approx((30e-12, 10.0))
+
+
+def test_timing_errors_reject_unpaired_edges():
+    with pytest.raises(model.BenchError):
+        model.timing_errors([(600e-12, 500e-12)], [])
+
+
 def test_read_rows_fails_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(model.BenchError):
         model.read_rows(tmp_path / "model_sweep.dat", ("charge_fc", "peak_mv", "crossing_ps"))
@@ -253,13 +349,60 @@ def test_bench_without_signoff_environment_fails(monkeypatch):
     assert model.main() == 1
 
 
-def test_composed_deck_takes_models_cells_and_parameters_first():
+def test_composed_deck_takes_models_corner_and_cells_last():
     deck = model.compose("model_stages.sp", "/run/header.spice", "/run/cells.spice", {"tia_level": 0.75})
     lines = deck.splitlines()
     assert lines[0] == "Caspar-TIA model stage runs"
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    header = lines.index(".include /run/header.spice")
+    assert lines[header + 1] == ".include /run/cells.spice"
     assert not any(line.startswith(".include ../") or line == ".include fixture.spice" for line in lines)
-    assert lines.index(".param tia_level=0.75") < lines.index(".control")
+    assert lines.index(".param tia_level=0.75") < header < lines.index(".control")
+
+
+def corner_settings(header):
+    """Names that a signoff header sets: .param names, .temp and .option names."""
+    names = set()
+    for line in header.splitlines():
+        words = line.replace("=", " ").split()
+        if not words:
+            continue
+        if words[0].lower() == ".param":
+            names.add(words[1].lower())
+        elif words[0].lower() in (".temp", ".options", ".option"):
+            names.add(words[0].lower() if words[0].lower() == ".temp" else words[1].lower())
+    return names
+
+
+def sets(line, names):
+    """Whether a deck line sets one of the names."""
+    words = line.replace("=", " ").split()
+    if not words:
+        return False
+    keyword = words[0].lower()
+    if keyword == ".temp":
+        return ".temp" in names
+    if keyword in (".param", ".options", ".option", "alterparam", "set", "option"):
+        return any(word.lower() in names for word in words[1:])
+    return False
+
+
+@pytest.mark.parametrize("deck", ["model_loop.sp", "model_reference.sp", "model_stages.sp"])
+def test_no_composed_deck_sets_a_corner_parameter_after_the_header(deck):
+    # corner lines as signoff writes them at ss_cold (vddd from the lock's params)
+    header = CASES / "corner_header_ss_cold.spice"
+    names = corner_settings(header.read_text())
+    assert {"vdd", "vddd", ".temp", "seed"} <= names
+    lines = model.compose(deck, str(header), "/run/cells.spice", {"tia_level": 0.75}).splitlines()
+    after = lines[lines.index(f".include {header}") + 1:]
+    assert [line for line in after if sets(line, names)] == []
+
+
+def test_corner_parameter_after_the_header_is_found():
+    names = corner_settings((CASES / "corner_header_ss_cold.spice").read_text())
+    assert sets(".param vdd=1.8 cdet=1.8p", names)
+    assert sets(".param cdet=1.8p vddd=1.8", names)
+    assert sets(".temp 27", names)
+    assert not sets(".param cdet=1.8p gain_code=1", names)
 
 
 # ------------------------------------------------------------------------------
@@ -313,6 +456,36 @@ def run_model(folder, params, job="all", charges=(10e-15, 12e-15, 30e-15)):
     Path(folder, "charges.txt").write_text("".join(f"{charge!r}\n" for charge in charges))
     sources = [ROOT / "model" / "tia_model.sv", ROOT / "model" / "tia_model_run.sv"]
     return compile_and_run(folder, sources, ["+params=params.txt", f"+job={job}", "+charges=charges.txt"])
+
+
+# Model parameters and transistor edges at tt, typed from the model bench of a
+# sign-off run on the extracted core (crossing and rise at 0.5, 1.8, 3.8 pF).
+FITTED_TT = {
+    "rf": 4953.41, "b1_0": 4.37111e-10, "b1_c": 69.7809, "b2_0": 4.92873e-20, "b2_c": 4.97587e-08,
+    "fol_gain": 0.856369, "fol_tau": 4.01067e-11, "fol_curvature": -0.0191105, "gain": 2.14810,
+    "gain_tau": 1.25819e-10, "coupling_tau": 4.17140e-07, "curvature": 0.0740786,
+    "noise_rms": 0.00157829, "noise_tau": 2.76352e-10,
+}
+TRANSISTOR_EDGES_TT = [(580.00e-12, 534.22e-12), (643.19e-12, 591.84e-12), (700.37e-12, 656.79e-12)]
+CROSSING_BOUND = 20e-12   # s, the model_crossing row
+RISE_BOUND = 5.0          # %, the model_rise row
+
+
+def model_timing(folder, params):
+    result = run_model(folder, params, charges=(10e-15,))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return model.timing_errors(TRANSISTOR_EDGES_TT, model.model_edges(Path(folder, "model_pulses.dat"), 3))
+
+
+def test_fitted_model_meets_the_timing_rows(icarus, tmp_path):
+    crossing, rise = model_timing(tmp_path, FITTED_TT)
+    assert crossing < CROSSING_BOUND and rise < RISE_BOUND
+
+
+def test_doubled_b2_fails_the_crossing_bound(icarus, tmp_path):
+    doubled = dict(FITTED_TT, b2_0=2 * FITTED_TT["b2_0"], b2_c=2 * FITTED_TT["b2_c"])
+    crossing, rise = model_timing(tmp_path, doubled)
+    assert crossing > CROSSING_BOUND
 
 
 def sweep_error(folder):

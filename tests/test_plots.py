@@ -10,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "model"))
 import characteristics  # noqa: E402
+import fit  # noqa: E402
 import runs  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -254,6 +256,17 @@ def test_jitter_of_known_spread():
     centres, jitter = runs.jitter_bins(charge, clean, clean + spread, count=10)
     assert centres == pytest.approx(np.arange(1.0, 11.0))
     assert jitter == pytest.approx(30.0 / np.arange(1.0, 11.0))
+
+
+def test_jitter_bins_leave_out_a_mean_shift_as_cfd_jitter_does():
+    charge = np.repeat(np.arange(1.0, 11.0), 100)
+    clean = np.full(charge.size, 600.0)
+    spread = np.where(np.arange(charge.size) % 2, 1.0, -1.0) * 30.0 / charge
+    noisy = clean + 7.0 + spread
+    centres, jitter = runs.jitter_bins(charge, clean, noisy, count=10)
+    assert jitter == pytest.approx(30.0 / np.arange(1.0, 11.0))
+    one_bin = runs.jitter_bins(charge[:100], clean[:100], noisy[:100], count=1)[1][0]
+    assert one_bin == pytest.approx(fit.walk_and_jitter(clean[:100], noisy[:100])[1])
 
 
 def test_line_deviation_sign_and_size():
