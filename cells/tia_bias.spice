@@ -55,7 +55,9 @@ xrvcp2             vcp2        vgp    vss                     sky130_fd_pr__res_
 
 * 3.94/0.5 at 45 uA is 1:40 of the 157.5 um load (1.8 mA), trimmed for 1.80 mA
 xmload_diode       load_drain  vbp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=0.5  w=3.94  nf=1  ad=1.143  as=1.143  pd=8.46   ps=8.46
-* lvt 2/1 with gate at vss and body on its source, Vsg near 0.75 V at 5 uA
+* lvt 2/1 with gate at vss and body on its source, Vsg near 0.75 V at 5 uA.
+* Saturated at tt and ss_cold, but in triode at ff_hot (Vsd 0.13 V against a
+* Vdsat of 0.46 V), where it still holds the core current within 1%.
 xmload_shift       vbp         vss    load_drain  load_drain  sky130_fd_pr__pfet_01v8_lvt l=1    w=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 * 40 uA sink, two units
 xmload_sink_cas    load_drain  iref   load_mid    vss         sky130_fd_pr__nfet_01v8     l=1    w=16    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16

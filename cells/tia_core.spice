@@ -25,7 +25,9 @@ xm3   tia_out  vbp      vdd      vdd  sky130_fd_pr__pfet_01v8
 * A switch gate has only 0.9 V over in at ss, 1.7 V and -30 C, so its
 * resistance there is set by width. The 5 kohm switch is 180 um for 94 ohm (2%).
 * The other two stay small, because a disabled switch's capacitance reaches
-* tia_out through its leg and slows the loop like a larger Cf.
+* tia_out through its leg and slows the loop like a larger Cf. At ss_cold their
+* gate overdrive is near zero, so they are 1.06 and 2.11 kohm there, 7% of
+* their legs.
 
 * 5 kohm leg
 xs0   in       g0       leg0     vss  sky130_fd_pr__nfet_01v8

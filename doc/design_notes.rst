@@ -65,8 +65,11 @@ fingers, which gives 94 ohm at ss_cold. The 15 and 30 kohm switches were
 widened in the same ratio in one scratch run (60 and 32 um), and the charge gain
 at ff_hot fell from 6.85 to 6.50 mV/fC, because a disabled switch's drain and
 source capacitance reaches ``tia_out`` through the long leg and acts like a
-larger Cf. They were kept at 15 and 8 um, where they are about 5.5% of their
-legs at ss_cold. Those legs are not the timing setting.
+larger Cf. They were kept at 15 and 8 um. At ss_cold their gate sits 0.90 V
+above ``in`` against a threshold of 0.90 to 0.91 V, so they are 1.06 and
+2.11 kohm there, 7.0% of their legs (scratch operating point on code 7, the
+schematic). An earlier version of this note gave 5.5%. Those legs are not the
+timing setting.
 
 2.4 Peak change without room for the layout
 -------------------------------------------
@@ -169,8 +172,11 @@ not fit at ss and 1.7 V, and an all-lvt stack kept only 33 mV of margin at
 ff_hot. The mirror devices are standard-Vt with lvt cascodes. ``vbp`` falls to
 0.24 V at ss_cold, which leaves no room for a cascoded sink on the diode, so
 the sink enters at the diode drain and an lvt level shift holds that drain near
-``tia_out``. The core current holds between 1.79 and 1.81 mA over tt at 1.7 and
-1.9 V, ss_cold and ff_hot (scratch operating points).
+``tia_out``. The level shift is saturated at tt and ss_cold, but at ff_hot it
+runs in triode (Vsd 0.13 V against a Vdsat of 0.46 V, scratch operating point
+on the schematic), where it still works as a level shift. The core current
+holds between 1.79 and 1.81 mA over tt at 1.7 and 1.9 V, ss_cold and ff_hot
+(scratch operating points).
 
 4 Gain stage
 ============
