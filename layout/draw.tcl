@@ -271,15 +271,16 @@ proc range {first last {step 1}} {
 # Via arrays
 # ------------------------------------------------------------------------------
 # Cuts on the kit's minimum pitch over a box, with the metal of both sides
-# grown for the directional overlaps.  The box must hold at least one cut.
+# grown for the directional overlaps.  The box must hold at least one cut,
+# with a micron's millionth allowed for rounding.
 set via_pitch {via1 0.32 via2 0.48 via3 0.52}
 
 proc via_array {type x1 y1 x2 y2} {
     global via_rule via_pitch
     set size [dict get $via_rule $type size]
     set step [dict get $via_pitch $type]
-    set nx [expr {int(floor((abs($x2 - $x1) - $size) / $step)) + 1}]
-    set ny [expr {int(floor((abs($y2 - $y1) - $size) / $step)) + 1}]
+    set nx [expr {int(floor((abs($x2 - $x1) - $size) / $step + 1e-6)) + 1}]
+    set ny [expr {int(floor((abs($y2 - $y1) - $size) / $step + 1e-6)) + 1}]
     if {$nx < 1 || $ny < 1} {
         error "via_array: $type does not fit in [expr {abs($x2 - $x1)}] by [expr {abs($y2 - $y1)}] um"
     }
