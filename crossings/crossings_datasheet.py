@@ -16,6 +16,9 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+from runs import RunError, netlist_sources, netlist_words  # noqa: E402
+
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
@@ -160,35 +163,11 @@ def condition_of(where):
 # ------------------------------------------------------------------------------
 
 def read_netlists(out):
-    """Each cell of the run as 'schematic' or 'extracted layout', from the run's netlists folder.
-
-    signoff writes CELL.schematic.spice for a cell simulated as its schematic
-    and CELL.spice for one simulated as its extracted layout.
-    """
-    folder = Path(out, "netlists")
-    if not folder.is_dir():
-        raise RecordError(f"{folder}: no netlists folder")
-    cells = {}
-    for path in sorted(folder.glob("*.spice")):
-        name = path.name.removesuffix(".spice")
-        if name.endswith(".schematic"):
-            cells[name.removesuffix(".schematic")] = "schematic"
-        else:
-            cells[name] = "extracted layout"
-    if not cells:
-        raise RecordError(f"{folder}: no netlist")
-    return cells
-
-
-def netlist_words(cells):
-    """A sentence part naming which cells ran as schematics and which as extracted layouts."""
-    parts = []
-    for kind in ("extracted layout", "schematic"):
-        names = [cell for cell, found in sorted(cells.items()) if found == kind]
-        if names:
-            plural = "s" if len(names) > 1 else ""
-            parts.append(f"the {kind}{plural} of {', '.join(names)}")
-    return " and ".join(parts)
+    """Each cell of the run as 'extracted' or 'schematic', from the run's netlists folder."""
+    try:
+        return netlist_sources(out)
+    except RunError as error:
+        raise RecordError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -277,8 +256,8 @@ def write(arguments):
     rows = [spec for spec in specs if any(value["row"] == spec["name"] for value in values)]
     out.append(
         "The rows of the specification that these benches measure are listed below with "
-        "the verdict that signoff printed over all crossings. The figures come from "
-        f"{netlist_words(netlists)}.")
+        "the verdict that signoff printed over all crossings. The figures come from runs "
+        f"with {netlist_words(netlists)}.")
     out.append("")
     summary = []
     for spec in rows:

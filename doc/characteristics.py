@@ -183,12 +183,12 @@ def condition_text(spec, summary, corners):
     return ", ".join(parts)
 
 
-def source_text(spec, kind, summary, core_source):
-    """Where a row's figures come from: model, extracted core, extracted or schematic."""
+def source_text(spec, kind, summary, run_source):
+    """Where a row's figures come from: model, extracted, schematic or both."""
     if spec["figure"].startswith("model."):
         return "model"
     if kind == "models":
-        return core_source
+        return run_source
     netlists = summary["netlists"] if summary else ["layout"]
     return " and ".join("extracted" if netlist == "layout" else netlist for netlist in netlists)
 
@@ -198,13 +198,13 @@ def characteristic_lines(limits_path, run):
     kind, corners, specs = load_limits(ROOT / limits_path)
     values_path = Path(run, "spec", "values.csv")
     values = runs.read_values(values_path)
-    core_source = runs.tia_core_source(run) if kind == "models" else None
+    run_source = runs.source_label(runs.netlist_sources(run)) if kind == "models" else None
 
     lines, missing = [], []
     for spec in specs:
         summary = summarize(spec, [entry for entry in values if entry["row"] == spec["name"]], corners, values_path)
         parameter = ROWS.get(spec["name"], (spec["name"],))[0]
-        source = source_text(spec, kind, summary, core_source)
+        source = source_text(spec, kind, summary, run_source)
         if summary is None:
             missing.append(spec["name"])
             cells = ["-", "not measured", "-"]
@@ -252,9 +252,9 @@ def write_characteristics(channel_run, core_run, output):
     for name, config, limits in CONFIGURATIONS:
         values = Path(runs_by_name[name], "spec", "values.csv")
         lines, missing, extra = characteristic_lines(limits, runs_by_name[name])
-        blocks = "all four blocks are simulated as schematics"
-        if name == "channel" and runs.tia_core_source(runs_by_name[name]) == "extracted core":
-            blocks = "tia_core is simulated as extracted from its layout and the other blocks as schematics"
+        blocks = None
+        if "{blocks}" in introductions[name]:
+            blocks = runs.netlist_words(runs.netlist_sources(runs_by_name[name])) + " are simulated"
         out.append(paragraph(introductions[name].format(config=config, values=values, blocks=blocks)))
         out.append("")
         out.append(table(HEADER, lines))
@@ -283,12 +283,12 @@ def write_gain_codes(gain_map, output):
     corners = list(runs.MODEL_CORNERS)
     codes = [code for code, _, _, _ in GAIN_CODES]
     gains = runs.read_gain_map(gain_map, corners, [GAIN_CDET], codes)
-    source = runs.tia_core_source(gain_map)
+    source = runs.netlist_words(runs.netlist_sources(gain_map))
     out = banner("gain_codes.rst", "charge gain of each gain code",
                  "doc/characteristics.py", [str(Path(gain_map, "spec", "values.csv"))])
     out.append(paragraph(
         f"The charge gain of each code at 10 fC on 1.8 pF is given below, from the gain map run in "
-        f"{gain_map} ({source}, the other blocks as schematics)."))
+        f"{gain_map}, with {source}."))
     out.append("")
     rows = [[bits, legs, number(resistance)] + [number(gains[corner, GAIN_CDET, code]) for corner in corners]
             for code, bits, legs, resistance in GAIN_CODES]
@@ -312,8 +312,8 @@ def write_model_figures(channel_run, output):
     header = ["Figure", "Unit"] + corners
     for introduction, rows in (
             (f"The model's agreement with the transistors and its timing run are given below, from the model "
-             f"bench of the sign-off run in {channel_run} ({runs.tia_core_source(channel_run)}, the other "
-             f"blocks as schematics).", MODEL_AGREEMENT),
+             f"bench of the sign-off run in {channel_run}, with "
+             f"{runs.netlist_words(runs.netlist_sources(channel_run))}.", MODEL_AGREEMENT),
             ("The parameters that the same runs fitted from the block runs are given below.", MODEL_PARAMETERS)):
         out.append(paragraph(introduction))
         out.append("")

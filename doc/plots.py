@@ -63,7 +63,7 @@ def picofarads(cdet):
 # ------------------------------------------------------------------------------
 
 def plot_pulse_cdet(gain_map, signoff, path):
-    source = runs.tia_core_source(gain_map)
+    source = runs.source_label(runs.netlist_sources(gain_map))
     traces = []
     for cdet in PULSE_CDET:
         folder = runs.run_folder(gain_map, "pulse", "tt", {"cdet": cdet, "gain_code": 1})
@@ -94,7 +94,7 @@ def plot_pulse_cdet(gain_map, signoff, path):
 
 
 def plot_gain_cdet(gain_map, corners, cdets, codes, path):
-    source = runs.tia_core_source(gain_map)
+    source = runs.source_label(runs.netlist_sources(gain_map))
     gains = runs.read_gain_map(gain_map, corners, cdets, codes)
     capacitance = [picofarads(cdet) for cdet in cdets]
 
@@ -116,7 +116,7 @@ def plot_gain_cdet(gain_map, corners, cdets, codes, path):
 
 
 def plot_linearity(signoff, path):
-    source = runs.tia_core_source(signoff)
+    source = runs.source_label(runs.netlist_sources(signoff))
     fig, axis = figure()
     for corner in runs.MODEL_CORNERS:
         colour = CORNER_COLOURS[corner]

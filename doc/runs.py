@@ -82,14 +82,42 @@ def read_values(path):
     return values
 
 
-def tia_core_source(out):
-    """'extracted core' or 'schematic', from the netlists that signoff kept for the run."""
+def netlist_sources(out):
+    """Each cell of a run as 'extracted' or 'schematic', from the netlists that
+    signoff kept for it: CELL.spice for an extracted layout, CELL.schematic.spice
+    for a schematic."""
     folder = Path(out, "netlists")
-    if Path(folder, "tia_core.spice").is_file():
-        return "extracted core"
-    if Path(folder, "tia_core.schematic.spice").is_file():
-        return "schematic"
-    raise RunError(f"{folder}: no netlist of tia_core")
+    if not folder.is_dir():
+        raise RunError(f"{folder}: no netlists folder")
+    cells = {}
+    for path in sorted(folder.glob("*.spice")):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            cells[name.removesuffix(".schematic")] = "schematic"
+        else:
+            cells[name] = "extracted"
+    if not cells:
+        raise RunError(f"{folder}: no netlist")
+    return cells
+
+
+def netlist_words(cells):
+    """A sentence part naming the cells simulated as extracted layouts and as schematics."""
+    parts = []
+    words = {"extracted": ("extracted from its layout", "extracted from their layouts"),
+             "schematic": ("as a schematic", "as schematics")}
+    for kind, (one, several) in words.items():
+        names = [cell for cell, found in sorted(cells.items()) if found == kind]
+        if names:
+            listed = ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+            parts.append(f"{listed} {several if len(names) > 1 else one}")
+    return " and ".join(parts)
+
+
+def source_label(cells):
+    """Short source of a run's figures for a table: extracted, schematic or mixed."""
+    kinds = set(cells.values())
+    return kinds.pop() if len(kinds) == 1 else "extracted and schematic"
 
 
 # ------------------------------------------------------------------------------

@@ -58,8 +58,8 @@ def test_datasheet_keeps_values_verdicts_and_failures(tmp_path):
     assert "missed on the schematic" in text
     assert "at least 6 mV/fC" in text
     assert "5.9" in text and "1.804" in text
-    assert "tia_core extracted layout" in text and "tia_bias schematic" in text
-    assert "the extracted layout of tia_core and the schematics of tia_bias, tia_follower, tia_gain" in " ".join(text.split())
+    assert "tia_core extracted" in text and "tia_bias schematic" in text
+    assert "runs with tia_core extracted from its layout and tia_bias, tia_follower and tia_gain as schematics" in " ".join(text.split())
     failures = text.split("5 Failed runs")[1]
     assert "quiescent" in failures and "not at rest" in failures
 

@@ -148,7 +148,7 @@ def test_rows_without_values_are_not_measured(tmp_path):
     assert by_parameter["Model peak error"][-1] == "model"
     gain = by_parameter["Charge gain"]
     assert gain[2:5] == ["7.32", "8.08", "8.88"]
-    assert gain[-1] == "extracted core"
+    assert gain[-1] == "extracted"
     overshoot = by_parameter["Overshoot after the pulse"]
     assert overshoot[2:5] == ["0.277", "3.56", "4.96"]
     assert "highest of 2 points" in overshoot[1]
@@ -159,6 +159,26 @@ def test_schematic_core_is_named(tmp_path):
     lines, _, _ = characteristics.characteristic_lines("signoff/caspar_tia.limits.toml",
                                                        channel_run(tmp_path, "tia_core.schematic.spice"))
     assert lines[0][-1] == "schematic"
+
+
+def test_mixed_run_is_named_with_each_cell(tmp_path):
+    folder = channel_run(tmp_path, "tia_core.spice")
+    for name in ("tia_bias.spice", "tia_follower.spice", "tia_gain.schematic.spice"):
+        (folder / "netlists" / name).write_text("* cell\n")
+    cells = runs.netlist_sources(folder)
+    assert runs.source_label(cells) == "extracted and schematic"
+    assert runs.netlist_words(cells) == ("tia_bias, tia_core and tia_follower extracted from their layouts "
+                                         "and tia_gain as a schematic")
+    lines, _, _ = characteristics.characteristic_lines("signoff/caspar_tia.limits.toml", folder)
+    assert lines[0][-1] == "extracted and schematic"
+
+
+def test_run_without_netlists_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="no netlists folder"):
+        runs.netlist_sources(tmp_path)
+    (tmp_path / "netlists").mkdir()
+    with pytest.raises(runs.RunError, match="no netlist"):
+        runs.netlist_sources(tmp_path)
 
 
 def test_characteristics_name_the_run(tmp_path):
