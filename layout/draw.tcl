@@ -20,6 +20,12 @@ set unit_pad     {0.655 -0.055 2.05}
 set capm_inset   0.2
 set capm_space   1.34
 
+# Own gate contact row (see gate_row), from the diffusion edge: start of its
+# local interconnect, that interconnect's length, and the guard ring's centre.
+set row_start    0.19
+set row_li       0.35
+set row_ring     1.045
+
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
@@ -214,12 +220,16 @@ proc ring {name} {
                  [expr {[get $name x2] - $ring_inset}] [expr {[get $name y2] - $ring_inset}]]
 }
 
-# metal2 strap across the listed stripes, with a via1 on each
-proc strap {name stripes y width} {
+# metal2 strap across the listed stripes, with a column of via1 cuts on each
+proc strap {name stripes y width {rows 1}} {
+    global via_pitch
+    set step [dict get $via_pitch via1]
     set xs {}
     foreach j $stripes {
         lappend xs [sx $name $j]
-        via via1 [sx $name $j] $y
+        for {set r 0} {$r < $rows} {incr r} {
+            via via1 [sx $name $j] [expr {$y + ($r - ($rows - 1) / 2.0) * $step}]
+        }
     }
     wire m2 $width [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
 }
@@ -242,7 +252,7 @@ proc gate_strap {name gates side {grow 0.2}} {
 # drain says and odd ones as source says, in percent of the finger from the
 # bottom (+), from the top (-) or about the middle.  Nets then never run side
 # by side in metal1 along a finger, and tia_out keeps short stubs.
-proc fingers {name kind entry extra drain source} {
+proc fingers {name kind entry extra drain source {options {}}} {
     global size finger kind_of pad_hw cover gate_length pad_width
     set w [dict get $size $entry w]
     set l [dict get $size $entry l]
@@ -250,13 +260,36 @@ proc fingers {name kind entry extra drain source} {
     set total [expr {$nf + $extra}]
     set wf [expr {$w / double($nf)}]
     set cover($name) [list $drain $source]
-    set params [list w $wf l $l viagl 100 viagr 100 viadrn $drain viasrc $source]
+    set params [concat [list w $wf l $l viagl 100 viagr 100 viadrn $drain viasrc $source] $options]
     set dx [pitch $kind $params nf]
     set finger($name) [list $total $wf $dx]
     set kind_of($name) [string range $kind 14 17]
     set gate_length($name) $l
     set pad_hw($name) [expr {max($pad_width / 2.0, ($l - 0.04) / 2.0)}]
     device $name $kind [concat $params [list nf $total]]
+}
+
+# Full row of own gate contacts at one end (side 1 top, -1 below), for a
+# device generated with topc 0 and botc 0.  Its pad is 0.05 um of poly over
+# the contact across the gate and 0.08 um along it (licon.8 and licon.8a), so
+# pads on a 0.48 um finger pitch keep the 0.21 um poly spacing that the kit's
+# square pads miss below both_ends.  Each pad has its own local interconnect
+# along the gate, 0.17 um clear of the stripes'.  Returns the contact row.
+proc gate_row {name side gates} {
+    global finger gate_length row_start row_li
+    lassign $finger($name) nf wf dx
+    set edge [expr {[get $name cy] + $side * $wf / 2.0}]
+    set y [expr {$edge + $side * ($row_start + $row_li / 2.0)}]
+    set h [expr {$gate_length($name) / 2.0}]
+    foreach k $gates {
+        set x [gx $name $k]
+        rect poly [expr {$x - $h}] [expr {$edge + $side * 0.1}] [expr {$x + $h}] $y
+        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+        rect li [expr {$x - 0.085}] [expr {$y - $row_li / 2.0}] [expr {$x + 0.085}] [expr {$y + $row_li / 2.0}]
+        rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    return $y
 }
 
 proc range {first last {step 1}} {
@@ -304,12 +337,12 @@ set current_paths {}
 
 proc section {name current layer x1 y1 x2 y2} {
     global current_paths
-    lappend current_paths [list wire $name $current $layer $x1 $y1 $x2 $y2]
+    lappend current_paths [concat wire $name $current $layer [lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
 }
 
 proc cuts {name current layer x1 y1 x2 y2} {
     global current_paths
-    lappend current_paths [list cuts $name $current $layer $x1 $y1 $x2 $y2]
+    lappend current_paths [concat cuts $name $current $layer [lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
 }
 
 # ------------------------------------------------------------------------------
