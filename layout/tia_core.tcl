@@ -56,7 +56,10 @@ foreach leg {0 1 2} k $leg_units {
     }
 }
 
-fingers m1 sky130_fd_pr__nfet_01v8 m1 2 -50 100
+# M1 gets its own gate contact rows at both ends (gate_row).
+set own_rows [list min_allc 0 topc 0 botc 0 \
+    set_y_to_guard [expr {$row_ring - [dict get $sky130::ruleset gate_extension]}]]
+fingers m1 sky130_fd_pr__nfet_01v8 m1 2 -50 100 $own_rows
 fingers m2 sky130_fd_pr__nfet_01v8 m2 0 +40 20
 fingers m3 sky130_fd_pr__pfet_01v8 m3 0 -40 20
 foreach n {0 1 2} {
@@ -146,28 +149,25 @@ set cy1 [get m1 cy]
 lassign [ring m1] rx1 ry1 rx2 ry2
 set vss1_y [expr {$cy1 - $wf1 / 4.0}]
 set drain1_y [cover_y m1 0]
+set last [expr {$n1 - 1}]
+
 strap m1 [concat 0 [range 1 [expr {$n1 - 1}] 2] $n1] $vss1_y 1.2
 strap m1 [range 2 [expr {$n1 - 2}] 2] $drain1_y 0.6
 
-# dummy gates out to the guard ring
-set last [expr {$n1 - 1}]
-foreach side [gate_sides m1 0] {
-    lassign [pad_row m1 $side] near far
-    rect m1 $rx1 $near [expr {[gx m1 0] + $pad_hw(m1)}] $far
-}
-foreach side [gate_sides m1 $last] {
-    lassign [pad_row m1 $side] near far
-    rect m1 [expr {[gx m1 $last] - $pad_hw(m1)}] $near $rx2 $far
-}
-
-# gate straps above and below, joined at both ends by a metal2 frame
+# Gate contact rows at both ends.  The straps are 0.6 um of metal1 over the
+# 80 gates, joined at both ends by a metal2 frame, and the dummies' own pads
+# go to the guard ring.
 set frame_left [expr {$rx1 - 0.7}]
 set frame_right [expr {$rx2 + 0.7}]
 foreach side {1 -1} {
-    set gates [gates_on m1 $side 1 [expr {$n1 - 2}]]
-    set y [gate_strap m1 $gates $side]
+    set y [gate_row m1 $side [range 0 $last]]
     set gate_row($side) $y
-    foreach k [list [lindex $gates 0] [lindex $gates end]] x [list $frame_left $frame_right] {
+    set edge [expr {$cy1 + $side * $wf1 / 2.0}]
+    rect m1 [expr {[gx m1 1] - $pad_hw(m1)}] [expr {$edge + $side * $row_start}] \
+            [expr {[gx m1 [expr {$last - 1}]] + $pad_hw(m1)}] [expr {$edge + $side * ($row_ring - 0.265)}]
+    rect m1 $rx1 [expr {$y - 0.145}] [expr {[gx m1 0] + 0.115}] [expr {$y + 0.145}]
+    rect m1 [expr {[gx m1 $last] - 0.115}] [expr {$y - 0.145}] $rx2 [expr {$y + 0.145}]
+    foreach k [list 1 [expr {$last - 1}]] x [list $frame_left $frame_right] {
         via via1 [gx m1 $k] $y
         wire m2 0.3 [gx m1 $k] $y $x $y
     }
