@@ -29,7 +29,7 @@ set well_gap     1.6
 set switch_gap   1.5
 set track_space  0.5
 set jog_space    0.7
-set rail_width   1.0
+set rail_width   1.5
 
 set output build/gds/tia_core.gds
 
@@ -151,8 +151,35 @@ set vss1_y [expr {$cy1 - $wf1 / 4.0}]
 set drain1_y [cover_y m1 0]
 set last [expr {$n1 - 1}]
 
-strap m1 [concat 0 [range 1 [expr {$n1 - 1}] 2] $n1] $vss1_y 1.2
+# source strap, 1.2 um with one via1 on each of the 41 source stripes
+strap m1 [range 1 [expr {$n1 - 1}] 2] $vss1_y 1.2
+
 strap m1 [range 2 [expr {$n1 - 2}] 2] $drain1_y 0.6
+
+# Each end of the source strap drops to the outer stripe and the guard ring
+# through 26 via1 cuts, enough for the whole source current, so that an
+# uneven split between the ends stays within the rating.
+set inner [expr {$wf1 / 2.0 - 0.3}]
+foreach side {-1 1} ring_x [list $rx1 $rx2] stripe [list 0 $n1] end {left right} {
+    set x1 [expr {$ring_x + $side * 0.12}]
+    set x2 [expr {[sx m1 $stripe] - $side * 0.12}]
+    set y1 [expr {$cy1 - $inner}]
+    set y2 [expr {$cy1 + $inner}]
+    rect m1 $ring_x $y1 [sx m1 $stripe] $y2
+    via_array via1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    cuts vss_vias_$end 1.82 via1 $x1 $y1 $x2 $y2
+    set x [expr {[sx m1 $stripe] - $side * 0.24}]
+    section vss_strap_$end 1.82 m2 $x [expr {$vss1_y - 0.7}] $x [expr {$vss1_y + 0.7}]
+}
+cuts m1_source_vias 1.82 via1 [expr {[sx m1 1] - 0.1}] [expr {$vss1_y - 0.3}] [expr {[sx m1 [expr {$n1 - 1}]] + 0.1}] [expr {$vss1_y + 0.3}]
+
+# guard ring to the vss rails over its full height, 7.1 um of metal1 a side
+rect m1 [expr {-$x_rail}] $ry1 $rx1 $ry2
+rect m1 $rx2 $ry1 $x_rail $ry2
+set x [expr {-($rx2 + $x_rail) / 2.0}]
+section vss_ring_left 1.82 m1 $x [expr {$ry1 - 0.2}] $x [expr {$ry2 + 0.2}]
+section vss_ring_right 1.82 m1 [expr {-$x}] [expr {$ry1 - 0.2}] [expr {-$x}] [expr {$ry2 + 0.2}]
 
 # Gate contact rows at both ends.  The straps are 0.6 um of metal1 over the
 # 80 gates, joined at both ends by a metal2 frame, and the dummies' own pads
@@ -181,12 +208,6 @@ wire m2 0.4 $frame_right $gate_bottom $frame_right $gate_top
 set gate_y [expr {$cy1 + 1.2}]
 wire m2 0.4 $frame_right $gate_y $x_edge $gate_y
 pin gate m2 [expr {$x_edge - 0.3}] $gate_y
-
-# outer stripes and guard ring to the vss rails
-rect m1 $rx1 [expr {$cy1 - $wf1 / 2.0 + 0.3}] [sx m1 0] [expr {$cy1 + $wf1 / 2.0 - 0.3}]
-rect m1 [sx m1 $n1] [expr {$cy1 - $wf1 / 2.0 + 0.3}] $rx2 [expr {$cy1 + $wf1 / 2.0 - 0.3}]
-bar m1 1.0 [expr {-$x_rail}] $rx1 $cy1
-bar m1 1.0 $rx2 $x_rail $cy1
 
 # ------------------------------------------------------------------------------
 # M2, cascode
@@ -407,11 +428,16 @@ pin in m3 [expr {$x_edge - 0.3}] $in_pin_y
 # ------------------------------------------------------------------------------
 # vss rails
 # ------------------------------------------------------------------------------
+# 1.5 um of metal1, so that either side can carry the whole source current to
+# the pin
 set y_bottom [expr {[get m1 y1] - 1.0}]
 wire m1 $rail_width [expr {-$x_rail}] $y_bottom [expr {-$x_rail}] $y_sw
 wire m1 $rail_width $x_rail $y_bottom $x_rail $y_sw
 wire m1 $rail_width [expr {-$x_rail}] $y_bottom $x_rail $y_bottom
 pin vss m1 [expr {-$x_rail}] $y_bottom
+set y [expr {($y_bottom + $rail_width / 2.0 + $ry1) / 2.0}]
+section vss_rail_right 1.82 m1 [expr {$x_rail - 1.0}] $y [expr {$x_rail + 1.0}] $y
+section vss_rail_bottom 1.82 m1 0 [expr {$y_bottom - 1.0}] 0 [expr {$y_bottom + 0.95}]
 
 # ------------------------------------------------------------------------------
 # Output
