@@ -154,7 +154,8 @@ set last [expr {$n1 - 1}]
 # source strap, 1.2 um with one via1 on each of the 41 source stripes
 strap m1 [range 1 [expr {$n1 - 1}] 2] $vss1_y 1.2
 
-strap m1 [range 2 [expr {$n1 - 2}] 2] $drain1_y 0.6
+# drain1 strap, 0.8 um with one via1 on each of the 40 drain stripes
+strap m1 [range 2 [expr {$n1 - 2}] 2] $drain1_y 0.8
 
 # Each end of the source strap drops to the outer stripe and the guard ring
 # through 26 via1 cuts, enough for the whole source current, so that an
@@ -173,6 +174,9 @@ foreach side {-1 1} ring_x [list $rx1 $rx2] stripe [list 0 $n1] end {left right}
     section vss_strap_$end 1.82 m2 $x [expr {$vss1_y - 0.7}] $x [expr {$vss1_y + 0.7}]
 }
 cuts m1_source_vias 1.82 via1 [expr {[sx m1 1] - 0.1}] [expr {$vss1_y - 0.3}] [expr {[sx m1 [expr {$n1 - 1}]] + 0.1}] [expr {$vss1_y + 0.3}]
+cuts m1_drain_vias 1.82 via1 [expr {[sx m1 2] - 0.1}] [expr {$drain1_y - 0.3}] [expr {[sx m1 [expr {$n1 - 2}]] + 0.1}] [expr {$drain1_y + 0.3}]
+set x [expr {([sx m1 [expr {$n1 / 2 - 1}]] + [sx m1 [expr {$n1 / 2 - 3}]]) / 2.0}]
+section drain1_strap_m1 0.91 m2 $x [expr {$drain1_y - 0.6}] $x [expr {$drain1_y + 0.6}]
 
 # guard ring to the vss rails over its full height, 7.1 um of metal1 a side
 rect m1 [expr {-$x_rail}] $ry1 $rx1 $ry2
@@ -212,17 +216,28 @@ pin gate m2 [expr {$x_edge - 0.3}] $gate_y
 # ------------------------------------------------------------------------------
 # M2, cascode
 # ------------------------------------------------------------------------------
-# Even stripes are sources on drain1 and odd ones drains on tia_out.
+# Even stripes are sources on drain1 and odd ones drains on tia_out.  Each
+# stripe carries up to 0.18 mA, so it gets two via1 cuts.
 lassign $finger(m2) n2 wf2 dx2
 set cy2 [get m2 cy]
 lassign [ring m2] qx1 qy1 qx2 qy2
 set source2_y [cover_y m2 0]
 set out2_y [cover_y m2 1]
-strap m2 [range 0 $n2 2] $source2_y 0.6
-strap m2 [range 1 $n2 2] $out2_y 0.32
 
-# drain1 from M1 straight up
-wire m2 0.6 0 $drain1_y 0 $source2_y
+# drain1 strap, 0.8 um with 22 cuts; tia_out strap, 0.8 um with 20 cuts
+strap m2 [range 0 $n2 2] $source2_y 0.8 2
+strap m2 [range 1 $n2 2] $out2_y 0.8 2
+cuts m2_source_vias 1.82 via1 [expr {[sx m2 0] - 0.1}] [expr {$source2_y - 0.4}] [expr {[sx m2 $n2] + 0.1}] [expr {$source2_y + 0.4}]
+cuts m2_drain_vias 1.82 via1 [expr {[sx m2 1] - 0.1}] [expr {$out2_y - 0.4}] [expr {[sx m2 [expr {$n2 - 1}]] + 0.1}] [expr {$out2_y + 0.4}]
+set x [expr {([sx m2 [expr {$n2 / 2 - 2}]] + 0.16 - 0.6) / 2.0}]
+section drain1_strap_m2 0.91 m2 $x [expr {$source2_y - 0.6}] $x [expr {$source2_y + 0.6}]
+set x [expr {[sx m2 [expr {$n2 / 2 + 2}]]}]
+section tia_out_strap_m2 0.91 m2 $x [expr {$out2_y - 0.6}] $x [expr {$out2_y + 0.6}]
+
+# drain1 from M1 straight up, 1.2 um
+rect m2 -0.6 $drain1_y 0.6 $source2_y
+set y [expr {([get m1 y2] + [get m2 y1]) / 2.0}]
+section drain1_link 1.82 m2 -0.8 $y 0.8 $y
 
 # vcas on the lower gate contacts
 set vcas_y [gate_strap m2 [range 0 [expr {$n2 - 1}]] -1]
@@ -249,12 +264,34 @@ set cy3 [get m3 cy]
 lassign [ring m3] px1 py1 px2 py2
 set out3_y [cover_y m3 1]
 set vdd_y [cover_y m3 0]
+
+# The tia_out strap runs to the link in the middle, where each half brings
+# 0.91 mA, and the vdd strap is fed from the left.  Each is widened only where
+# its current needs it, which keeps tia_out apart from vdd.
+set taper 7.9
 strap m3 [range 1 $n3 2] $out3_y 0.32
+wire m2 0.6 [expr {-$taper}] $out3_y $taper $out3_y
 strap m3 [range 0 $n3 2] $vdd_y 1.0
-wire m2 1.0 [expr {-$x_edge}] $vdd_y $px2 $vdd_y
+wire m2 1.2 [expr {-$x_edge}] $vdd_y [expr {-$taper}] $vdd_y
+wire m2 1.0 [expr {-$taper}] $vdd_y $px2 $vdd_y
 via via1 $px1 $vdd_y
 via via1 $px2 $vdd_y
 pin vdd m2 [expr {-$x_edge + 0.5}] $vdd_y
+
+# tia_out strap 0.6 um inside the taper and 0.32 um outside, 23 via1 cuts;
+# vdd feed and strap 1.2 um to the taper and 1.0 um beyond, 23 via1 cuts
+cuts m3_drain_vias 1.82 via1 [expr {[sx m3 1] - 0.1}] [expr {$out3_y - 0.3}] [expr {[sx m3 $n3] + 0.1}] [expr {$out3_y + 0.3}]
+cuts vdd_source_vias 1.82 via1 [expr {[sx m3 0] - 0.1}] [expr {$vdd_y - 0.3}] [expr {[sx m3 [expr {$n3 - 1}]] + 0.1}] [expr {$vdd_y + 0.3}]
+set x 1.45
+section tia_out_strap_m3 0.92 m2 $x [expr {$out3_y - 0.45}] $x [expr {$out3_y + 0.35}]
+set x [expr {([sx m3 [expr {$n3 - 12}]] + [sx m3 [expr {$n3 - 10}]]) / 2.0}]
+section tia_out_strap_m3_outer 0.53 m2 $x [expr {$out3_y - 0.45}] $x [expr {$out3_y + 0.35}]
+set x [expr {1.5 - $x_rail}]
+section vdd_feed 1.82 m2 $x [expr {$vdd_y - 0.75}] $x [expr {$vdd_y + 0.75}]
+set x [expr {([sx m3 0] + $px1) / 2.0}]
+section vdd_strap 1.82 m2 $x [expr {$vdd_y - 0.75}] $x [expr {$vdd_y + 0.75}]
+set x [expr {([sx m3 14] + [sx m3 16]) / 2.0}]
+section vdd_strap_middle 1.29 m2 $x [expr {$vdd_y - 0.65}] $x [expr {$vdd_y + 0.65}]
 
 set vbp_y [gate_strap m3 [range 0 [expr {$n3 - 1}]] 1]
 via via1 [gx m3 0] $vbp_y
@@ -264,7 +301,10 @@ pin vbp m2 [expr {-$x_edge + 0.3}] $vbp_y
 # ------------------------------------------------------------------------------
 # tia_out between M2, M3 and Cf
 # ------------------------------------------------------------------------------
-wire m2 0.32 0 $out2_y 0 $out3_y
+# link between the straps, 1.2 um for the whole 1.82 mA
+rect m2 -0.6 $out2_y 0.6 $out3_y
+set y [expr {([get m2 y2] + [get m3 y1]) / 2.0}]
+section tia_out_link 1.82 m2 -0.8 $y 0.8 $y
 
 # The via stack keeps 1.34 um from the MIM (capm.11).
 set cx1 [get cf x1]
