@@ -321,8 +321,10 @@ wire m4 0.4 $cf_via $out2_y [expr {$cx1 + 1.0}] $out2_y
 # Units are numbered from the left.  Each leg has half its units on either side
 # of the centre, the 5 kohm leg innermost, and runs from its switch at the top
 # of the row to tia_out at the bottom.  Between the halves a metal2 track above
-# the row carries the leg across, and a metal2 drop over one of its own units
-# takes it to the other side of the row.
+# the row carries the leg across, and a metal2 drop in the gap beside its outer
+# unit takes it to the other side of the row.  A blind spur of the same leg
+# runs down the mirrored gap, so that the metal beside the units is symmetric
+# about the centre and none lies over a unit.
 set cyr [get row cy]
 lassign [ring row] ux1 uy1 ux2 uy2
 lassign $unit_pad pad_x pad_in pad_out
@@ -360,24 +362,26 @@ foreach leg {0 1 2} {
         join_units [lindex $right($leg) $m] [lindex $right($leg) [expr {$m - 1}]] $side
     }
 
-    # crossing: over the outer left unit when it exits at the bottom,
-    # otherwise over the outer right unit
+    # crossing: the drop beside the outer unit that ends at the bottom, out
+    # to the track, and the top end of the other outer unit from the track
     set outer_left [lindex $left($leg) end]
     set outer_right [lindex $right($leg) end]
-    set xl [expr {[ux $outer_left] + 0.35}]
-    set xr [expr {[ux $outer_right] - 0.35}]
     if {$k % 2} {
-        set yl $bottom_y
-        set yr $top_y
+        lassign [list $outer_left $outer_right -1] low high out
     } else {
-        set yl $top_y
-        set yr $bottom_y
+        lassign [list $outer_right $outer_left 1] low high out
     }
-    via via1 $xl $yl
-    via via1 $xr $yr
-    wire m2 0.3 $xl $yl $xl $track_y
-    wire m2 0.3 $xl $track_y $xr $track_y
-    wire m2 0.3 $xr $track_y $xr $yr
+    set drop [expr {[ux $low] + $out * $unit_pitch / 2.0}]
+    set low_x [expr {[ux $low] + $out * 0.35}]
+    set high_x [expr {[ux $high] + $out * 0.35}]
+    via via1 $low_x $bottom_y
+    wire m2 0.3 $low_x $bottom_y $drop $bottom_y
+    foreach x [list $drop [expr {-$drop}]] {
+        wire m2 0.3 $x $bottom_y $x $track_y
+    }
+    wire m2 0.3 [expr {-$drop}] $track_y $drop $track_y
+    via via1 $high_x $top_y
+    wire m2 0.3 $high_x $top_y $high_x $track_y
 
     # switch end and tia_out end
     stack $landing($leg) $top_y m1 m3
