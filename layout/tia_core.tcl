@@ -29,7 +29,7 @@ set well_gap     1.6
 set switch_gap   1.5
 set track_space  0.5
 set jog_space    0.7
-set rail_width   1.0
+set rail_width   1.5
 
 set output build/gds/tia_core.gds
 
@@ -56,7 +56,10 @@ foreach leg {0 1 2} k $leg_units {
     }
 }
 
-fingers m1 sky130_fd_pr__nfet_01v8 m1 2 -50 100
+# M1 gets its own gate contact rows at both ends (gate_row).
+set own_rows [list min_allc 0 topc 0 botc 0 \
+    set_y_to_guard [expr {$row_ring - [dict get $sky130::ruleset gate_extension]}]]
+fingers m1 sky130_fd_pr__nfet_01v8 m1 2 -50 100 $own_rows
 fingers m2 sky130_fd_pr__nfet_01v8 m2 0 +40 20
 fingers m3 sky130_fd_pr__pfet_01v8 m3 0 -40 20
 foreach n {0 1 2} {
@@ -146,28 +149,56 @@ set cy1 [get m1 cy]
 lassign [ring m1] rx1 ry1 rx2 ry2
 set vss1_y [expr {$cy1 - $wf1 / 4.0}]
 set drain1_y [cover_y m1 0]
-strap m1 [concat 0 [range 1 [expr {$n1 - 1}] 2] $n1] $vss1_y 1.2
-strap m1 [range 2 [expr {$n1 - 2}] 2] $drain1_y 0.6
-
-# dummy gates out to the guard ring
 set last [expr {$n1 - 1}]
-foreach side [gate_sides m1 0] {
-    lassign [pad_row m1 $side] near far
-    rect m1 $rx1 $near [expr {[gx m1 0] + $pad_hw(m1)}] $far
-}
-foreach side [gate_sides m1 $last] {
-    lassign [pad_row m1 $side] near far
-    rect m1 [expr {[gx m1 $last] - $pad_hw(m1)}] $near $rx2 $far
-}
 
-# gate straps above and below, joined at both ends by a metal2 frame
+# source strap, 1.2 um with one via1 on each of the 41 source stripes
+strap m1 [range 1 [expr {$n1 - 1}] 2] $vss1_y 1.2
+
+# drain1 strap, 0.8 um with one via1 on each of the 40 drain stripes
+strap m1 [range 2 [expr {$n1 - 2}] 2] $drain1_y 0.8
+
+# Each end of the source strap drops to the outer stripe and the guard ring
+# through 26 via1 cuts, enough for the whole source current, so that an
+# uneven split between the ends stays within the rating.
+set inner [expr {$wf1 / 2.0 - 0.3}]
+foreach side {-1 1} ring_x [list $rx1 $rx2] stripe [list 0 $n1] end {left right} {
+    set x1 [expr {$ring_x + $side * 0.12}]
+    set x2 [expr {[sx m1 $stripe] - $side * 0.12}]
+    set y1 [expr {$cy1 - $inner}]
+    set y2 [expr {$cy1 + $inner}]
+    rect m1 $ring_x $y1 [sx m1 $stripe] $y2
+    via_array via1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    cuts vss_vias_$end 1.82 via1 $x1 $y1 $x2 $y2
+    set x [expr {[sx m1 $stripe] - $side * 0.24}]
+    section vss_strap_$end 1.82 m2 $x [expr {$vss1_y - 0.7}] $x [expr {$vss1_y + 0.7}]
+}
+cuts m1_source_vias 1.82 via1 [expr {[sx m1 1] - 0.1}] [expr {$vss1_y - 0.3}] [expr {[sx m1 [expr {$n1 - 1}]] + 0.1}] [expr {$vss1_y + 0.3}]
+cuts m1_drain_vias 1.82 via1 [expr {[sx m1 2] - 0.1}] [expr {$drain1_y - 0.3}] [expr {[sx m1 [expr {$n1 - 2}]] + 0.1}] [expr {$drain1_y + 0.3}]
+set x [expr {([sx m1 [expr {$n1 / 2 - 1}]] + [sx m1 [expr {$n1 / 2 - 3}]]) / 2.0}]
+section drain1_strap_m1 0.91 m2 $x [expr {$drain1_y - 0.6}] $x [expr {$drain1_y + 0.6}]
+
+# guard ring to the vss rails over its full height, 7.1 um of metal1 a side
+rect m1 [expr {-$x_rail}] $ry1 $rx1 $ry2
+rect m1 $rx2 $ry1 $x_rail $ry2
+set x [expr {-($rx2 + $x_rail) / 2.0}]
+section vss_ring_left 1.82 m1 $x [expr {$ry1 - 0.2}] $x [expr {$ry2 + 0.2}]
+section vss_ring_right 1.82 m1 [expr {-$x}] [expr {$ry1 - 0.2}] [expr {-$x}] [expr {$ry2 + 0.2}]
+
+# Gate contact rows at both ends.  The straps are 0.6 um of metal1 over the
+# 80 gates, joined at both ends by a metal2 frame, and the dummies' own pads
+# go to the guard ring.
 set frame_left [expr {$rx1 - 0.7}]
 set frame_right [expr {$rx2 + 0.7}]
 foreach side {1 -1} {
-    set gates [gates_on m1 $side 1 [expr {$n1 - 2}]]
-    set y [gate_strap m1 $gates $side]
+    set y [gate_row m1 $side [range 0 $last]]
     set gate_row($side) $y
-    foreach k [list [lindex $gates 0] [lindex $gates end]] x [list $frame_left $frame_right] {
+    set edge [expr {$cy1 + $side * $wf1 / 2.0}]
+    rect m1 [expr {[gx m1 1] - $pad_hw(m1)}] [expr {$edge + $side * $row_start}] \
+            [expr {[gx m1 [expr {$last - 1}]] + $pad_hw(m1)}] [expr {$edge + $side * ($row_ring - 0.265)}]
+    rect m1 $rx1 [expr {$y - 0.145}] [expr {[gx m1 0] + 0.115}] [expr {$y + 0.145}]
+    rect m1 [expr {[gx m1 $last] - 0.115}] [expr {$y - 0.145}] $rx2 [expr {$y + 0.145}]
+    foreach k [list 1 [expr {$last - 1}]] x [list $frame_left $frame_right] {
         via via1 [gx m1 $k] $y
         wire m2 0.3 [gx m1 $k] $y $x $y
     }
@@ -182,26 +213,31 @@ set gate_y [expr {$cy1 + 1.2}]
 wire m2 0.4 $frame_right $gate_y $x_edge $gate_y
 pin gate m2 [expr {$x_edge - 0.3}] $gate_y
 
-# outer stripes and guard ring to the vss rails
-rect m1 $rx1 [expr {$cy1 - $wf1 / 2.0 + 0.3}] [sx m1 0] [expr {$cy1 + $wf1 / 2.0 - 0.3}]
-rect m1 [sx m1 $n1] [expr {$cy1 - $wf1 / 2.0 + 0.3}] $rx2 [expr {$cy1 + $wf1 / 2.0 - 0.3}]
-bar m1 1.0 [expr {-$x_rail}] $rx1 $cy1
-bar m1 1.0 $rx2 $x_rail $cy1
-
 # ------------------------------------------------------------------------------
 # M2, cascode
 # ------------------------------------------------------------------------------
-# Even stripes are sources on drain1 and odd ones drains on tia_out.
+# Even stripes are sources on drain1 and odd ones drains on tia_out.  Each
+# stripe carries up to 0.18 mA, so it gets two via1 cuts.
 lassign $finger(m2) n2 wf2 dx2
 set cy2 [get m2 cy]
 lassign [ring m2] qx1 qy1 qx2 qy2
 set source2_y [cover_y m2 0]
 set out2_y [cover_y m2 1]
-strap m2 [range 0 $n2 2] $source2_y 0.6
-strap m2 [range 1 $n2 2] $out2_y 0.32
 
-# drain1 from M1 straight up
-wire m2 0.6 0 $drain1_y 0 $source2_y
+# drain1 strap, 0.8 um with 22 cuts; tia_out strap, 0.8 um with 20 cuts
+strap m2 [range 0 $n2 2] $source2_y 0.8 2
+strap m2 [range 1 $n2 2] $out2_y 0.8 2
+cuts m2_source_vias 1.82 via1 [expr {[sx m2 0] - 0.1}] [expr {$source2_y - 0.4}] [expr {[sx m2 $n2] + 0.1}] [expr {$source2_y + 0.4}]
+cuts m2_drain_vias 1.82 via1 [expr {[sx m2 1] - 0.1}] [expr {$out2_y - 0.4}] [expr {[sx m2 [expr {$n2 - 1}]] + 0.1}] [expr {$out2_y + 0.4}]
+set x [expr {([sx m2 [expr {$n2 / 2 - 2}]] + 0.16 - 0.6) / 2.0}]
+section drain1_strap_m2 0.91 m2 $x [expr {$source2_y - 0.6}] $x [expr {$source2_y + 0.6}]
+set x [expr {[sx m2 [expr {$n2 / 2 + 2}]]}]
+section tia_out_strap_m2 0.91 m2 $x [expr {$out2_y - 0.6}] $x [expr {$out2_y + 0.6}]
+
+# drain1 from M1 straight up, 1.2 um
+rect m2 -0.6 $drain1_y 0.6 $source2_y
+set y [expr {([get m1 y2] + [get m2 y1]) / 2.0}]
+section drain1_link 1.82 m2 -0.8 $y 0.8 $y
 
 # vcas on the lower gate contacts
 set vcas_y [gate_strap m2 [range 0 [expr {$n2 - 1}]] -1]
@@ -228,12 +264,34 @@ set cy3 [get m3 cy]
 lassign [ring m3] px1 py1 px2 py2
 set out3_y [cover_y m3 1]
 set vdd_y [cover_y m3 0]
+
+# The tia_out strap runs to the link in the middle, where each half brings
+# 0.91 mA, and the vdd strap is fed from the left.  Each is widened only where
+# its current needs it, which keeps tia_out apart from vdd.
+set taper 7.9
 strap m3 [range 1 $n3 2] $out3_y 0.32
+wire m2 0.6 [expr {-$taper}] $out3_y $taper $out3_y
 strap m3 [range 0 $n3 2] $vdd_y 1.0
-wire m2 1.0 [expr {-$x_edge}] $vdd_y $px2 $vdd_y
+wire m2 1.2 [expr {-$x_edge}] $vdd_y [expr {-$taper}] $vdd_y
+wire m2 1.0 [expr {-$taper}] $vdd_y $px2 $vdd_y
 via via1 $px1 $vdd_y
 via via1 $px2 $vdd_y
 pin vdd m2 [expr {-$x_edge + 0.5}] $vdd_y
+
+# tia_out strap 0.6 um inside the taper and 0.32 um outside, 23 via1 cuts;
+# vdd feed and strap 1.2 um to the taper and 1.0 um beyond, 23 via1 cuts
+cuts m3_drain_vias 1.82 via1 [expr {[sx m3 1] - 0.1}] [expr {$out3_y - 0.3}] [expr {[sx m3 $n3] + 0.1}] [expr {$out3_y + 0.3}]
+cuts vdd_source_vias 1.82 via1 [expr {[sx m3 0] - 0.1}] [expr {$vdd_y - 0.3}] [expr {[sx m3 [expr {$n3 - 1}]] + 0.1}] [expr {$vdd_y + 0.3}]
+set x 1.45
+section tia_out_strap_m3 0.92 m2 $x [expr {$out3_y - 0.45}] $x [expr {$out3_y + 0.35}]
+set x [expr {([sx m3 [expr {$n3 - 12}]] + [sx m3 [expr {$n3 - 10}]]) / 2.0}]
+section tia_out_strap_m3_outer 0.53 m2 $x [expr {$out3_y - 0.45}] $x [expr {$out3_y + 0.35}]
+set x [expr {1.5 - $x_rail}]
+section vdd_feed 1.82 m2 $x [expr {$vdd_y - 0.75}] $x [expr {$vdd_y + 0.75}]
+set x [expr {([sx m3 0] + $px1) / 2.0}]
+section vdd_strap 1.82 m2 $x [expr {$vdd_y - 0.75}] $x [expr {$vdd_y + 0.75}]
+set x [expr {([sx m3 14] + [sx m3 16]) / 2.0}]
+section vdd_strap_middle 1.29 m2 $x [expr {$vdd_y - 0.65}] $x [expr {$vdd_y + 0.65}]
 
 set vbp_y [gate_strap m3 [range 0 [expr {$n3 - 1}]] 1]
 via via1 [gx m3 0] $vbp_y
@@ -243,7 +301,10 @@ pin vbp m2 [expr {-$x_edge + 0.3}] $vbp_y
 # ------------------------------------------------------------------------------
 # tia_out between M2, M3 and Cf
 # ------------------------------------------------------------------------------
-wire m2 0.32 0 $out2_y 0 $out3_y
+# link between the straps, 1.2 um for the whole 1.82 mA
+rect m2 -0.6 $out2_y 0.6 $out3_y
+set y [expr {([get m2 y2] + [get m3 y1]) / 2.0}]
+section tia_out_link 1.82 m2 -0.8 $y 0.8 $y
 
 # The via stack keeps 1.34 um from the MIM (capm.11).
 set cx1 [get cf x1]
@@ -260,8 +321,10 @@ wire m4 0.4 $cf_via $out2_y [expr {$cx1 + 1.0}] $out2_y
 # Units are numbered from the left.  Each leg has half its units on either side
 # of the centre, the 5 kohm leg innermost, and runs from its switch at the top
 # of the row to tia_out at the bottom.  Between the halves a metal2 track above
-# the row carries the leg across, and a metal2 drop over one of its own units
-# takes it to the other side of the row.
+# the row carries the leg across, and a metal2 drop in the gap beside its outer
+# unit takes it to the other side of the row.  A blind spur of the same leg
+# runs down the mirrored gap, so that the metal beside the units is symmetric
+# about the centre and none lies over a unit.
 set cyr [get row cy]
 lassign [ring row] ux1 uy1 ux2 uy2
 lassign $unit_pad pad_x pad_in pad_out
@@ -299,24 +362,26 @@ foreach leg {0 1 2} {
         join_units [lindex $right($leg) $m] [lindex $right($leg) [expr {$m - 1}]] $side
     }
 
-    # crossing: over the outer left unit when it exits at the bottom,
-    # otherwise over the outer right unit
+    # crossing: the drop beside the outer unit that ends at the bottom, out
+    # to the track, and the top end of the other outer unit from the track
     set outer_left [lindex $left($leg) end]
     set outer_right [lindex $right($leg) end]
-    set xl [expr {[ux $outer_left] + 0.35}]
-    set xr [expr {[ux $outer_right] - 0.35}]
     if {$k % 2} {
-        set yl $bottom_y
-        set yr $top_y
+        lassign [list $outer_left $outer_right -1] low high out
     } else {
-        set yl $top_y
-        set yr $bottom_y
+        lassign [list $outer_right $outer_left 1] low high out
     }
-    via via1 $xl $yl
-    via via1 $xr $yr
-    wire m2 0.3 $xl $yl $xl $track_y
-    wire m2 0.3 $xl $track_y $xr $track_y
-    wire m2 0.3 $xr $track_y $xr $yr
+    set drop [expr {[ux $low] + $out * $unit_pitch / 2.0}]
+    set low_x [expr {[ux $low] + $out * 0.35}]
+    set high_x [expr {[ux $high] + $out * 0.35}]
+    via via1 $low_x $bottom_y
+    wire m2 0.3 $low_x $bottom_y $drop $bottom_y
+    foreach x [list $drop [expr {-$drop}]] {
+        wire m2 0.3 $x $bottom_y $x $track_y
+    }
+    wire m2 0.3 [expr {-$drop}] $track_y $drop $track_y
+    via via1 $high_x $top_y
+    wire m2 0.3 $high_x $top_y $high_x $track_y
 
     # switch end and tia_out end
     stack $landing($leg) $top_y m1 m3
@@ -407,11 +472,16 @@ pin in m3 [expr {$x_edge - 0.3}] $in_pin_y
 # ------------------------------------------------------------------------------
 # vss rails
 # ------------------------------------------------------------------------------
+# 1.5 um of metal1, so that either side can carry the whole source current to
+# the pin
 set y_bottom [expr {[get m1 y1] - 1.0}]
 wire m1 $rail_width [expr {-$x_rail}] $y_bottom [expr {-$x_rail}] $y_sw
 wire m1 $rail_width $x_rail $y_bottom $x_rail $y_sw
 wire m1 $rail_width [expr {-$x_rail}] $y_bottom $x_rail $y_bottom
 pin vss m1 [expr {-$x_rail}] $y_bottom
+set y [expr {($y_bottom + $rail_width / 2.0 + $ry1) / 2.0}]
+section vss_rail_right 1.82 m1 [expr {$x_rail - 1.0}] $y [expr {$x_rail + 1.0}] $y
+section vss_rail_bottom 1.82 m1 0 [expr {$y_bottom - 1.0}] 0 [expr {$y_bottom + 0.95}]
 
 # ------------------------------------------------------------------------------
 # Output
