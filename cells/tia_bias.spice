@@ -57,9 +57,10 @@ xrvcp2             vcp2        vgp    vss                     sky130_fd_pr__res_
 xmload_diode       load_drain  vbp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=0.5  w=3.94  nf=1  ad=1.143  as=1.143  pd=8.46   ps=8.46
 * lvt 2/1 with gate at vss and body on its source, Vsg near 0.75 V at 5 uA
 xmload_shift       vbp         vss    load_drain  load_drain  sky130_fd_pr__pfet_01v8_lvt l=1    w=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-* 40 uA sink, two units
-xmload_sink_cas    load_drain  iref   load_mid    vss         sky130_fd_pr__nfet_01v8     l=1    w=16    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-xmload_sink        load_mid    vbn    vss         vss         sky130_fd_pr__nfet_01v8     l=1    w=16    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+* 40 uA sink, two units. They sit at both ends of the mirror row, so each
+* finger has a drain stripe of its own.
+xmload_sink_cas    load_drain  iref   load_mid    vss         sky130_fd_pr__nfet_01v8     l=1    w=16    nf=2  ad=4.64   as=4.64   pd=33.16  ps=33.16
+xmload_sink        load_mid    vbn    vss         vss         sky130_fd_pr__nfet_01v8     l=1    w=16    nf=2  ad=4.64   as=4.64   pd=33.16  ps=33.16
 * 5 uA pull-down, a quarter unit without cascode for the low vbp. Its error is
 * diluted 1:9 in the diode current.
 xmload_pull        vbp         vbn    vss         vss         sky130_fd_pr__nfet_01v8     l=1    w=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -88,9 +89,10 @@ xmfol_diode        vbf         vbf    vss         vss         sky130_fd_pr__nfet
 * ------------------------------------------------------------------------------
 * Gain stage bias
 * ------------------------------------------------------------------------------
-* 60 uA source and cascode, three master units
-xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=240   nf=6  ad=34.8   as=46.4   pd=241.74 ps=322.32
-xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=120   nf=6  ad=17.4   as=23.2   pd=121.74 ps=162.32
+* 60 uA source and cascode, three master units. The units are drawn apart in
+* the interdigitated rows, so each has both outer source stripes of its own.
+xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=240   nf=6  ad=34.8   as=69.6   pd=241.74 ps=483.48
+xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=120   nf=6  ad=17.4   as=34.8   pd=121.74 ps=243.48
 
 * ------------------------------------------------------------------------------
 * Decoupling

@@ -721,7 +721,7 @@ foreach edge {-1 1} {
     rect m1 [expr {$x - 0.115}] [get cvbp cy] [expr {$x + 0.115}] $y_vdd
 }
 section vdd_rail 0.25 m1 [expr {$x_edge / 2.0}] [expr {$y_vdd - 0.6}] [expr {$x_edge / 2.0}] [expr {$y_vdd + 0.6}]
-section vdd_strap 0.25 m1 [expr {$x_vdd - 0.6}] [expr {$y_cas}] [expr {$x_vdd + 0.6}] [expr {$y_cas}]
+section vdd_strap 0.25 m1 [expr {$x_vdd - 0.6}] [expr {($y_cas + $y_src) / 2.0}] [expr {$x_vdd + 0.6}] [expr {($y_cas + $y_src) / 2.0}]
 pin vdd m1 [expr {$x_vdd + 1.0}] $y_vdd
 
 bar m1 $rail_width 0 $x_edge $y_vss
