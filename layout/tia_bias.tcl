@@ -32,8 +32,8 @@ set size {
 set pmos_order {dummy gain fol master cas gain gain dummy}
 set pmos_out   {dummy vbg vbf vcp vcas vbg vbg dummy}
 
-# Load sink split about the reference and the sink (L R S L), so the three
-# devices share one centroid.
+# The load sink's two units flank the reference and the sink (L R S L), so its
+# centroid lies midway between theirs.
 set nmos_order {dummy load ref sink load dummy}
 
 # reference and vcp resistors in one row: dummy, 7 rref units, 3 rvcp units, dummy
@@ -46,9 +46,9 @@ set gain_units 5
 # ------------------------------------------------------------------------------
 # Spacing (um)
 # ------------------------------------------------------------------------------
-set gap          1.5
-set well_gap     2.0
-set dnwell_gap   4.6
+set band_gap     1.5
+set side_gap     3.5
+set row_gap      2.0
 set rail_width   1.0
 set track_pitch  0.8
 
@@ -63,6 +63,12 @@ begin_cell tia_bias
 # ------------------------------------------------------------------------------
 # Generated devices
 # ------------------------------------------------------------------------------
+foreach n [list $ref_units $vcp_units $gain_units] {
+    if {$n % 2 == 0} {
+        error "a resistor chain of $n units would end on the side where it starts"
+    }
+}
+
 # Identical units share one cell, and Magic refuses a second copy on top of
 # the first, so each unit is moved aside as soon as it is drawn.
 foreach n [range 0 [expr {[llength $pmos_order] - 1}]] {
@@ -191,7 +197,7 @@ lassign [half grow] grow_hw grow_hh
 
 set x_vdd [expr {$rail_width / 2.0}]
 set x_mirror 2.0
-set x_band 1.5
+set x_band $band_gap
 set y_vss [expr {$rail_width / 2.0}]
 set y_cvcas [expr {$rail_width + 0.5 + $cvcas_hh}]
 
@@ -206,7 +212,7 @@ set y_mirror [expr {$track(vdd) + 1.4}]
 set y_cas [expr {$y_mirror + $cas_ring}]
 set y_src [expr {$y_cas + $cas_ring + $src_ring}]
 set y_top [expr {$y_src + $src_ring}]
-set y_cvbp [expr {$y_top + $ring_inset + 1.5 + $cvbp_hh}]
+set y_cvbp [expr {$y_top + $ring_inset + $band_gap + $cvbp_hh}]
 set y_vdd [expr {$y_cvbp + $cvbp_hh + 0.5 + $rail_width / 2.0}]
 
 set n_pmos [llength $pmos_order]
@@ -223,11 +229,11 @@ set x_right [expr {$x_mirror + $n_pmos * $pmos_pitch}]
 
 place cvcas [expr {$x_band + $cvcas_hw}] $y_cvcas
 place cvbp [expr {$x_band + $cvbp_hw}] $y_cvbp
-set x_edge [expr {[get cvbp x2] + 1.5}]
+set x_edge [expr {[get cvbp x2] + $band_gap}]
 set x_vss [expr {$x_edge - $rail_width / 2.0}]
 
 # resistor row under the vgp strap, nfet mirror below it on the same ring line
-set x_ref [expr {$x_right + $ring_inset + 3.5}]
+set x_ref [expr {$x_right + $ring_inset + $side_gap}]
 set y_rrow [expr {$y_top - 1.1 - $rrow_hh}]
 place rrow [expr {$x_ref + $rrow_hw}] $y_rrow
 set x_nmos [expr {[get rrow x1] + $ring_inset}]
@@ -249,16 +255,16 @@ foreach name {load_pull cas_triode cas_copy fol_diode} {
     lassign [half $name] hw hh
     set x [expr {$x + $hw}]
     place $name $x $y_nbot
-    set x [expr {$x + $hw + 2.0}]
+    set x [expr {$x + $hw + $row_gap}]
 }
 
 # load pfets right of the resistor row, each in its own well
-set x [expr {[get rrow x2] + 3.5}]
+set x [expr {[get rrow x2] + $side_gap}]
 foreach name {load_diode load_shift} {
     lassign [half $name] hw hh
     set x [expr {$x + $hw}]
     place $name $x [expr {$y_top - 1.5 - 3.1}]
-    set x [expr {$x + $hw + 3.5}]
+    set x [expr {$x + $hw + $side_gap}]
 }
 
 # gain replica row and its isolated well
@@ -287,7 +293,7 @@ foreach c [range 0 [expr {$n_pmos - 1}]] {
     set vgp_y [gate_via src$c 1]
     set vcp_y [gate_via cas$c -1]
 
-    # mid, one cut at each end (20 uA)
+    # mid in metal2, one via1 cut on each stripe (20 uA)
     set x [sx src$c 1]
     set mid_top [expr {$y_src - $src_ring + 1.13}]
     set mid_bottom [expr {$y_cas + $cas_ring - 1.13}]
@@ -384,9 +390,10 @@ join_rings [lmap k [range 0 $n_nmos] {expr {$x_nmos + $k * $nmos_pitch}}] \
 # ------------------------------------------------------------------------------
 # Resistor row
 # ------------------------------------------------------------------------------
-# Units from the left: dummy, rvcp (vcp at the bottom of unit 1, vgp at the
-# top of unit 3), rref (vbn at the bottom of unit 4, iref at the top of unit
-# 10) and a dummy.  Neighbours in a chain join at alternate ends.
+# Units from the left: dummy, rvcp (vcp at the bottom of its first unit, vgp
+# at the top of its last), rref (vbn at the bottom of its first unit, iref at
+# the top of its last) and a dummy.  Neighbours in a chain join at alternate
+# ends, so each chain needs an odd number of units.
 set n_rrow [expr {$ref_units + $vcp_units + 2}]
 set cyr [get rrow cy]
 lassign [ring rrow] rrx1 rry1 rrx2 rry2
@@ -413,12 +420,14 @@ proc join_units {a b side} {
 
 lassign [unit_pad 1] top_y1 top_y2 top_y
 lassign [unit_pad -1] bottom_y1 bottom_y2 bottom_y
-join_units 1 2 1
-join_units 2 3 -1
-set side 1
-for {set u 4} {$u < $n_rrow - 2} {incr u} {
-    join_units $u [expr {$u + 1}] $side
-    set side [expr {-$side}]
+set first_ref [expr {$vcp_units + 1}]
+set last_ref [expr {$vcp_units + $ref_units}]
+foreach a [list 1 $first_ref] b [list $vcp_units $last_ref] {
+    set side 1
+    for {set u $a} {$u < $b} {incr u} {
+        join_units $u [expr {$u + 1}] $side
+        set side [expr {-$side}]
+    }
 }
 
 # end dummies onto the guard ring
@@ -437,13 +446,13 @@ via via1 $x $bottom_y
 # vgp strap out to the row and to the sink cascode
 set sink [lsearch $nmos_order sink]
 wire m2 0.3 [xp [expr {$n_pmos - 2}]] $vgp_y $nout($sink) $vgp_y
-wire m2 0.3 [ux 3] $vgp_y [ux 3] $top_y
-via via1 [ux 3] $top_y
+wire m2 0.3 [ux $vcp_units] $vgp_y [ux $vcp_units] $top_y
+via via1 [ux $vcp_units] $top_y
 wire m3 0.3 $nout($sink) $y_ntop $nout($sink) $vgp_y
 via via2 $nout($sink) $vgp_y
 
 # vbn from the end of rref to the mirror's gate strap and the reference cascode
-set x [ux 4]
+set x [ux $first_ref]
 stack $x $bottom_y m1 m3
 wire m3 0.3 $x $bottom_y $x $vbn_y
 via via2 $x $vbn_y
@@ -452,7 +461,7 @@ wire m3 0.3 $nout($ref) $y_ntop $nout($ref) $vbn_y
 via via2 $nout($ref) $vbn_y
 
 # iref from the top of rref to the cascode gates and the top edge
-set x_iref [ux [expr {$n_rrow - 2}]]
+set x_iref [ux $last_ref]
 stack $x_iref $top_y m1 m3
 wire m3 0.3 $x_iref $iref_y $x_iref [expr {$y_vdd + $rail_width / 2.0 - 0.15}]
 via via2 $x_iref $iref_y
