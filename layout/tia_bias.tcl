@@ -480,14 +480,14 @@ foreach name {load_pull cas_triode fol_diode} {
     tie_ring $name 0
 }
 
-# load pull-down: gate on vbn, drain on vbp
+# load pull-down, gate on vbn and drain on vbp
 set x [get load_pull cx]
 set y [gate_via load_pull -1]
 wire m2 0.3 $last $vbn_y $x $vbn_y
 wire m2 0.3 $x $y $x $vbn_y
 set x_pull [stripe_stack load_pull 1 $y_nbot]
 
-# vcas copy: diode in metal1, drain1_copy across to the triode device
+# vcas replica diode connected in metal1, drain1_copy across to the triode
 tie_gate cas_copy 0 1
 set y_copy $y_nbot
 via via1 [sx cas_triode 1] $y_copy
@@ -526,7 +526,7 @@ foreach {a b} $xs {
 tie_ring load_diode 0
 tie_ring load_shift 0
 
-# load_drain from the two load cascodes
+# load_drain from the two load cascodes, 45 uA on 0.3 um of metal2
 set y_load [expr {($iref_y + $y_vcp) / 2.0}]
 foreach k $loads {
     wire m3 0.3 $nout($k) $y_ntop $nout($k) $y_load
@@ -552,7 +552,7 @@ wire m3 0.3 $x [get load_shift cy] $x $y_vbp
 via via2 $x $y_vbp
 wire m3 0.3 $x_pull $y_nbot $x_pull $y_vbp
 via via2 $x_pull $y_vbp
-wire m2 0.3 $x_pull $y_vbp $x_edge $y_vbp
+wire m2 0.3 $x_pull $y_vbp [expr {$x_edge - 0.15}] $y_vbp
 
 # load_shift gate to the vss strap
 set y [gate_via load_shift 1]
@@ -580,7 +580,8 @@ proc gx_unit {u} {
     return [expr {[get grow cx] + ($u - ($n_grow - 1) / 2.0) * $gain_pitch}]
 }
 
-# contact heads of the 2.85 um units
+# contact head of a 2.85 um unit (half width, start and end beyond the body),
+# measured on the generator
 set gain_pad {1.405 -0.025 2.02}
 lassign $gain_pad gpad_x gpad_in gpad_out
 proc gain_pad {side} {
@@ -660,7 +661,7 @@ wire m3 0.3 $x_tap $y_tap $x_tap $track(vdd)
 via via2 $x_tap $track(vdd)
 
 # row ring down to the vss strap of the vcas decoupling
-set x [expr {$grx1}]
+set x $grx1
 stack $x $cyg m1 m3
 wire m3 0.3 $x $cyg $x [get cvcas cy]
 via via2 $x [get cvcas cy]
@@ -702,7 +703,7 @@ foreach net {vbf vbg} {
     wire m2 0.3 $out([lindex $cols 0]) $track($net) $x_end $track($net)
 }
 set cols [lsearch -all $pmos_out vcas]
-wire m2 0.3 $out([lindex $cols 0]) $track(vcas) $x_edge $track(vcas)
+wire m2 0.3 $out([lindex $cols 0]) $track(vcas) [expr {$x_edge - 0.15}] $track(vcas)
 wire m2 0.3 $x_vdd $track(vdd) $x_tap $track(vdd)
 via via1 $x_vdd $track(vdd)
 section vbg 0.075 m2 [expr {$x_end - 2.0}] [expr {$track(vbg) - 0.3}] [expr {$x_end - 2.0}] [expr {$track(vbg) + 0.3}]
@@ -710,7 +711,7 @@ section vbg 0.075 m2 [expr {$x_end - 2.0}] [expr {$track(vbg) - 0.3}] [expr {$x_
 # vbf and vbg leave at the bottom edge for the follower and the gain stage
 foreach net {vbf vbg} x [list [expr {$x_end - 1.0}] $x_end] {
     via via2 $x $track($net)
-    wire m3 0.3 $x $track($net) $x 0
+    wire m3 0.3 $x $track($net) $x 0.15
     pin $net m3 $x 0.3
 }
 pin vcas m2 [expr {$x_edge - 0.3}] $track(vcas)
