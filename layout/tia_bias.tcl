@@ -696,7 +696,7 @@ wire m2 0.3 $x $gate_y(cvbp) $x $y_vbp
 # Tracks
 # ------------------------------------------------------------------------------
 # Output tracks from the mirror columns to the right side.  vbg carries the
-# gain stage's 60 uA.
+# gain stage's 60 uA on 0.3 um of metal2.
 set x_end [expr {$x_edge - 1.5}]
 foreach net {vbf vbg} {
     set cols [lsearch -all $pmos_out $net]
@@ -722,8 +722,8 @@ pin iref m3 $x_iref [expr {$y_vdd + $rail_width / 2.0 - 0.3}]
 # Rails
 # ------------------------------------------------------------------------------
 # vdd on the top edge and down the left edge to the mirror rings, vss on the
-# bottom edge and up the right edge.  Each carries the block's 0.2 mA.
-set y_top_edge [expr {$y_vdd + $rail_width / 2.0}]
+# bottom edge and up the right edge.  Each is 1 um of metal1 for the block's
+# 0.2 mA.
 bar m1 $rail_width 0 $x_edge $y_vdd
 wire m1 $rail_width $x_vdd $track(vdd) $x_vdd $y_vdd
 foreach edge {-1 1} {
