@@ -13,7 +13,7 @@ LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map power-corners clean
 
 all: check
 
@@ -46,10 +46,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 current-paths: layout
 	$(PYTHON) layout/current_paths.py $(LAYOUTS)
 
-# layout plot for the documents
-plot: doc/tia_core_layout.png
+# layout plots for the documents
+plot: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
 
-doc/tia_core_layout.png: build/gds/tia_core.gds doc/plot_layout.py
+doc/%_layout.png: build/gds/%.gds doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_layout.py $< $@
 
 # datasheet plots and tables from the sign-off runs and the gain map
@@ -116,6 +116,11 @@ gain-map: layout
 	$(PYTHON) doc/plots.py --check-gain-map --gain-map $(GAIN_MAP_OUT) --corners $(SIGNOFF_CORNERS) \
 	  --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES)
 	@echo "gain-map: signoff exited with $$(cat $(GAIN_MAP_OUT).status); the log is $(GAIN_MAP_OUT).log"
+
+# supply power at every sign-off corner (the power row holds at tt alone)
+POWER_OUT ?= build/power_corners
+power-corners: layout
+	signoff sim signoff/caspar_tia.toml power --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(POWER_OUT)
 
 # 200 fC overload and its recovery
 overload: layout

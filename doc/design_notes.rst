@@ -377,6 +377,113 @@ mV/fC and 19.8% on the schematic, which is inside the margin kept in section
 of the short stubs is not in any run.
 
 
+7.2 Current paths of the core
+-----------------------------
+
+The first drawn core carried its 1.8 mA through paths that capacitance-only
+extraction cannot see. The input device's 1.2 um metal2 source strap reached
+metal1 through only the two via1 cuts on its end stripes, about 0.9 mA a cut
+against the kit's 0.29 mA at 90 C, and the 0.32 um ``tia_out`` link carried
+5.6 mA/um against 2.8 mA/um. Each end of the source strap now widens into a
+block over a 2 by 13 via1 array (26 cuts, either end rated for the whole
+current), the guard ring meets the vss rails over its full height, and the
+rails are 1.5 um wide. ``drain1`` and ``tia_out`` run on 0.8 um straps with two
+cuts a stripe and 1.2 um links, and the vdd feed and strap are 1.2 um. Every
+main path is stated in layout/tia_core.tcl with its worst-corner current (1.82
+mA at ff_hot, quiescent bench), and ``make current-paths`` holds it to the
+kit's ratings. The most used section is the 0.32 um outer part of the M3 drain
+strap at 59% of its rating. The repairs added 1.7 fF on ``tia_out``, and the
+channel's bench figures moved by at most 0.1 point of peak change and 0.2
+degree of phase margin at ff_hot.
+
+7.3 Gate resistance of the input device
+---------------------------------------
+
+Below a gate length of 0.26 um the kit's generator contacts the gates of a
+multi-finger device at alternate ends, because its 0.33 um square poly pads do
+not fit side by side on the finger pitch. M1 (0.18 um) was therefore contacted
+at one end only. It is now drawn without the generator's gate contacts, and the
+script draws a full row of 0.27 by 0.33 um poly pads at each end, which leaves
+exactly the 0.21 um poly spacing on the 0.48 um pitch. By hand from the kit's
+sheet and contact resistances (poly 48.2 ohm/sq, licon on poly 152 ohm, mcon
+9.3 ohm), a 5/0.18 finger is 1339 ohm end to end. Contacted at one end it
+presented about 607 ohm (636 ohm with its stub to the pad), 7.6 ohm for 80
+fingers in parallel. Contacted at both ends it presents about 192 ohm (219 ohm
+with the stubs), 2.4 ohm (2.7 ohm) for the device. The metal1 gate straps,
+fed from the right-hand frame, add about 1.3 ohm. Extraction with capacitance
+alone sees none of this resistance, so no run holds it.
+
+7.4 Metal over the resistor row
+-------------------------------
+
+The feedback legs crossed the row on metal2 drops over units 7, 10 and 20, one
+unit of each leg and on one side only, while the units themselves are placed
+in common centroid. Each leg's drop now runs in the gap beside its outer unit,
+with a spur of the same net in the mirrored gap, so the pairs sit symmetric
+about the centre and no metal lies over any unit body.
+
+7.5 tia_out shorted to vdd by a wider link
+------------------------------------------
+
+The first widened ``tia_out`` link was drawn with the wire procedure, which
+extends a wire by half its width past each end point. The 1.2 um link then
+reached 0.6 um past the centre line of the M3 drain strap and onto the vdd
+strap 0.55 um above it, and LVS reported ``tia_out`` and vdd shorted. Both
+links (``drain1`` and ``tia_out``) are now rectangles that stop at the straps'
+centre lines.
+
+7.6 Drawing the bias
+--------------------
+
+The bias is drawn by layout/tia_bias.tcl in interdigitated rows. The pfet
+mirror sources and their lvt cascodes stand in columns in the order dummy,
+gain, follower, master, cascode bias, gain, gain, dummy, and the nfet units on
+``vbn`` in the order dummy, load, reference, sink, load, dummy. These failures
+were met on the way.
+
+* Identical mirror units share one generated cell, and each was generated at
+  the origin, so Magic refused the second copy on top of the first. Each unit
+  is moved aside as soon as it is generated.
+* The ``iref`` label sat 0.05 um beyond the end of its metal3 and attached to
+  the vdd rail's metal1 below, so LVS shorted ``iref`` to vdd. Every pin now
+  ends exactly on the block's edge over its own metal.
+* The gain stage's three units and the load sink's two units each had a middle
+  net of their own, 23 nets against 20 in the schematic. Metal2 bars now join
+  them into ``gain_mid`` and ``load_mid``.
+* The via1 pads of ``drain1_copy`` sat beside the gate pad of the short
+  triode device and broke metal1 spacing (0.06 um). They moved to the
+  stripe's centre.
+* The generator's ring-side metal1 stops 0.025 um short of the ring line, which
+  leaves a gap where units share a ring line. The script fills these sides
+  across each row.
+* A stated current section on the vdd strap also crossed a ring bar, and the
+  current-path check refused it as ending inside metal. It was moved between
+  the bars.
+
+The units of the gain stage's bias pair and of the load sink are drawn apart
+in their rows, so each has outer stripes of its own. The schematic's source
+areas of the first and drain areas of the second were raised to the drawn
+figures. No width or length changed.
+
+7.7 Drawing the follower
+------------------------
+
+The follower stands above its sink in layout/tia_follower.tcl, both gates
+contacted at both ends. Three failures were met.
+
+* Both bodies first extracted on an untied substrate. The generator draws
+  metal1 only on the left and right sides of its guard ring, and the vss rail
+  over the ring's bottom side stopped 0.025 um short of that metal1. Metal1
+  drops from the rail now reach both sides of the sink's ring, and the
+  follower's ring steps out to the sink's in metal1.
+* The native device's guard ring is its wider thick-oxide tap, whose centre
+  line lies 0.325 um inside the cell box, not 0.265 um as for the 1.8 V
+  devices. The script places it with its own inset.
+* A via array in a box exactly one cut wide was refused, because the width
+  came out 1e-5 um short in floating point. layout/draw.tcl now allows for
+  that rounding.
+
+
 8 Behavioural model
 ===================
 

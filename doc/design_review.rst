@@ -106,8 +106,9 @@ The minor findings are listed in the table below.
        curvature is positive (expanding) and the follower's negative, and
        model_agreement at 0.5, 1.8 and 3.8 pF. The model's tests check that
        a positive curvature bends the sweep upward and a negative one
-       downward. The planted fault gain_bias_source_doubled drives the gain
-       stage into compression and is caught by linearity_sweep.
+       downward. The planted fault gain_bias_leg_short lowers the gain
+       device's current, its expansion grows, and linearity_sweep catches
+       it at every corner.
    * - R8
      - Pulse train at tt with a 200 ns coupling time constant left a 2.1 to
        2.5% error against 3%, and the baseline of a peak was not defined.
