@@ -488,8 +488,9 @@ contacted at both ends. Three failures were met.
 ===================
 
 The model's figures below come from the model bench (``benches/model.py``) in
-bench runs at the named corner, on the extracted core with the other blocks as
-schematics. Its final figures are in section 7 of doc/datasheet.rst.
+bench runs at the named corner, or from the sign-off run where the note says
+so, which has tia_bias, tia_core and tia_follower extracted and tia_gain as a
+schematic. Its final figures are in section 7 of doc/datasheet.rst.
 
 8.1 Coupling term lost in the stage fit
 ---------------------------------------
@@ -509,8 +510,11 @@ With the stage fits taken to 2 GHz, the follower missed its one-pole form by
 6.9% of its gain at tt and the bench stopped. Its gain falls from 0.863 at
 1 MHz to 0.80 at 1 GHz with only 12.6 degrees of phase, which no single pole
 follows. The stage fits now end at 1 GHz, above the loop's pole pair (330 to
-600 MHz), where the follower misses its form by 3.6 to 4.4% and the gain stage
-by 2.2 to 2.5% at the three corners. The peak agreement stays within 1.04%.
+600 MHz), where the follower misses its form by 3.9 to 4.5% and the gain stage
+by 2.1 to 2.6% at the three corners in the sign-off run with three blocks
+drawn. The follower's margin to the 5% bound is thin, so a change of the
+follower or its load should be checked against it first. The peak agreement
+stays within 1.01%.
 
 8.3 Noise corner of the source
 ------------------------------
@@ -521,37 +525,52 @@ one-pole spectrum with a 500 MHz corner has its median at 453 MHz, so the
 corner came out about 10% low (test on a synthetic spectrum). The corner is
 now the one whose band-limited one-pole spectrum has the measured median, which
 moved it from 514 to 576 MHz at tt. The source's RMS is set so that its power
-in the band equals the output's, 1.52 mV at tt, which is the jitter bench's
-noise.
+in the band equals the output's, which is the jitter bench's noise (1.50 mV at
+tt in the sign-off run).
 
-8.4 First planted fault stopped the bench
------------------------------------------
+8.4 Planted faults of the model
+-------------------------------
 
 The first fault planted for the model drew the gain stage's load with three
 units instead of two. It put the model's sweep at 11.2% at tt and 29.2% at
 ss_cold, but at ff_hot the gain stage missed its one-pole form by 5.5% and the
 bench stopped. signoff counts a row that a corner cannot measure as an error,
 not as a caught fault. A gain device of twice its width stopped the bench the
-same way at every corner (5.7 to 6.8%). In both cases the stage's response
-below 1 GHz no longer fits one pole. The planted
-fault is now the gain stage's bias replica source drawn with twelve fingers
-instead of six. It nearly doubles the gain device's current, the stage
-compresses near the edge of triode, and the model's sweep reads 27.5 to 50.7%
-at the three corners of the sign-off run while every fit holds.
+same way at every corner (5.7 to 6.8%).
+
+The second drew the gain stage's bias replica source with twelve fingers
+instead of six. Run again with the model decks at the corner's own supply
+(note 8.7) and with the curvature fit held to its 5% misfit bound, the stage
+compresses near the edge of triode and no quadratic follows it: the bench
+stopped at tt and ss_cold with misfits of 6.7 and 19.3%, and read 17.8% at
+ff_hot (bench run of the patched copy with the bias as a schematic and the
+first repaired core). The transistor linearity row failed at every corner
+(39.8, 35.2 and 12.6%). It could no longer be a fault of the model, and once
+the bias was drawn its schematic patch reached nothing simulated. The drawn
+bias row cannot hold six units of that leg without a wider floorplan, so the
+fault was withdrawn.
+
+The model's fault is now the gain stage's bias leg drawn with two units
+instead of three, in schematic and layout. The gain device runs at about two
+thirds of its current, where its square-law expansion over the swing is
+larger, and every fit holds. In the sign-off run the model's sweep reads 5.55
+to 9.20% at the three corners while the transistor linearity row misses only
+at ff_hot (6.2% in a bench run of the patched copy), so linearity_sweep is the
+row that it fails at every corner.
 
 8.5 Nonlinearity against the transistors
 ----------------------------------------
 
 The model holds the static curvatures of the follower and the gain stage from
-their DC transfers. The gain stage expands (+0.028 to +0.143 per volt) and the
-follower compresses slightly (-0.019 per volt). The core's own compression
-during a fast pulse is not in the model, because under feedback its DC
-transfer is nearly straight while its loop gain at the pulse's frequencies is
-low. At the four charges of the linearity row the model reads 1.03, 0.12 and
-2.26% at tt, ss_cold and ff_hot, against 0.56, 1.45 and 2.12% on the
-transistors. At ss_cold the transistors fall 1.45% below their line at 3 fC
-while the model sits slightly above it (doc/linearity.png). The model's full
-sweep stays within 3.2% at every corner.
+their DC transfers. At the corners' own supplies the gain stage expands at tt
+and ff_hot (+0.074 and +0.152 per volt) and compresses slightly at ss_cold
+(-0.028 per volt), and the follower compresses slightly (-0.019 to -0.021 per
+volt). Each quadratic meets its transfer within 0.73% over the swing. The
+core's own compression during a fast pulse is not in the model, because under
+feedback its DC transfer is nearly straight while its loop gain at the
+pulse's frequencies is low. The model's full sweep reads 1.44, 1.43 and 3.39%
+at tt, ss_cold and ff_hot, against 0.55, 1.69 and 2.26% on the transistors at
+the four charges of the linearity row (sign-off run).
 
 8.6 Parameter names in Icarus
 -----------------------------
@@ -560,3 +579,29 @@ Icarus Verilog 13 matched no ``string`` variable in a ``case`` statement, so
 the first parameter reader left every parameter unset without an error. The
 names are now read into a byte vector, and the reader fails unless each of the
 14 parameters is set exactly once.
+
+8.7 Model decks at 1.8 V
+------------------------
+
+The model bench composed each deck with signoff's header first and the deck's
+own ``.param vdd=1.8`` after it, and ngspice keeps the later value, so the
+block runs of ss_cold and ff_hot ran at 1.8 V. The bench's 10 fC reference on
+1.8 pF read 71.62 mV at ff_hot against 73.18 mV in the pulse bench, and the
+gain stage's fitted curvature had the wrong sign at ss_cold. The header now
+comes after every line of the deck's own, and a test holds every composed
+model deck to that. In the sign-off run the references equal the pulse bench's
+peaks within 0.001 mV at the three corners. The model's sweep at ss_cold moved
+from 0.17 to 1.43% and its walk from 0.10 to 0.86 ps.
+
+8.8 Timing of the model
+-----------------------
+
+The peak agreement did not hold the pole pair: twice the fitted b2 agreed
+within 8% in peak while its 30% crossing moved by about 90 ps. The bench now
+compares the 30% crossing time from the sensor's start and the 10-90% rise of
+the model's pulses with the transistors' at 0.5, 1.8 and 3.8 pF. The model is
+12.6 to 15.5 ps early at the crossing and its rise is 2.9 to 3.0% longer at
+every corner and capacitance (sign-off run), against bounds of 20 ps and 5%.
+The fitted tt parameters with twice their b2 miss the crossing by 86 ps
+(model test).
+

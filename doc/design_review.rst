@@ -215,3 +215,132 @@ below.
        note 2.4), and the gain stage is reworked (design note 4).
      - the corner rows, and the scratch operating points in the design
        notes.
+
+5 Review of the signed-off channel
+==================================
+
+The channel as first signed off, with the core drawn, was reviewed on its
+netlists, benches, layout, model and documents, with single benches run at
+single corners, a reading of the GDS and perturbations of the model's
+parameters. Its findings are listed in the table below. The figures of the
+fixes come from the sign-off run of signoff/caspar_tia.toml (``make
+signoff``) with tia_bias, tia_core and tia_follower extracted and tia_gain as
+a schematic, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model bench's decks set ``.param vdd=1.8`` after the corner's
+       header, so ss_cold and ff_hot were simulated at 1.8 V. Its 10 fC
+       reference on 1.8 pF read 71.62 mV at ff_hot against 73.18 mV in the
+       pulse bench.
+     - serious
+     - benches/model.py places signoff's header after every line of the
+       deck's own, so the corner's supply, temperature and seed come last.
+       The reference peaks now equal the pulse bench's within 0.001 mV
+       (80.66, 88.74 and 72.84 mV at tt, ss_cold and ff_hot), and every
+       model figure in the documents was taken again.
+     - tests that no composed model deck sets a corner parameter after the
+       header, and the model rows.
+   * - M2
+     - Twice the fitted b2 at tt moved the 30% crossing by about 90 ps and
+       still agreed within 8.1% in peak, inside the 10% row.
+     - serious
+     - The model bench prints crossing_error_ps and rise_error_pct, held by
+       the rows model_crossing (20 ps) and model_rise (5%). They read 12.6
+       to 15.5 ps and 2.87 to 3.05%.
+     - model_crossing and model_rise rows, and a test in which the fitted
+       tt parameters pass and twice their b2 misses the crossing bound
+       (86 ps).
+   * - M3
+     - The curvature fit had no misfit bound. Under the planted fault
+       gain_bias_source_doubled at the right supply the quadratic missed
+       the stage's transfer by 13% at the 3 fC swing, yet linearity_sweep
+       reported a catch.
+     - minor
+     - The curvature fit meets the same 5% misfit bound over the swing it
+       stands for and must not turn back inside it. The doubled fault then
+       leaves the model unable to describe the stage at tt and ss_cold
+       (misfit 6.7 and 19.3%), so it was withdrawn as the model fault
+       (design note 8.4). The model fault is now gain_bias_leg_short, whose
+       fits all hold and whose sweep reads 5.55 to 9.20%.
+     - the curvature tests (both ends of the swing, a folding quadratic),
+       and the fault entries, each naming a row that it fails at every
+       corner.
+   * - M4
+     - The README gave power at ss_cold and ff_hot, but the sign-off run
+       measures power at tt only.
+     - minor
+     - ``make power-corners`` runs the power bench at the three corners
+       (5.05, 4.73 and 5.41 mW), and the README names it.
+     - that run.
+   * - M5
+     - cfd_jitter_ps took the standard deviation of the noise's shift, the
+       datasheet called it an RMS and the plot's bins took the RMS with the
+       mean included.
+     - minor
+     - One definition, the standard deviation about the mean, in the bench,
+       the plot bins and the datasheet.
+     - a test in which a mean shift adds nothing to either.
+   * - D1
+     - Every gain code above 1 compresses inside 3 to 40 fC at ss_cold
+       (code 4 reads 17.4%).
+     - minor for the rows
+     - Open. The datasheet is to give each code's linear charge range at
+       every corner, with the gain stage on its local supply.
+     - open for the gain stage's redesign.
+   * - D2
+     - The output baseline spreads by about 20 mV (one sigma) over mismatch,
+       about 2.5 fC, from the gain stage's replica.
+     - serious for the discriminator
+     - Open. A larger replica and a row on the baseline's spread come with
+       the gain stage's redesign, and the discriminator takes its threshold
+       from its own channel's baseline.
+     - open for the gain stage's redesign.
+   * - D3
+     - The bias's level shift runs in triode at ff_hot (Vsd 0.13 V against
+       0.46 V), and the 15 and 30 kohm switches are about 7% of their legs
+       at ss_cold with no gate overdrive, against the 5.5% that their note
+       gave.
+     - minor
+     - The comments in cells/tia_bias.spice and cells/tia_core.spice and
+       design notes 2.3 and 3.2 state these operating points. The core
+       current holds within 1%.
+     - scratch operating points at ss_cold, tt and ff_hot (design notes 2.3
+       and 3.2), and the quiescent bench at the crossings.
+   * - L1
+     - The input device's source current left its strap through two via1
+       cuts, three times the kit's rating each.
+     - serious
+     - 26 via1 cuts at each end of the strap, each end rated for the whole
+       1.82 mA, and 1.5 um vss rails (design note 7.2).
+     - ``make current-paths`` in CI, which reads the GDS, and the DRC and
+       LVS runs.
+   * - L2
+     - The 0.32 um ``tia_out`` link carried 1.8 mA, 5.6 mA/um against
+       2.8 mA/um.
+     - serious
+     - 1.2 um links for ``drain1`` and ``tia_out``, 0.8 um straps with two
+       cuts a stripe, and a 1.2 um vdd feed. The busiest section is at 59%
+       of its rating.
+     - ``make current-paths``, whose tests fail the old 0.32 um link.
+   * - L3
+     - M1's gates were contacted at one end only (about 7.6 ohm).
+     - minor
+     - Rows of poly contacts at both gate ends, about 2.4 ohm by hand
+       (design note 7.3).
+     - the jitter row on the extracted core, and design note 7.3.
+   * - L4
+     - Metal2 drops of the feedback legs ran over one unit of each leg, on
+       one side of the common-centroid row.
+     - minor
+     - Each drop runs in the gap beside its leg's outer unit, with a spur
+       of the same net in the mirrored gap, and no metal lies over a unit.
+     - the layout plot and the LVS run.
