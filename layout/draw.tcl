@@ -301,6 +301,26 @@ proc range {first last {step 1}} {
 }
 
 # ------------------------------------------------------------------------------
+# Resistor rows
+# ------------------------------------------------------------------------------
+# Contact head of the units of a row centred on cy with bodies of the given
+# length, at the top (side 1) or bottom (-1), from the head's half width and
+# its start and end beyond the body (pad): near edge, far edge and middle.
+proc unit_head {cy length pad side} {
+    lassign $pad half near far
+    set y1 [expr {$cy + $side * ($length / 2.0 + $near)}]
+    set y2 [expr {$cy + $side * ($length / 2.0 + $far)}]
+    return [list $y1 $y2 [expr {($y1 + $y2) / 2.0}]]
+}
+
+# metal1 across the heads of the units at xa and xb
+proc join_heads {xa xb cy length pad side} {
+    set half [lindex $pad 0]
+    lassign [unit_head $cy $length $pad $side] y1 y2
+    rect m1 [expr {min($xa, $xb) - $half}] $y1 [expr {max($xa, $xb) + $half}] $y2
+}
+
+# ------------------------------------------------------------------------------
 # Via arrays
 # ------------------------------------------------------------------------------
 # Cuts on the kit's minimum pitch over a box, with the metal of both sides

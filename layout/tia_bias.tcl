@@ -397,7 +397,6 @@ join_rings [lmap k [range 0 $n_nmos] {expr {$x_nmos + $k * $nmos_pitch}}] \
 set n_rrow [expr {$ref_units + $vcp_units + 2}]
 set cyr [get rrow cy]
 lassign [ring rrow] rrx1 rry1 rrx2 rry2
-lassign $unit_pad pad_x pad_in pad_out
 set unit_l [dict get $size ref_unit l]
 
 proc ux {u} {
@@ -406,16 +405,13 @@ proc ux {u} {
 }
 
 proc unit_pad {side} {
-    global cyr unit_l pad_in pad_out
-    set y1 [expr {$cyr + $side * ($unit_l / 2.0 + $pad_in)}]
-    set y2 [expr {$cyr + $side * ($unit_l / 2.0 + $pad_out)}]
-    return [list $y1 $y2 [expr {($y1 + $y2) / 2.0}]]
+    global cyr unit_l unit_pad
+    return [unit_head $cyr $unit_l $unit_pad $side]
 }
 
 proc join_units {a b side} {
-    global pad_x
-    lassign [unit_pad $side] y1 y2
-    rect m1 [expr {min([ux $a], [ux $b]) - $pad_x}] $y1 [expr {max([ux $a], [ux $b]) + $pad_x}] $y2
+    global cyr unit_l unit_pad
+    join_heads [ux $a] [ux $b] $cyr $unit_l $unit_pad $side
 }
 
 lassign [unit_pad 1] top_y1 top_y2 top_y
@@ -583,19 +579,15 @@ proc gx_unit {u} {
 # contact head of a 2.85 um unit (half width, start and end beyond the body),
 # measured on the generator
 set gain_pad {1.405 -0.025 2.02}
-lassign $gain_pad gpad_x gpad_in gpad_out
 proc gain_pad {side} {
-    global cyg gain_unit_l gpad_in gpad_out
-    set y1 [expr {$cyg + $side * ($gain_unit_l / 2.0 + $gpad_in)}]
-    set y2 [expr {$cyg + $side * ($gain_unit_l / 2.0 + $gpad_out)}]
-    return [list $y1 $y2 [expr {($y1 + $y2) / 2.0}]]
+    global cyg gain_unit_l gain_pad
+    return [unit_head $cyg $gain_unit_l $gain_pad $side]
 }
 
 # gain_src at the top of unit 1, vss at the bottom of unit 5
 set side -1
 for {set u 1} {$u < $gain_units} {incr u} {
-    lassign [gain_pad $side] y1 y2
-    rect m1 [expr {[gx_unit $u] - $gpad_x}] $y1 [expr {[gx_unit [expr {$u + 1}]] + $gpad_x}] $y2
+    join_heads [gx_unit $u] [gx_unit [expr {$u + 1}]] $cyg $gain_unit_l $gain_pad $side
     set side [expr {-$side}]
 }
 foreach side {1 -1} {

@@ -327,19 +327,15 @@ wire m4 0.4 $cf_via $out2_y [expr {$cx1 + 1.0}] $out2_y
 # about the centre and none lies over a unit.
 set cyr [get row cy]
 lassign [ring row] ux1 uy1 ux2 uy2
-lassign $unit_pad pad_x pad_in pad_out
 
 proc unit_pad {side} {
-    global cyr unit_l pad_in pad_out
-    set y1 [expr {$cyr + $side * ($unit_l / 2.0 + $pad_in)}]
-    set y2 [expr {$cyr + $side * ($unit_l / 2.0 + $pad_out)}]
-    return [list $y1 $y2 [expr {($y1 + $y2) / 2.0}]]
+    global cyr unit_l unit_pad
+    return [unit_head $cyr $unit_l $unit_pad $side]
 }
 
 proc join_units {a b side} {
-    global pad_x
-    lassign [unit_pad $side] y1 y2
-    rect m1 [expr {min([ux $a], [ux $b]) - $pad_x}] $y1 [expr {max([ux $a], [ux $b]) + $pad_x}] $y2
+    global cyr unit_l unit_pad
+    join_heads [ux $a] [ux $b] $cyr $unit_l $unit_pad $side
 }
 
 lassign [unit_pad 1] top_y1 top_y2 top_y
