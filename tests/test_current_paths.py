@@ -202,31 +202,19 @@ def test_missing_gds_fails(tmp_path):
     assert result.returncode == 1 and "no GDS" in result.stderr
 
 
-def test_missing_path_list_fails(tmp_path):
-    gds = write_gds(tmp_path / "bare.gds", wires=[("m2", 0, 0, 1, 1)])
+@pytest.mark.parametrize("text, message", [
+    (None, "no path list"),
+    ("# current paths of block.gds\n", "states no current path"),
+    ((CASES / "garbled_current_paths.paths").read_text(), "cannot read"),
+    ("wire link 1.0 li1 0 0 0 1\n", "not a known path"),
+    ("wire link 0 m2 0 0 0 1\n", "carries no current"),
+], ids=["missing", "empty", "garbled", "unknown layer", "no current"])
+def test_bad_path_list_fails(tmp_path, text, message):
+    gds = write_gds(tmp_path / "block.gds", wires=[("m2", 0, 0, 1, 1)])
+    if text is not None:
+        (tmp_path / "block.paths").write_text(text)
     result = run(gds)
-    assert result.returncode == 1 and "no path list" in result.stderr
-
-
-def test_empty_path_list_fails(tmp_path):
-    gds = write_gds(tmp_path / "none.gds", wires=[("m2", 0, 0, 1, 1)])
-    (tmp_path / "none.paths").write_text("# current paths of none.gds\n")
-    result = run(gds)
-    assert result.returncode == 1 and "states no current path" in result.stderr
-
-
-def test_garbled_path_list_fails(tmp_path):
-    gds = write_gds(tmp_path / "garbled.gds", wires=[("m2", 0, 0, 1, 1)])
-    (tmp_path / "garbled.paths").write_text((CASES / "garbled_current_paths.paths").read_text())
-    result = run(gds)
-    assert result.returncode == 1 and "cannot read" in result.stderr
-
-
-def test_unknown_layer_fails(tmp_path):
-    gds = write_gds(tmp_path / "layer.gds", wires=[("m2", 0, 0, 1, 1)])
-    (tmp_path / "layer.paths").write_text("wire link 1.0 li1 0 0 0 1\n")
-    result = run(gds)
-    assert result.returncode == 1 and "not a known path" in result.stderr
+    assert result.returncode == 1 and message in result.stderr
 
 
 def test_missing_reader_fails(tmp_path):
