@@ -272,9 +272,9 @@ headroom than planned, and the gain stage is AC-coupled, so nothing was changed.
 6 Overload and gain-code change
 ===============================
 
-Both runs are outside CI, on crossings/caspar_tia_crossings.toml with the core
-extracted from its layout and the other blocks as schematics, at tt, ss_cold
-and ff_hot on the 5 kohm setting unless stated.
+Both runs are outside CI, on crossings/caspar_tia_crossings.toml with
+tia_bias, tia_core and tia_follower extracted from their layouts and tia_gain
+as a schematic, at tt, ss_cold and ff_hot on the 5 kohm setting unless stated.
 
 6.1 Recovery from 200 fC
 ------------------------
@@ -293,19 +293,19 @@ listed below.
      - Overshoot after it (mV)
      - Recovery (us)
    * - tt
-     - 80.8
+     - 80.7
      - 749
-     - 37.3
+     - 41.0
      - 0.70
    * - ss_cold
-     - 88.8
-     - 629
-     - 23.7
+     - 88.7
+     - 619
+     - 23.8
      - 0.79
    * - ff_hot
-     - 73.2
-     - 867
-     - 66.8
+     - 72.8
+     - 875
+     - 69.0
      - 0.61
 
 The 200 fC peak is far from twenty times the 10 fC peak because the TIA and the
@@ -339,17 +339,17 @@ every edge. The settling time is taken to within 1 mV of the new baseline.
    * - ss_cold
      - 1.40
      - 1.03
-     - 0.56
+     - 0.55
      - 0.51
      - under 0.01
    * - ff_hot
      - 1.08
-     - 0.84
+     - 0.85
      - 0.52
      - 0.50
      - under 0.01
 
-A change that turns the 5 kohm leg off or on moves ``out`` by 0.56 to 0.88 V,
+A change that turns the 5 kohm leg off or on moves ``out`` by 0.55 to 0.88 V,
 because the switch charge lands on ``in`` while the loop runs on the 15 or
 30 kohm leg. The 180 um switch of section 2.3 puts more charge there than the
 first 40 um switch did. With the 40 um switch the largest settling time at tt

@@ -109,7 +109,7 @@ The wire loads in cells/tia_channel.spice now stand only for the routes between 
 
 ### 3.4 Crossings, overload and gain-code change
 
-The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, on the extracted core) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.56 mV/fC and the largest peak change 21.7%, both at ff, 85 C and 1.7 V. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.61 to 0.79 us, and a change of gain code settles in at most 1.40 us.
+The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, with tia_bias, tia_core and tia_follower extracted) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.53 mV/fC and the largest peak change 21.9%, both at ff, 85 C and 1.7 V. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.61 to 0.79 us, and a change of gain code settles in at most 1.40 us.
 
 ### 3.5 Planted faults
 
