@@ -21,8 +21,9 @@ xfol   tia_out fol_out vbf vdd vss                    tia_follower
 xgain  fol_out vbg out vdd vss                        tia_gain
 
 * estimated wire loads
-* Routes between blocks only. The core's own wiring comes from its extraction,
-* so tia_out keeps just the short route from the core's pin to the follower.
+* The input bump and the routes between blocks only. The wiring inside the
+* bias, core and follower comes from their extractions, so tia_out keeps just
+* the short route from the core's pin to the follower.
 * input bump and route to the core
 cw_in      in       vss  25f
 cw_tia     tia_out  vss  5f
