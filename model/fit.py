@@ -179,6 +179,8 @@ def curvature(swing, transfer, points):
     # The quadratic must hold over the whole swing that it stands for, and
     # must not fold back inside it.
     used = (swing >= points.min()) & (swing <= points.max())
+    if np.count_nonzero(used) < 2:
+        raise FitError("curvature: the transfer has too few samples inside the swing")
     x = swing[used]
     actual = transfer[used] - rest
     if np.any(actual == 0):

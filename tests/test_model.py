@@ -156,6 +156,12 @@ def test_curvature_within_the_bound_passes_just_below_it():
     assert fit.curvature(swing, transfer, points)["misfit"] < fit.CURVATURE_TOLERANCE
 
 
+def test_curvature_on_a_transfer_too_coarse_for_the_swing_fails():
+    swing = np.array([0.0, 0.01, 0.2, 0.3])
+    with pytest.raises(fit.FitError, match="too few samples"):
+        fit.curvature(swing, 2.1 * swing, [0.0116, 0.0385, 0.077, 0.154])
+
+
 def test_curvature_turning_back_inside_the_swing_fails():
     swing = np.linspace(0, 0.3, 3001)
     points = [0.0116, 0.0385, 0.077, 0.154]
