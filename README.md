@@ -91,11 +91,11 @@ Three blocks are drawn by Magic Tcl scripts in layout/, each with the kit's devi
 
 In caspar_tia_core.toml the other three blocks are schematics, and it also holds the charge gain (7.31 mV/fC at ff_hot), rise (0.67 ns at worst) and jitter (15.5 ps at worst) rows that the specification asks on an extracted layout. The configurations of the bias and the follower simulate only their own block extracted.
 
-- tia_core holds the input device in 80 fingers with an end dummy each side, contacted at both gate ends by its own rows of poly contacts, and the twenty 2.5 kohm units in one row, each leg symmetric about the centre with a dummy at each end. Its extraction adds 38.2 fF of wiring at `tia_out`, 36.5 fF at `in` and 40.9 fF at `gate`.
+- tia_core holds the input device in 80 fingers with an end dummy each side, contacted at both gate ends by its own rows of poly contacts, and the twenty 2.5 kohm units in one row, each leg symmetric about the centre with a dummy at each end. Its extraction in the sign-off run adds 38.2 fF of wiring at `tia_out`, 36.5 fF at `in` and 40.9 fF at `gate`.
 - tia_bias holds the pfet mirror sources and their lvt cascodes in columns ordered dummy, gain, follower, master, cascode bias, gain, gain, dummy, and the nfet units on `vbn` ordered dummy, load, reference, sink, load, dummy. The gain stage's replica sits in an isolated p-well in a deep n-well tied to vdd. The two 5 pF MOS capacitors on `vcas` and `vbp` fill most of its area.
-- tia_follower holds the native follower above its sink, with the generator's thick-oxide and native layers, both gates contacted at both ends. Its extraction adds 4.6 fF at `tia_out` and 5.8 fF at `fol_out`.
+- tia_follower holds the native follower above its sink, with the generator's thick-oxide and native layers, both gates contacted at both ends. Its extraction in the same run adds 4.6 fF at `tia_out` and 5.8 fF at `fol_out`.
 
-Every main current path of the three blocks is stated in its script with its worst-corner current. `make current-paths` reads each GDS with the klayout module and holds each stated section's drawn width and each via box's cut count to the kit's DC ratings at 90 C, which it reads from the kit's technology LEF (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA a cut, via2 and via3 0.48 mA a cut, mcon 0.36 mA a cut). The busiest path is the 1.82 mA of the core, whose most used section is at 59% of its rating. Local interconnect has no rating in the LEF, so the short li1 runs inside the generated devices are not checked.
+Every main current path of the three blocks is stated in its script with its worst-corner current. `make current-paths` reads each GDS with the klayout module and holds each stated section's drawn width and each via box's cut count to the kit's DC ratings at 90 C, which it reads from the kit's technology LEF (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA a cut, via2 and via3 0.48 mA a cut, mcon 0.36 mA a cut). The busiest path is the 1.82 mA of the core (ff_hot, quiescent bench), whose most used section is at 59% of its rating. Local interconnect has no rating in the LEF, so the short li1 runs inside the generated devices are not checked.
 
 ![tia_core layout](doc/tia_core_layout.png)
 
