@@ -35,25 +35,14 @@ set output build/gds/tia_follower.gds
 source [file join [file dirname [info script]] draw.tcl]
 begin_cell tia_follower
 
-# metal2 strap across the listed stripes, each landed by a column of via1
-proc strap_cuts {name stripes y width} {
-    set xs {}
-    set count 0
-    foreach j $stripes {
-        set x [sx $name $j]
-        lappend xs $x
-        incr count [via_array via1 [expr {$x - 0.14}] [expr {$y - $width / 2.0}] \
-                                   [expr {$x + 0.14}] [expr {$y + $width / 2.0}]]
-    }
-    wire m2 $width [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-    return $count
-}
-
-# box around the cuts of a strap
-proc strap_box {name stripes y width} {
+# metal2 strap across the listed stripes, each landed by two rows of via1,
+# which is what a 0.6 um strap holds, and its stated via box
+proc strap_path {path name stripes y width} {
+    global current
+    strap $name $stripes $y $width 2
     set x1 [expr {[sx $name [lindex $stripes 0]] - 0.3}]
     set x2 [expr {[sx $name [lindex $stripes end]] + 0.3}]
-    return [list $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]]
+    cuts $path $current via1 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -107,10 +96,8 @@ set fol1_y [cover_y m1 0]
 set vdd1_y [cover_y m1 1]
 
 # source 6 via1 and 21 mcon, drain 4 via1 and 14 mcon
-strap_cuts m1 [range 0 $n1 2] $fol1_y $strap_width
-cuts follower_source $current via1 {*}[strap_box m1 [range 0 $n1 2] $fol1_y $strap_width]
-strap_cuts m1 [range 1 $n1 2] $vdd1_y $strap_width
-cuts follower_drain $current via1 {*}[strap_box m1 [range 1 $n1 2] $vdd1_y $strap_width]
+strap_path follower_source m1 [range 0 $n1 2] $fol1_y $strap_width
+strap_path follower_drain m1 [range 1 $n1 2] $vdd1_y $strap_width
 cuts follower_source_contacts $current mcon [expr {[sx m1 0] - 0.2}] [expr {$cy1 - $wf1 / 2.0}] \
                                             [expr {[sx m1 $n1] + 0.2}] $cy1
 cuts follower_drain_contacts $current mcon [expr {[sx m1 1] - 0.2}] $cy1 \
@@ -144,10 +131,8 @@ set vss2_y [cover_y m2 0]
 set fol2_y [cover_y m2 1]
 
 # drain 4 via1 and 10 mcon, source 6 via1 and 15 mcon
-strap_cuts m2 [range 1 $n2 2] $fol2_y $strap_width
-cuts sink_drain $current via1 {*}[strap_box m2 [range 1 $n2 2] $fol2_y $strap_width]
-strap_cuts m2 [range 0 $n2 2] $vss2_y $strap_width
-cuts sink_source $current via1 {*}[strap_box m2 [range 0 $n2 2] $vss2_y $strap_width]
+strap_path sink_drain m2 [range 1 $n2 2] $fol2_y $strap_width
+strap_path sink_source m2 [range 0 $n2 2] $vss2_y $strap_width
 cuts sink_drain_contacts $current mcon [expr {[sx m2 1] - 0.2}] $cy2 \
                                        [expr {[sx m2 [expr {$n2 - 1}]] + 0.2}] [expr {$cy2 + $wf2 / 2.0}]
 cuts sink_source_contacts $current mcon [expr {[sx m2 0] - 0.2}] [expr {$cy2 - $wf2 / 2.0}] \
