@@ -311,8 +311,8 @@ QUIET = 4e-9          # baseline stretch before a pulse
 NEGATIVE = -1         # out falls from its baseline
 
 
-def single_pulse(folder, stem, start=PULSE_START):
-    time, value = waveform(folder, stem)
+def single_pulse(folder, stem, start=PULSE_START, node="v(out)"):
+    time, value = waveform(folder, stem, node)
     base, size, when = pulse(time, value, start, QUIET, NEGATIVE)
     return time, value, base, size, when
 
@@ -326,6 +326,7 @@ def bench_pulse(folder):
         "rise_ns": rise_time(time, value, base, size, PULSE_START, when, NEGATIVE) * 1e9,
         "overshoot_pct": overshoot_pct(time, value, base, size, when, time[-1], NEGATIVE),
         "baseline_v": base,
+        "baseline_mv": base * 1e3,
     }
 
 
@@ -386,6 +387,53 @@ def bench_startup(folder):
     return {"settle_us": settle_time(time, value, 1e-3, ready) * 1e6}
 
 
+# ------------------------------------------------------------------------------
+# Package
+# ------------------------------------------------------------------------------
+
+PACKAGE_CASES = ("small_code1", "large_code1", "small_code4", "large_code4")
+
+
+def largest_change(time, value, start, quiet=QUIET):
+    """Largest departure of a waveform from its level before `start`, either sign."""
+    base = baseline(time, value, start - quiet, start)
+    inside = window(time, start, time[-1])
+    return float(np.max(np.abs(value[inside] - base)))
+
+
+def bench_package(folder):
+    """One channel on its bond wires: codes 1 and 4 on 0.5 and 3.8 pF, and 1.8 pF against an ideal supply."""
+    figures, overshoots = {}, []
+    for case in PACKAGE_CASES:
+        time, value, base, size, when = single_pulse(folder, f"package_{case}", node="v(out_a)")
+        figures[f"peak_{case}_mv"] = size * 1e3
+        overshoots.append(overshoot_pct(time, value, base, size, when, time[-1], NEGATIVE))
+        figures[f"overshoot_{case}_pct"] = overshoots[-1]
+    figures["overshoot_pct"] = max(overshoots)
+    figures["peak_change_pct"] = change_pct(figures["peak_small_code1_mv"], figures["peak_large_code1_mv"])
+    nominal = single_pulse(folder, "package_nominal", node="v(out_a)")[3]
+    ideal = single_pulse(folder, "package_ideal", node="v(out_a)")[3]
+    figures["peak_mv"] = nominal * 1e3
+    figures["ideal_peak_mv"] = ideal * 1e3
+    figures["self_pct"] = change_pct(ideal, nominal)
+    return figures
+
+
+def bench_package_pair(folder):
+    """Two channels on shared bond wires, 40 fC into channel a, at the deck's inductance and at 3 nH."""
+    figures = {}
+    for stem, name in (("package_pair", "crosstalk_pct"), ("package_pair_long", "crosstalk_3nh_pct")):
+        path, table, time = transient_table(folder, stem)
+        aggressor = pulse(time, column(table, "v(out_a)", path), PULSE_START, QUIET, NEGATIVE)[1]
+        figures[name] = 100.0 * largest_change(time, column(table, "v(out_b)", path), PULSE_START) / aggressor
+        if stem == "package_pair":
+            figures["aggressor_peak_mv"] = aggressor * 1e3
+            for wire in ("vdd", "vss"):
+                current = column(table, f"i(lbond_{wire})", path)
+                figures[f"bond_{wire}_change_ua"] = largest_change(time, current, PULSE_START) * 1e6
+    return figures
+
+
 BENCHES = {
     "pulse": bench_pulse,
     "cdet_sweep": bench_cdet_sweep,
@@ -394,6 +442,8 @@ BENCHES = {
     "train": bench_train,
     "stability": bench_stability,
     "startup": bench_startup,
+    "package": bench_package,
+    "package_pair": bench_package_pair,
 }
 
 
@@ -436,7 +486,8 @@ QUIESCENT_HEADROOM = (
     ("follower_sink_vds_v",          "v(fol_out)",          None),
     ("gain_vds_v",                   "v(out)",              "v(xgain.source)"),
     ("gain_vgs_v",                   "v(xgain.gate)",       "v(xgain.source)"),
-    ("gain_load_drop_v",             "v(vdd)",              "v(out)"),
+    ("gain_supply_drop_v",           "v(vdd)",              "v(xgain.vddg)"),
+    ("gain_load_drop_v",             "v(xgain.vddg)",       "v(out)"),
     ("gain_degeneration_drop_v",     "v(xgain.source)",     None),
     ("reference_vds_v",              "v(xbias.ref_mid)",    None),
     ("reference_cascode_vds_v",      "v(xbias.vbn)",        "v(xbias.ref_mid)"),

@@ -232,7 +232,7 @@ def bench(folder, header, netlist):
     swing = model(folder, "swing", ["gate_swing_v"])["gate_swing_v"]
     points = [swing * charge / CURVATURE_CHARGES[-1] for charge in CURVATURE_CHARGES]
     gate, out = dc_transfer(folder, "model_gain_dc", "out")
-    stage = fit.curvature(gate, -(out - out[0]), points)
+    stage = fit.curvature(gate - gate[0], -(out - out[0]), points)
     params["curvature"] = stage["curvature"]
     tia, follower = dc_transfer(folder, "model_follower_dc", "fol_out")
     follower_stage = fit.curvature(tia, follower - follower[0], [point / params["fol_gain"] for point in points])

@@ -10,15 +10,18 @@ Caspar-TIA model stage runs
 * supply and reference
 vsupply vdd 0 {vdd}
 xreference iref vdd bench_reference
-xbias iref vbp vcas vbf vbg_bias vdd 0 tia_bias
+xbias iref vbp vcas vbf vbg vdd 0 tia_bias
 
 * follower from its quiescent input, loaded by the gain stage
 vlevel tia_level 0 dc {tia_level}
 vfollower tia_out tia_level dc 0
 xfol tia_out fol_out vbf vdd 0 tia_follower
 
-* gain stage gate moved through its bias input
-vgate vbg vbg_bias dc 0
+* Gain stage gate moved through its replica node, which the bias feeds with a
+* current. A source forces that node from its rest level once the link closes.
+.param force_link=1t
+rforce vbg force {force_link}
+vgate force 0 dc 0
 xgain fol_out vbg out vdd 0 tia_gain
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
@@ -32,8 +35,12 @@ dc vfollower 0 0.3 1m
 let fol_out = v(fol_out)
 wrdata model_follower_dc.dat fol_out
 
-* gain stage gate up from its bias
-dc vgate 0 0.3 1m
+* gain stage gate up from its rest level
+op
+let gate_rest = v(vbg)
+let gate_top = gate_rest + 0.3
+alter rforce = 1m
+dc vgate $&gate_rest $&gate_top 1m
 let out = v(out)
 wrdata model_gain_dc.dat out
 .endc

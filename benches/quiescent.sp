@@ -14,8 +14,8 @@ Caspar-TIA quiescent currents, bias levels and headroom
 * Supply and bench sources
 * ------------------------------------------------------------------------------
 * Each block takes its supply through its own 0 V source, which reads its
-* current. The blocks are joined as in tia_channel. Its wire loads are left out,
-* because they carry no current at rest.
+* current. The blocks are joined as in tia_channel. Its wire loads and the
+* decoupling are left out, because they carry no current at rest.
 vsupply vdd 0 {vdd}
 vbias_supply     vdd vdd_bias     0
 vcore_supply     vdd vdd_core     0
@@ -46,7 +46,7 @@ set wr_vecnames
 * because a failed operating point falls back silently to a transient one.
 save v(vdd) i(vsupply) i(vbias_supply) i(vcore_supply) i(vfollower_supply) i(vgain_supply)
 + v(in) v(out) v(vbp) v(vcas) v(vbf) v(vbg) v(tia_out) v(fol_out)
-+ v(xcore.drain1) v(xgain.gate) v(xgain.source)
++ v(xcore.drain1) v(xgain.gate) v(xgain.source) v(xgain.vddg)
 + v(xbias.vbn) v(xbias.ref_mid) v(xbias.vgp) v(xbias.sink_mid)
 + v(xbias.master_mid) v(xbias.vcp) v(xbias.load_drain) v(xbias.load_mid)
 + v(xbias.cas_mid) v(xbias.fol_mid) v(xbias.gain_mid)
@@ -60,7 +60,7 @@ let gain_current = i(vgain_supply)
 
 wrdata quiescent.dat v(vdd) supply_current bias_current core_current follower_current gain_current
 + v(in) v(out) v(vbp) v(vcas) v(vbf) v(vbg) v(tia_out) v(fol_out)
-+ v(xcore.drain1) v(xgain.gate) v(xgain.source)
++ v(xcore.drain1) v(xgain.gate) v(xgain.source) v(xgain.vddg)
 + v(xbias.vbn) v(xbias.ref_mid) v(xbias.vgp) v(xbias.sink_mid)
 + v(xbias.master_mid) v(xbias.vcp) v(xbias.load_drain) v(xbias.load_mid)
 + v(xbias.cas_mid) v(xbias.fol_mid) v(xbias.gain_mid)

@@ -91,10 +91,11 @@ xmfol_diode        vbf         vbf    vss         vss         sky130_fd_pr__nfet
 * ------------------------------------------------------------------------------
 * Gain stage bias
 * ------------------------------------------------------------------------------
-* 60 uA source and cascode, three master units. The units are drawn apart in
-* the interdigitated rows, so each has both outer source stripes of its own.
-xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=240   nf=6  ad=34.8   as=69.6   pd=241.74 ps=483.48
-xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=120   nf=6  ad=17.4   as=34.8   pd=121.74 ps=243.48
+* 120 uA into the gain stage's replica, six master units. The units are drawn
+* apart in the interdigitated rows, so each has both outer source stripes of
+* its own.
+xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=480   nf=12 ad=69.6   as=139.2  pd=483.48 ps=966.96
+xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=240   nf=12 ad=34.8   as=69.6   pd=243.48 ps=486.96
 
 * ------------------------------------------------------------------------------
 * Decoupling
@@ -106,19 +107,5 @@ xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet
 xcvcas             vss         vcas   vss         vss         sky130_fd_pr__nfet_01v8     l=2    w=320   nf=32 ad=46.4   as=49.3   pd=329.3  ps=349.9
 * MOS cap near 5 pF to vdd, so the load Vsg holds through supply steps
 xcvbp              vdd         vbp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=2    w=360   nf=36 ad=52.2   as=55.1   pd=370.4  ps=391
-
-* ------------------------------------------------------------------------------
-* Gain stage replica
-* ------------------------------------------------------------------------------
-* Two fingers of the gain device at 1/10 of its current, body on its source. The
-* replica's Vt offset sets the stage current, and with a single 1.6 um finger the
-* ss_cold linearity of ten mismatch samples reached 3.5%.
-xmgain_copy        vbg         vbg    gain_src    gain_src    sky130_fd_pr__nfet_01v8     l=0.16 w=3.2   nf=2  ad=0.464  as=0.928  pd=3.78   ps=7.56
-* five units of the RS and RL type in series (2.6 kohm, ten times RS), so the source tracks the resistor corner
-xrgain0            gain_src    degen1 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
-xrgain1            degen1      degen2 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
-xrgain2            degen2      degen3 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
-xrgain3            degen3      degen4 vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
-xrgain4            degen4      vss    vss                     sky130_fd_pr__res_high_po   w=2.85 l=3.3
 
 .ends tia_bias

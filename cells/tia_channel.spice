@@ -5,6 +5,7 @@
 .include tia_core.spice
 .include tia_follower.spice
 .include tia_gain.spice
+.include tia_decap.spice
 
 * ------------------------------------------------------------------------------
 * Channel with the loop open at the input gate
@@ -19,6 +20,7 @@ xbias  iref vbp vcas vbf vbg vdd vss                  tia_bias
 xcore  in gate tia_out g0 g1 g2 vbp vcas vdd vss      tia_core
 xfol   tia_out fol_out vbf vdd vss                    tia_follower
 xgain  fol_out vbg out vdd vss                        tia_gain
+xdecap vdd vss                                        tia_decap
 
 * estimated wire loads
 * The input bump and the routes between blocks only. The wiring inside the

@@ -290,7 +290,7 @@ QUIESCENT_LEVELS = {
     "follower_current": 0.2e-3, "gain_current": 0.6e-3,
     "v(in)": 0.74, "v(out)": 1.07, "v(vbp)": 0.43, "v(vcas)": 1.15, "v(vbf)": 0.9, "v(vbg)": 0.98,
     "v(tia_out)": 0.75, "v(fol_out)": 0.76, "v(xcore.drain1)": 0.25,
-    "v(xgain.gate)": 0.98, "v(xgain.source)": 0.24,
+    "v(xgain.gate)": 0.98, "v(xgain.source)": 0.24, "v(xgain.vddg)": 1.78,
     "v(xbias.vbn)": 0.72, "v(xbias.ref_mid)": 0.29, "v(xbias.vgp)": 0.73, "v(xbias.sink_mid)": 0.29,
     "v(xbias.master_mid)": 1.53, "v(xbias.vcp)": 0.88, "v(xbias.load_drain)": 0.74,
     "v(xbias.load_mid)": 0.29, "v(xbias.cas_mid)": 1.53, "v(xbias.fol_mid)": 1.52,
