@@ -13,7 +13,7 @@ LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map power-corners clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges power-corners clean
 
 all: check
 
@@ -57,7 +57,7 @@ doc/%_layout.png: build/gds/%.gds doc/plot_layout.py
 plots: plot
 	@status=0; \
 	$(PYTHON) doc/characteristics.py --channel-run $(SIGNOFF_OUT)/caspar_tia --core-run $(SIGNOFF_OUT)/caspar_tia_core \
-	  --gain-map $(GAIN_MAP_OUT) --output doc || status=1; \
+	  --gain-map $(GAIN_MAP_OUT) --code-ranges $(CODE_RANGES_OUT) --output doc || status=1; \
 	$(PYTHON) doc/plots.py --gain-map $(GAIN_MAP_OUT) --signoff $(SIGNOFF_OUT)/caspar_tia --output doc \
 	  --corners $(SIGNOFF_CORNERS) --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES) || status=1; \
 	exit $$status
@@ -116,6 +116,12 @@ gain-map: layout
 	$(PYTHON) doc/plots.py --check-gain-map --gain-map $(GAIN_MAP_OUT) --corners $(SIGNOFF_CORNERS) \
 	  --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES)
 	@echo "gain-map: signoff exited with $$(cat $(GAIN_MAP_OUT).status); the log is $(GAIN_MAP_OUT).log"
+
+# linear charge range of each gain code, 3 to 40 fC on 1.8 pF
+CODE_RANGES_OUT ?= build/code_ranges
+code-ranges: layout
+	signoff sim $(OUTSIDE_CONFIG) charge_sweep --corner $(SIGNOFF_CORNERS) --samples 0 \
+	  --at gain_code=$(GAIN_MAP_CODES) -j $(JOBS) --out $(CODE_RANGES_OUT)
 
 # supply power at every sign-off corner (the power row holds at tt alone)
 POWER_OUT ?= build/power_corners

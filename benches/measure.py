@@ -452,6 +452,45 @@ BENCHES = {
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
+# Linear charge range of a gain code
+# ------------------------------------------------------------------------------
+
+LINEAR_BOUND_PCT = 5.0   # the linearity row's bound
+FEWEST_CHARGES = 3       # a line fit needs three charges
+
+
+def linear_range(charges, peaks, bound=LINEAR_BOUND_PCT):
+    """Largest charge up to which every fit from the smallest charge holds `bound`.
+
+    The fits grow one charge at a time from the three smallest, and the range
+    ends before the first fit that misses, so a later fit that happens to pass
+    again does not stretch it. The result is 0 when the first fit misses.
+    """
+    charges, peaks = np.asarray(charges, float), np.asarray(peaks, float)
+    if len(charges) < FEWEST_CHARGES or np.any(np.diff(charges) <= 0):
+        raise MeasureError("a linear range needs three or more charges in rising order")
+    reach = 0.0
+    for count in range(FEWEST_CHARGES, len(charges) + 1):
+        if line_error_pct(charges[:count], peaks[:count]) > bound:
+            break
+        reach = float(charges[count - 1])
+    return reach
+
+
+def bench_charge_sweep(folder):
+    charges, peaks = [], []
+    index = 0
+    while Path(folder, f"sweep{index}.dat").is_file():
+        charges.append(read_number(folder, f"sweep_charge{index}", "qin"))
+        peaks.append(single_pulse(folder, f"sweep{index}")[3])
+        index += 1
+    figures = {f"peak{index}_mv": peak * 1e3 for index, peak in enumerate(peaks)}
+    figures["error_pct"] = line_error_pct(charges, peaks)
+    figures["linear_range_fc"] = linear_range(charges, peaks) * 1e15
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Quiescent figures
 # ------------------------------------------------------------------------------
 
@@ -657,6 +696,7 @@ BENCHES.update({
     "quiescent": bench_quiescent,
     "overload": bench_overload,
     "code_change": bench_code_change,
+    "charge_sweep": bench_charge_sweep,
 })
 
 

@@ -302,6 +302,28 @@ def write_gain_codes(gain_map, output):
     Path(output).write_text("\n".join(out))
 
 
+def write_linear_ranges(code_ranges, output):
+    corners = list(runs.MODEL_CORNERS)
+    folders = {(corner, code): runs.run_folder(code_ranges, "charge_sweep", corner, {"gain_code": code})
+               for corner in corners for code, _, _, _ in GAIN_CODES}
+    reach = {key: runs.read_printed(folder, ["linear_range_fc"], "post.log")["linear_range_fc"]
+             for key, folder in folders.items()}
+    source = runs.netlist_words(runs.netlist_sources(code_ranges))
+    out = banner("linear_ranges.rst", "linear charge range of each gain code",
+                 "doc/characteristics.py", [str(Path(folder, "post.log")) for folder in folders.values()])
+    out.append(paragraph(
+        f"The linear charge range of each code on 1.8 pF is given below, from the charge sweep run in "
+        f"{code_ranges}, with {source}. It is the largest charge up to which the peaks from 3 fC lie within "
+        f"{runs.measure.LINEAR_BOUND_PCT:g}% of their least-squares line, with the sweep at 3, 5, 7.5, 10, 15, "
+        f"20, 25, 30, 35 and 40 fC."))
+    out.append("")
+    rows = [[bits, legs] + [number(reach[corner, code]) for corner in corners]
+            for code, bits, legs, _ in GAIN_CODES]
+    out.append(table(["Code (g2 g1 g0)", "Legs enabled"] + [f"{corner} (fC)" for corner in corners], rows))
+    out.append("")
+    Path(output).write_text("\n".join(out))
+
+
 def whole_or_number(value):
     return f"{value:.0f}" if abs(value) >= 1000 else number(value)
 
@@ -336,6 +358,7 @@ def main(argv=None):
     parser.add_argument("--channel-run", default="build/signoff/caspar_tia")
     parser.add_argument("--core-run", default="build/signoff/caspar_tia_core")
     parser.add_argument("--gain-map", default="build/gain_map")
+    parser.add_argument("--code-ranges", default="build/code_ranges")
     parser.add_argument("--output", default="doc")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
@@ -348,6 +371,7 @@ def main(argv=None):
         ("characteristics.rst", characteristics),
         ("model_figures.rst", lambda path: write_model_figures(arguments.channel_run, path)),
         ("gain_codes.rst", lambda path: write_gain_codes(arguments.gain_map, path)),
+        ("linear_ranges.rst", lambda path: write_linear_ranges(arguments.code_ranges, path)),
     )
     return runs.write_all(jobs, output, "characteristics")
 

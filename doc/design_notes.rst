@@ -605,3 +605,127 @@ every corner and capacitance (sign-off run), against bounds of 20 ps and 5%.
 The fitted tt parameters with twice their b2 miss the crossing by 86 ps
 (model test).
 
+
+9 Package
+=========
+
+9.1 The channel in its package as it stood
+------------------------------------------
+
+The package benches (benches/package.sp, benches/package_pair.sp) were first
+run on the channel as signed off before its gain stage had a local supply,
+with tia_bias, tia_core and tia_follower extracted and tia_gain as a schematic
+(``signoff sim`` of both benches at tt, ss_cold and ff_hot, with no on-chip
+decoupling). Each supply comes through 1 nH and 0.2 ohm, shared by two
+channels, and the detector returns to the package ground. The figures are
+given below.
+
+==============================================  ========  ========  ========  =======
+Figure                                          tt        ss_cold   ff_hot    Limit
+==============================================  ========  ========  ========  =======
+Overshoot, 0.5 and 3.8 pF, codes 1 and 4 (%)    2.32      1.36      3.66      15
+Peak change, 0.5 to 3.8 pF (%)                  16.5      14.9      19.4      30
+10 fC peak against an ideal supply (%)          3.31      3.13      3.50      3
+Crosstalk, 40 fC, 1 nH (%)                      4.56      3.83      5.26      1
+Crosstalk, 40 fC, 3 nH (%)                      25.6      20.8      30.1
+Largest change of the vdd wire's current (uA)   321       308       337
+Largest change of the vss wire's current (uA)   307       298       318
+==============================================  ========  ========  ========  =======
+
+The gain stage's class A signal current, about 0.3 mA at the peak of 40 fC,
+flowed through both bond wires. The vss wire's drop moved the on-chip ground
+against the package ground, to which every detector returns, so the pulse
+came back in at ``in`` through the detector capacitance: in the channel's own
+peak (3.3% high) and in the neighbour.
+
+9.2 Local supply of the gain stage
+----------------------------------
+
+The gain stage's load now hangs from a local node, fed from vdd through a
+resistor and held by a capacitor to vss beside the stage, so each pulse's
+current closes in that loop and reaches the bond wires spread over the time
+constant. Scratch runs of the pair bench at tt (all blocks as schematics, ideal
+filter elements, 100 pF with 5.6 ohm of decoupling in each channel) gave the
+figures below. The droop is the local node's largest dip during the 40 fC
+pulse, as a share of that pulse's peak at ``out``, which it reaches one to one.
+
+=============  ==========  ===================  =============================
+Filter         Droop (%)   Crosstalk, 1 nH (%)  Bond-wire current change (uA)
+=============  ==========  ===================  =============================
+20 ohm, 100 pF 0.68        0.73                 115
+40 ohm, 100 pF 0.81        0.52                 75
+20 ohm, 200 pF 0.40        0.48                 71
+40 ohm, 200 pF 0.45        0.40                 44
+=============  ==========  ===================  =============================
+
+The droop was far below the charge-over-capacitance estimate, because the
+stage's current pulse is shorter than 2 ns. 30 ohm and 100 pF (3 ns) were
+chosen: the droop stays under 1% with a quarter of the area that 200 pF of
+MOS capacitance needs, and the drop at rest is 18 mV. The resistor is a
+res_generic_po (48 ohm/sq, no contact head in the model), since a 30 ohm
+res_high_po would be mostly head. The capacitor is four nfet_01v8 units of
+sixteen 20 x 10 um fingers (7.9 fF/um2 at a gate voltage of 1.78 V, from an
+AC run of one unit).
+
+9.3 Damped decoupling
+---------------------
+
+With the filter in place, the same scratch runs at tt and ff_hot compared the
+decoupling of each channel (tia_decap). Without it (1 fF) the crosstalk was
+1.05 and 1.08%, with 100 pF behind 5.6 ohm 0.60 and 0.64%, and with 200 pF
+behind 5.6 ohm 0.55 and 0.60%. The package overshoot stayed between 3.7 and
+5.1% in all three. Two channels share one pair of bond wires, so 100 pF behind
+5.6 ohm in each channel makes 200 pF behind 2.8 ohm on the pair, against a
+characteristic impedance of 3.2 ohm for 2 nH of loop, a Q near 1.
+
+9.4 Spread of the output baseline
+---------------------------------
+
+The baseline of ``out`` spread by 18.7, 21.4 and 16.8 mV (one sigma of ten
+mismatch samples at tt, ss_cold and ff_hot, bench runs of the pulse bench on
+the schematics) with the replica of two fingers at 60 uA in the bias. The
+enlarged replica at the same current density was tried three times, all as
+schematics at the same seeds:
+
+==============================================  =========  =========  =========
+Replica (current)                               tt (mV)    ss_cold    ff_hot
+==============================================  =========  =========  =========
+4 fingers, 120 uA, in the gain stage            18.8       21.5       16.8
+6 fingers, 180 uA                               19.3       22.8       16.6
+20 fingers, 600 uA (beyond the power budget)    17.9       21.4       15.1
+==============================================  =========  =========  =========
+
+The replica is not the main term. A scratch run with an ideal 600 uA source
+into a 20-finger replica gave 8.0 mV at tt, and the same ideal source into the
+old two-finger replica 16.2 mV. The quiet node readings of those runs put the
+rest on ``vbg`` itself (8.9 mV of its own spread with the bias's mirror, 2.2
+mV with the ideal source): the bias's 20 uA chain (the nfet reference and
+sink, then the pfet master in weak inversion) spreads the gain leg's current
+by about 3%, and the stage turns each percent into 6.5 mV at ``out``. The gain
+device and the resistors leave about 8 mV with a perfect replica and current.
+Mirror devices of four times the area in the bias (nfet reference and sink,
+pfet master and gain leg) brought tt from 18.8 to 15.0 mV. No replica within
+the power row reaches 10 mV. The four-finger replica at 120 uA is kept, and
+baseline_spread stays open with its figure. The discriminator takes its
+threshold from its own channel's baseline, so the spread reaches its
+threshold only through the preamplifier's own offset.
+
+9.5 Package decks
+-----------------
+
+The first package deck held the neighbour channel inside an ngspice ``.if``
+block chosen by a parameter. With that block present ngspice evaluated the
+kit's model parameters too early and stopped on undefined parameters (for
+example crdlm2 of the MIM model), so the deck could not run. A neighbour that
+was only cut from the supply by large resistors made each one-channel
+transient about four times slower. The one-channel and two-channel cases are
+therefore two decks that share the package's description.
+
+9.6 Gain stage transfer in the model bench
+------------------------------------------
+
+The model bench moved the gain stage's gate for its DC transfer by a source in
+series with the bias's ``vbg`` output. With the replica in the gain stage,
+``vbg`` is fed with a current and that source no longer moves the gate. The
+deck now reads the replica node at rest, closes a link from it to a forcing
+source, and sweeps that source from the rest level up by 0.3 V.

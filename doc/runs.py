@@ -247,9 +247,10 @@ def read_model_events(folder):
     return charge, clean, noisy
 
 
-def read_printed(folder, names):
-    """Figures that the model bench printed as `name = value` into command.log."""
-    path = Path(folder, "command.log")
+def read_printed(folder, names, log="command.log"):
+    """Figures that a bench printed as `name = value`: a command bench into
+    command.log, a deck's post script into post.log."""
+    path = Path(folder, log)
     if not path.is_file():
         raise RunError(f"{path}: no such file")
     try:

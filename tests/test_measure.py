@@ -486,3 +486,109 @@ def test_code_change_bench_without_bits_fails(tmp_path, capsys):
                 [time, out, supply] + bits[:2])
     assert measure.main(["code_change", "--dir", str(tmp_path)]) == 1
     assert "no column v(g2)" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Package
+# ------------------------------------------------------------------------------
+
+PACKAGE_SIZES = {"small_code1": 0.090, "large_code1": 0.072, "small_code4": 0.19, "large_code4": 0.14}
+
+
+def write_package(folder, ringing=0.004, nominal=0.0850, ideal=0.0840):
+    # a ring after the large code 1 pulse crosses the baseline by `ringing`
+    for case, size in PACKAGE_SIZES.items():
+        time, value = triangle(size=size, stop=60e-9)
+        if case == "large_code1":
+            value = value + ringing * np.exp(-((time - 24e-9) / 1e-9) ** 2)
+        write_table(Path(folder, f"package_{case}.dat"), ["time", "v(out_a)"], [time, value])
+    for stem, size in (("package_nominal", nominal), ("package_ideal", ideal)):
+        time, value = triangle(size=size, stop=60e-9)
+        write_table(Path(folder, f"{stem}.dat"), ["time", "v(out_a)"], [time, value])
+
+
+def test_package_bench_figures(tmp_path):
+    write_package(tmp_path)
+    figures = measure.bench_package(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(100 * 0.004 / 0.072, rel=1e-3)
+    assert figures["peak_change_pct"] == pytest.approx(100 * 0.018 / 0.090, rel=1e-4)
+    assert figures["self_pct"] == pytest.approx(100 * 0.001 / 0.084, rel=1e-6)
+
+
+def test_package_self_in_either_order(tmp_path):
+    write_package(tmp_path, nominal=0.0840, ideal=0.0850)
+    assert measure.bench_package(tmp_path)["self_pct"] == pytest.approx(100 * 0.001 / 0.085, rel=1e-6)
+
+
+def test_package_bench_without_ideal_run_fails(tmp_path, capsys):
+    write_package(tmp_path)
+    Path(tmp_path, "package_ideal.dat").unlink()
+    assert measure.main(["package", "--dir", str(tmp_path)]) == 1
+    assert "package_ideal" in capsys.readouterr().err
+
+
+def write_pair(folder, dip=0.0016, bump=0.0, aggressor=0.32):
+    time, out_a = triangle(size=aggressor, stop=60e-9)
+    out_b = 1.1 - dip * np.exp(-((time - 27e-9) / 1e-9) ** 2) + bump * np.exp(-((time - 35e-9) / 1e-9) ** 2)
+    current = 1e-3 + 3e-4 * np.exp(-((time - 26e-9) / 1e-9) ** 2)
+    write_table(Path(folder, "package_pair.dat"), ["time", "v(out_a)", "v(out_b)", "i(lbond_vdd)", "i(lbond_vss)"],
+                [time, out_a, out_b, current, -0.5 * current])
+    write_table(Path(folder, "package_pair_long.dat"), ["time", "v(out_a)", "v(out_b)"],
+                [time, out_a, 1.1 + 2 * (out_b - 1.1)])
+
+
+@pytest.mark.parametrize("dip, bump, largest", [(0.0016, 0.0, 0.0016), (0.0005, 0.0024, 0.0024)])
+def test_crosstalk_takes_either_sign(tmp_path, dip, bump, largest):
+    write_pair(tmp_path, dip, bump)
+    figures = measure.bench_package_pair(tmp_path)
+    assert figures["crosstalk_pct"] == pytest.approx(100 * largest / 0.32, rel=1e-3)
+    assert figures["crosstalk_3nh_pct"] == pytest.approx(200 * largest / 0.32, rel=1e-3)
+
+
+def test_bond_wire_currents_are_named(tmp_path):
+    write_pair(tmp_path)
+    figures = measure.bench_package_pair(tmp_path)
+    assert figures["bond_vdd_change_ua"] == pytest.approx(300, rel=1e-3)
+    assert figures["bond_vss_change_ua"] == pytest.approx(150, rel=1e-3)
+
+
+def test_pair_without_neighbour_fails(tmp_path):
+    time, out_a = triangle(size=0.32, stop=60e-9)
+    write_table(Path(tmp_path, "package_pair.dat"), ["time", "v(out_a)"], [time, out_a])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_package_pair(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Linear charge range
+# ------------------------------------------------------------------------------
+
+SWEEP = np.array([3, 5, 7.5, 10, 15, 20, 25, 30, 35, 40]) * 1e-15
+
+
+def test_straight_sweep_reaches_the_top():
+    assert measure.linear_range(SWEEP, 8e12 * SWEEP) == pytest.approx(40e-15)
+
+
+def test_clipped_sweep_ends_before_the_first_miss():
+    # linear to 20 fC, then flat: the fit to 25 fC still holds 5%, the fit to 30 fC does not
+    peaks = 8e12 * np.minimum(SWEEP, 20e-15)
+    errors = [measure.line_error_pct(SWEEP[:count], peaks[:count]) for count in range(3, len(SWEEP) + 1)]
+    first_miss = next(count for count, error in zip(range(3, len(SWEEP) + 1), errors) if error > 5)
+    assert measure.linear_range(SWEEP, peaks) == pytest.approx(SWEEP[first_miss - 2])
+    assert 20e-15 <= measure.linear_range(SWEEP, peaks) < 40e-15
+
+
+def test_range_is_zero_when_the_first_fit_misses():
+    peaks = np.array([1.0, 0.2, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6, 3.7])
+    assert measure.linear_range(SWEEP, peaks) == 0.0
+
+
+def test_range_needs_rising_charges():
+    with pytest.raises(measure.MeasureError):
+        measure.linear_range(SWEEP[::-1], 8e12 * SWEEP[::-1])
+
+
+def test_charge_sweep_bench_without_data_fails(tmp_path, capsys):
+    assert measure.main(["charge_sweep", "--dir", str(tmp_path)]) == 1
+    assert "line fit" in capsys.readouterr().err
