@@ -13,7 +13,7 @@ LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges power-corners clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges package-sweep power-corners clean
 
 all: check
 
@@ -57,7 +57,8 @@ doc/%_layout.png: build/gds/%.gds doc/plot_layout.py
 plots: plot
 	@status=0; \
 	$(PYTHON) doc/characteristics.py --channel-run $(SIGNOFF_OUT)/caspar_tia --core-run $(SIGNOFF_OUT)/caspar_tia_core \
-	  --gain-map $(GAIN_MAP_OUT) --code-ranges $(CODE_RANGES_OUT) --output doc || status=1; \
+	  --gain-map $(GAIN_MAP_OUT) --code-ranges $(CODE_RANGES_OUT) \
+	  --package-sweep $(PACKAGE_SWEEP_OUT) --output doc || status=1; \
 	$(PYTHON) doc/plots.py --gain-map $(GAIN_MAP_OUT) --signoff $(SIGNOFF_OUT)/caspar_tia --output doc \
 	  --corners $(SIGNOFF_CORNERS) --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES) || status=1; \
 	exit $$status
@@ -122,6 +123,12 @@ CODE_RANGES_OUT ?= build/code_ranges
 code-ranges: layout
 	signoff sim $(OUTSIDE_CONFIG) charge_sweep --corner $(SIGNOFF_CORNERS) --samples 0 \
 	  --at gain_code=$(GAIN_MAP_CODES) -j $(JOBS) --out $(CODE_RANGES_OUT)
+
+# crosstalk of two channels against the bond wires' inductance
+PACKAGE_SWEEP_OUT ?= build/package_sweep
+package-sweep: layout
+	signoff sim signoff/caspar_tia.toml package_pair --corner $(SIGNOFF_CORNERS) --samples 0 \
+	  --at bond_inductance=0.5n,1n,2n,3n -j $(JOBS) --out $(PACKAGE_SWEEP_OUT)
 
 # supply power at every sign-off corner (the power row holds at tt alone)
 POWER_OUT ?= build/power_corners

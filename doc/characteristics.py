@@ -302,24 +302,51 @@ def write_gain_codes(gain_map, output):
     Path(output).write_text("\n".join(out))
 
 
+def printed_over_points(out, bench, corners, points, name):
+    """One printed figure of a bench run at each corner and point, with the
+    post.log files that hold it."""
+    folders = {(corner, key): runs.run_folder(out, bench, corner, point)
+               for corner in corners for key, point in points.items()}
+    values = {key: runs.read_printed(folder, [name], "post.log")[name] for key, folder in folders.items()}
+    return values, [str(Path(folder, "post.log")) for folder in folders.values()]
+
+
 def write_linear_ranges(code_ranges, output):
     corners = list(runs.MODEL_CORNERS)
-    folders = {(corner, code): runs.run_folder(code_ranges, "charge_sweep", corner, {"gain_code": code})
-               for corner in corners for code, _, _, _ in GAIN_CODES}
-    reach = {key: runs.read_printed(folder, ["linear_range_fc"], "post.log")["linear_range_fc"]
-             for key, folder in folders.items()}
-    source = runs.netlist_words(runs.netlist_sources(code_ranges))
-    out = banner("linear_ranges.rst", "linear charge range of each gain code",
-                 "doc/characteristics.py", [str(Path(folder, "post.log")) for folder in folders.values()])
+    points = {code: {"gain_code": code} for code, _, _, _ in GAIN_CODES}
+    reach, sources = printed_over_points(code_ranges, "charge_sweep", corners, points, "linear_range_fc")
+    out = banner("linear_ranges.rst", "linear charge range of each gain code", "doc/characteristics.py", sources)
     out.append(paragraph(
         f"The linear charge range of each code on 1.8 pF is given below, from the charge sweep run in "
-        f"{code_ranges}, with {source}. It is the largest charge up to which the peaks from 3 fC lie within "
-        f"{runs.measure.LINEAR_BOUND_PCT:g}% of their least-squares line, with the sweep at 3, 5, 7.5, 10, 15, "
-        f"20, 25, 30, 35 and 40 fC."))
+        f"{code_ranges}, with {runs.netlist_words(runs.netlist_sources(code_ranges))}. It is the largest charge "
+        f"up to which the peaks from 3 fC lie within {runs.measure.LINEAR_BOUND_PCT:g}% of their least-squares "
+        f"line, with the sweep at 3, 5, 7.5, 10, 15, 20, 25, 30, 35 and 40 fC."))
     out.append("")
     rows = [[bits, legs] + [number(reach[corner, code]) for corner in corners]
             for code, bits, legs, _ in GAIN_CODES]
     out.append(table(["Code (g2 g1 g0)", "Legs enabled"] + [f"{corner} (fC)" for corner in corners], rows))
+    out.append("")
+    Path(output).write_text("\n".join(out))
+
+
+BOND_INDUCTANCES = ("0.5n", "1n", "2n", "3n")
+
+
+def write_package_crosstalk(package_sweep, output):
+    corners = list(runs.MODEL_CORNERS)
+    points = {inductance: {"bond_inductance": inductance} for inductance in BOND_INDUCTANCES}
+    crosstalk, sources = printed_over_points(package_sweep, "package_pair", corners, points, "crosstalk_pct")
+    out = banner("package_crosstalk.rst", "crosstalk against bond-wire inductance", "doc/characteristics.py",
+                 sources)
+    out.append(paragraph(
+        f"The crosstalk between two channels on one pair of bond wires is given below against the inductance "
+        f"of each wire, from the package run in {package_sweep}, with "
+        f"{runs.netlist_words(runs.netlist_sources(package_sweep))}. It is the largest excursion of the quiet "
+        f"channel's out against the peak of 40 fC on 1.8 pF in the other, with 0.2 ohm in each wire."))
+    out.append("")
+    rows = [[number(runs.spice_number(inductance) * 1e9)] + [number(crosstalk[corner, inductance]) for corner in corners]
+            for inductance in BOND_INDUCTANCES]
+    out.append(table(["Bond wire (nH)"] + [f"{corner} (%)" for corner in corners], rows))
     out.append("")
     Path(output).write_text("\n".join(out))
 
@@ -359,6 +386,7 @@ def main(argv=None):
     parser.add_argument("--core-run", default="build/signoff/caspar_tia_core")
     parser.add_argument("--gain-map", default="build/gain_map")
     parser.add_argument("--code-ranges", default="build/code_ranges")
+    parser.add_argument("--package-sweep", default="build/package_sweep")
     parser.add_argument("--output", default="doc")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
@@ -372,6 +400,7 @@ def main(argv=None):
         ("model_figures.rst", lambda path: write_model_figures(arguments.channel_run, path)),
         ("gain_codes.rst", lambda path: write_gain_codes(arguments.gain_map, path)),
         ("linear_ranges.rst", lambda path: write_linear_ranges(arguments.code_ranges, path)),
+        ("package_crosstalk.rst", lambda path: write_package_crosstalk(arguments.package_sweep, path)),
     )
     return runs.write_all(jobs, output, "characteristics")
 

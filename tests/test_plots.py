@@ -234,6 +234,43 @@ def test_gain_map_without_waveform_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Printed figures over points
+# ------------------------------------------------------------------------------
+
+def sweep_run(folder, reach):
+    """Charge sweep folders whose post.log prints each code's linear range."""
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "netlists" / "tia_gain.spice").write_text("* tia_gain\n")
+    for corner in CORNERS:
+        for code, _, _, _ in characteristics.GAIN_CODES:
+            run = folder / "spec" / "charge_sweep" / f"{corner}_gain_code_{code}.0"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(f"error_pct = 1.2\nlinear_range_fc = {reach[corner, code]}\n")
+    return folder
+
+
+def test_linear_ranges_by_corner_and_code(tmp_path):
+    reach = {(corner, code): 40 - 5 * index - code for index, corner in enumerate(CORNERS)
+             for code, _, _, _ in characteristics.GAIN_CODES}
+    folder = sweep_run(tmp_path / "run", reach)
+    output = tmp_path / "linear_ranges.rst"
+    characteristics.write_linear_ranges(folder, output)
+    rows = {line.split()[0]: line.split()[-3:] for line in output.read_text().splitlines()
+            if line[:3] in ("001", "010", "100", "111")}
+    assert rows["100"] == ["36.0", "31.0", "26.0"]
+    assert rows["001"] == ["39.0", "34.0", "29.0"]
+    assert "tia_gain extracted from its layout" in " ".join(output.read_text().split())
+
+
+def test_linear_ranges_without_a_figure_fail(tmp_path):
+    reach = {(corner, code): 40 for corner in CORNERS for code, _, _, _ in characteristics.GAIN_CODES}
+    folder = sweep_run(tmp_path / "run", reach)
+    (folder / "spec" / "charge_sweep" / "ss_cold_gain_code_4.0" / "post.log").write_text("error_pct = 1.2\n")
+    with pytest.raises(runs.RunError, match="no linear_range_fc"):
+        characteristics.write_linear_ranges(folder, tmp_path / "linear_ranges.rst")
+
+
+# ------------------------------------------------------------------------------
 # Model and linearity
 # ------------------------------------------------------------------------------
 
