@@ -11,7 +11,9 @@
 * 30 ohm from vdd and 100 pF to vss close each pulse's current locally and
 * pass it to vdd smoothed over 3 ns. The drop at rest is 18 mV. The local node
 * droops by 0.7% of a 40 fC peak, which reaches out one to one.
-xrsupply vdd      vddg     sky130_fd_pr__res_generic_po  w=8 l=5
+* Metal1, since a poly resistor of 30 ohm would be mostly its unmodelled
+* contact heads.
+rsupply  vdd      vddg     sky130_fd_pr__res_generic_m1  w=0.8 l=184
 * nfet gate capacitance at 7.9 fF/um2, four units of sixteen 20/10 fingers
 xcsupply1 vss     vddg     vss  vss  sky130_fd_pr__nfet_01v8  l=10 w=320 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
 xcsupply2 vss     vddg     vss  vss  sky130_fd_pr__nfet_01v8  l=10 w=320 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22

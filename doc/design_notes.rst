@@ -661,11 +661,10 @@ Filter         Droop (%)   Crosstalk, 1 nH (%)  Bond-wire current change (uA)
 The droop was far below the charge-over-capacitance estimate, because the
 stage's current pulse is shorter than 2 ns. 30 ohm and 100 pF (3 ns) were
 chosen: the droop stays under 1% with a quarter of the area that 200 pF of
-MOS capacitance needs, and the drop at rest is 18 mV. The resistor is a
-res_generic_po (48 ohm/sq, no contact head in the model), since a 30 ohm
-res_high_po would be mostly head. The capacitor is four nfet_01v8 units of
-sixteen 20 x 10 um fingers (7.9 fF/um2 at a gate voltage of 1.78 V, from an
-AC run of one unit).
+MOS capacitance needs, and the drop at rest is 18 mV. The capacitor is four
+nfet_01v8 units of sixteen 20 x 10 um fingers (7.9 fF/um2 at a gate voltage
+of 1.78 V, from an AC run of one unit). The resistor is a metal1 resistor
+(section 9.7).
 
 9.3 Damped decoupling
 ---------------------
@@ -729,3 +728,20 @@ series with the bias's ``vbg`` output. With the replica in the gain stage,
 ``vbg`` is fed with a current and that source no longer moves the gate. The
 deck now reads the replica node at rest, closes a link from it to a forcing
 source, and sweeps that source from the rest level up by 0.3 V.
+
+9.7 Contact heads of a small poly resistor
+------------------------------------------
+
+The filter's 30 ohm and the decoupling's 5.6 ohm were first drawn as
+res_generic_po (48.2 ohm/sq), whose model has no contact head. The kit's
+generator contacts each end with one row of licon about 1.9 um beyond the
+body, so on a 20 um wide resistor each head adds about 4.6 ohm of poly and
+2.6 ohm of contacts (from Magic's own 48.2 ohm/sq and 152 ohm a contact), and
+the drawn 5.6 ohm is about 20 ohm on silicon. Extraction with capacitance
+alone and LVS both see only the body, so no run showed it. A scratch run of
+the pair bench with 20 ohm in the schematic raised the crosstalk from 0.59 to
+0.83% at tt and 0.88% at ff_hot. Both resistors are now metal1
+(sky130_fd_pr__res_generic_m1, 0.124 ohm/sq, no head): 0.8 x 184 um for the
+filter (30.0 ohm at tt from an operating point of the kit's model) and
+2 x 88 um for the decoupling (5.56 ohm). Their temperature coefficient is
+0.32%/K, so both move by about 18% at -30 and 85 C.
