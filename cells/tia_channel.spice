@@ -23,9 +23,9 @@ xgain  fol_out vbg out vdd vss                        tia_gain
 xdecap vdd vss                                        tia_decap
 
 * estimated wire loads
-* The input bump and the routes between blocks only. The wiring inside the
-* bias, core and follower comes from their extractions, so tia_out keeps just
-* the short route from the core's pin to the follower.
+* The input bump and the routes between blocks only. The wiring inside every
+* block comes from its extraction, so tia_out keeps just the short route from
+* the core's pin to the follower.
 * input bump and route to the core
 cw_in      in       vss  25f
 cw_tia     tia_out  vss  5f
