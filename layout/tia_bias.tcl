@@ -18,19 +18,17 @@ set size {
     cas_copy   {w 1.11 l 0.3  nf 1}
     cas_triode {w 0.52 l 0.5  nf 1}
     fol_diode  {w 3.2  l 2.3  nf 1}
-    gain_copy  {w 3.2  l 0.16 nf 2}
     cvcas      {w 320  l 2    nf 32}
     cvbp       {w 360  l 2    nf 36}
     ref_unit   {w 1.41 l 9.65}
-    gain_unit  {w 2.85 l 3.3}
 }
 
-# Mirror rows, from the left.  The master unit sits in the middle with the two
-# single copies beside it, and the gain stage's three units fill both ends, so
-# every copy lies within one unit pitch of the master.  A dummy closes each end,
-# so every active unit has a unit on either side.
-set pmos_order {dummy gain fol master cas gain gain dummy}
-set pmos_out   {dummy vbg vbf vcp vcas vbg vbg dummy}
+# Mirror rows, from the left.  The two single copies flank the master, and the
+# gain stage's six units stand three on each side, so their centroid is the
+# master's.  A dummy closes each end, so every active unit has a unit on
+# either side.
+set pmos_order {dummy gain gain gain fol master cas gain gain gain dummy}
+set pmos_out   {dummy vbg vbg vbg vbf vcp vcas vbg vbg vbg dummy}
 
 # The load sink's two units flank the reference and the sink (L R S L), so its
 # centroid lies midway between theirs.
@@ -40,9 +38,6 @@ set nmos_order {dummy load ref sink load dummy}
 set ref_units 7
 set vcp_units 3
 
-# source degeneration of the gain replica: dummy, 5 units, dummy
-set gain_units 5
-
 # ------------------------------------------------------------------------------
 # Spacing (um)
 # ------------------------------------------------------------------------------
@@ -51,6 +46,8 @@ set side_gap     3.5
 set row_gap      2.0
 set rail_width   1.0
 set track_pitch  0.8
+set small_gap    6.0
+set bus_width    0.6
 
 set output build/gds/tia_bias.gds
 
@@ -63,7 +60,7 @@ begin_cell tia_bias
 # ------------------------------------------------------------------------------
 # Generated devices
 # ------------------------------------------------------------------------------
-foreach n [list $ref_units $vcp_units $gain_units] {
+foreach n [list $ref_units $vcp_units] {
     if {$n % 2 == 0} {
         error "a resistor chain of $n units would end on the side where it starts"
     }
@@ -89,17 +86,12 @@ fingers load_pull sky130_fd_pr__nfet_01v8 load_pull 0 100 100
 fingers cas_copy sky130_fd_pr__nfet_01v8 cas_copy 0 100 100
 fingers cas_triode sky130_fd_pr__nfet_01v8 cas_triode 0 100 100
 fingers fol_diode sky130_fd_pr__nfet_01v8 fol_diode 0 100 100
-fingers gain_copy sky130_fd_pr__nfet_01v8 gain_copy 0 100 100
 fingers cvcas sky130_fd_pr__nfet_01v8 cvcas 0 100 100
 fingers cvbp sky130_fd_pr__pfet_01v8 cvbp 0 100 100
 
 set ref_params [list w [dict get $size ref_unit w] l [dict get $size ref_unit l] viagl 100 viagr 100]
 set ref_pitch [pitch sky130_fd_pr__res_high_po_1p41 $ref_params nx]
 device rrow sky130_fd_pr__res_high_po_1p41 [concat $ref_params [list nx [expr {$ref_units + $vcp_units + 2}]]]
-
-set gain_params [list w [dict get $size gain_unit w] l [dict get $size gain_unit l] viagl 100 viagr 100]
-set gain_pitch [pitch sky130_fd_pr__res_high_po_2p85 $gain_params nx]
-device grow sky130_fd_pr__res_high_po_2p85 [concat $gain_params [list nx [expr {$gain_units + 2}]]]
 
 # ------------------------------------------------------------------------------
 # Local procedures
@@ -181,7 +173,7 @@ proc ring_x {name side} {
 # Bands from the bottom: vss rail, vcas decoupling, the output tracks, the
 # mirror rows on the left with the reference side on the right, vbp
 # decoupling and the vdd rail.  The right side holds the resistor row above
-# the nfet mirror and the small devices, and the gain replica at the bottom.
+# the nfet mirror and the small devices.
 lassign [half src0] src_hw src_hh
 lassign [half cas0] cas_hw cas_hh
 lassign [half nbot0] nmos_hw nmos_hh
@@ -193,7 +185,6 @@ set nmos_ring [expr {$nmos_hh - $ring_inset}]
 lassign [half cvcas] cvcas_hw cvcas_hh
 lassign [half cvbp] cvbp_hw cvbp_hh
 lassign [half rrow] rrow_hw rrow_hh
-lassign [half grow] grow_hw grow_hh
 
 set x_vdd [expr {$rail_width / 2.0}]
 set x_mirror 2.0
@@ -201,14 +192,14 @@ set x_band $band_gap
 set y_vss [expr {$rail_width / 2.0}]
 set y_cvcas [expr {$rail_width + 0.5 + $cvcas_hh}]
 
-# tracks from the bottom: vcas, vbf, vbg and vdd for the deep n-well
-set track_nets {vcas vbf vbg vdd}
+# tracks from the bottom
+set track_nets {vcas vbf vbg}
 set y 0
 foreach net $track_nets {
     set track($net) [expr {$y_cvcas + $cvcas_hh + 1.2 + $y * $track_pitch}]
     incr y
 }
-set y_mirror [expr {$track(vdd) + 1.4}]
+set y_mirror [expr {$track(vbg) + 1.4}]
 set y_cas [expr {$y_mirror + $cas_ring}]
 set y_src [expr {$y_cas + $cas_ring + $src_ring}]
 set y_top [expr {$y_src + $src_ring}]
@@ -249,8 +240,8 @@ foreach k [range 0 [expr {$n_nmos - 1}]] {
     place ntop$k [xn $k] $y_ntop
 }
 
-# small nfets in one row beside the mirror, rings joined at the row's height
-set x [expr {$x_nmos + $n_nmos * $nmos_pitch + 8.0}]
+# small nfets in one row beside the mirror, all on one vss bus below the row
+set x [expr {$x_nmos + $n_nmos * $nmos_pitch + $small_gap}]
 foreach name {load_pull cas_triode cas_copy fol_diode} {
     lassign [half $name] hw hh
     set x [expr {$x + $hw}]
@@ -267,18 +258,13 @@ foreach name {load_diode load_shift} {
     set x [expr {$x + $hw + $side_gap}]
 }
 
-# gain replica row and its isolated well
-set y_grow [expr {$y_mirror + 4.0 + $grow_hh}]
-place grow [expr {$x_ref + $grow_hw}] $y_grow
-place gain_copy [expr {$x_edge - 8.0}] $y_grow
-
 # ------------------------------------------------------------------------------
 # Pfet mirror
 # ------------------------------------------------------------------------------
 # Each column is a source unit over its cascode, on shared guard rings.  The
 # source's middle stripe (mid) drops in metal2 to the cascode's outer
 # stripes, and the cascode's middle stripe is the output.  Outer source
-# stripes sit on the ring, which is vdd.
+# stripes sit on the ring lines, which a metal1 bus joins along the top.
 set vgp_y 0
 set vcp_y 0
 foreach c [range 0 [expr {$n_pmos - 1}]] {
@@ -305,7 +291,7 @@ foreach c [range 0 [expr {$n_pmos - 1}]] {
     set out($c) [sx cas$c 1]
 }
 
-# the gain stage's three units share one mid, joined above the vcp route
+# the gain stage's six units share one mid, joined above the vcp route
 set gains [lsearch -all $pmos_order gain]
 set y_gain [expr {$y_src + 10.0}]
 foreach c $gains {
@@ -340,19 +326,22 @@ stack $out($master) [expr {$y_cas - 5.0}] m1 m3
 wire m3 0.3 $out($master) [expr {$y_cas - 5.0}] $out($master) $y_vcp
 via via2 $out($master) $y_vcp
 
-# ring to the vdd strap on the left
+# A vdd bus along the top ring line joins every ring line in metal1 and meets
+# the vdd strap on the left.  The top and bottom sides of a ring are li1
+# alone, so without the bus each column's current would cross them.
 join_rings [lmap c [range 0 $n_pmos] {expr {$x_mirror + $c * $pmos_pitch}}] \
     [expr {$y_cas - $cas_ring + 0.1}] [expr {$y_top - 0.1}]
-foreach name [list src0 cas0] {
-    bar m1 1.0 $x_vdd [ring_x $name -1] [get $name cy]
-}
+set y_vdd_bus [expr {$y_top - 0.05 + $bus_width / 2.0}]
+bar m1 $bus_width 0 [expr {$x_right + 0.115}] $y_vdd_bus
+set x [expr {$x_mirror - 0.5}]
+section vdd_bus 0.2 m1 $x [expr {$y_vdd_bus - 0.6}] $x [expr {$y_vdd_bus + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Nfet mirror
 # ------------------------------------------------------------------------------
 # Columns of a vbn unit under its cascode (gate iref).  The left stripe of the
-# lower unit is vss on the ring, the right stripes carry mid in metal2, and
-# the cascode's left stripe is the output.
+# lower unit is vss on the ring line, the right stripes carry mid in metal2,
+# and the cascode's left stripe is the output.
 foreach k [range 0 [expr {$n_nmos - 1}]] {
     set role [lindex $nmos_order $k]
     if {$role eq "dummy"} {
@@ -382,10 +371,13 @@ via via1 $a $y_nbot
 via via1 $b $y_nbot
 wire m2 0.3 $a $y_nbot $b $y_nbot
 
+# Ring lines run down to the vss bus under the row, which takes the whole
+# row's current to the vss strap in metal1.
 set first [xn 1]
 set last [xn [expr {$n_nmos - 2}]]
+set y_vss_bus [expr {$y_nbot - $nmos_hh - 0.3 - $bus_width / 2.0}]
 join_rings [lmap k [range 0 $n_nmos] {expr {$x_nmos + $k * $nmos_pitch}}] \
-    [expr {$y_nbot - $nmos_ring + 0.1}] [expr {$nmos_top - 0.1}]
+    $y_vss_bus [expr {$nmos_top - 0.1}]
 
 # ------------------------------------------------------------------------------
 # Resistor row
@@ -471,7 +463,7 @@ rect m1 [expr {$rrx1 - 0.115}] [expr {$nmos_top - 0.2}] [expr {$rrx1 + 0.115}] [
 # Small nfets
 # ------------------------------------------------------------------------------
 # Left stripes on vss and the ring, except cas_copy, whose left stripe is
-# drain1_copy.  The rings join in metal1 along the row and to the vss strap.
+# drain1_copy.  Every ring line runs down to the vss bus.
 foreach name {load_pull cas_triode fol_diode} {
     tie_ring $name 0
 }
@@ -504,15 +496,15 @@ set x_vbf [stripe_stack fol_diode 1 $y_nbot]
 wire m3 0.3 $x_vbf $y_nbot $x_vbf $track(vbf)
 via via2 $x_vbf $track(vbf)
 
-# rings along the row, from the mirror to the vss strap
-set xs [list [ring_x nbot[expr {$n_nmos - 1}] 1]]
+# vss bus from the mirror's first ring line to the vss strap
+set xs {}
 foreach name {load_pull cas_triode cas_copy fol_diode} {
     lappend xs [ring_x $name -1] [ring_x $name 1]
 }
-lappend xs $x_vss
-foreach {a b} $xs {
-    bar m1 0.6 $a $b $y_nbot
-}
+join_rings $xs $y_vss_bus $y_nbot
+bar m1 $bus_width [expr {$x_nmos - 0.115}] $x_vss $y_vss_bus
+set x [expr {([ring_x fol_diode 1] + $x_vss - $rail_width / 2.0) / 2.0}]
+section vss_bus 0.15 m1 $x [expr {$y_vss_bus - 0.6}] $x [expr {$y_vss_bus + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Load bias pfets
@@ -562,103 +554,6 @@ wire m3 0.3 $x [get load_diode cy] $x [get cvbp cy]
 via via2 $x [get cvbp cy]
 
 # ------------------------------------------------------------------------------
-# Gain replica
-# ------------------------------------------------------------------------------
-# Its ring is the p-well tap on gain_src, inside a deep n-well whose n-well
-# ring is tied to vdd.  Outer stripes are gain_src, the middle stripe vbg.
-set gain_unit_l [dict get $size gain_unit l]
-set n_grow [expr {$gain_units + 2}]
-set cyg [get grow cy]
-lassign [ring grow] grx1 gry1 grx2 gry2
-
-proc gx_unit {u} {
-    global n_grow gain_pitch
-    return [expr {[get grow cx] + ($u - ($n_grow - 1) / 2.0) * $gain_pitch}]
-}
-
-# contact head of a 2.85 um unit (half width, start and end beyond the body),
-# measured on the generator
-set gain_pad {1.405 -0.025 2.02}
-proc gain_pad {side} {
-    global cyg gain_unit_l gain_pad
-    return [unit_head $cyg $gain_unit_l $gain_pad $side]
-}
-
-# gain_src at the top of unit 1, vss at the bottom of unit 5
-set side -1
-for {set u 1} {$u < $gain_units} {incr u} {
-    join_heads [gx_unit $u] [gx_unit [expr {$u + 1}]] $cyg $gain_unit_l $gain_pad $side
-    set side [expr {-$side}]
-}
-foreach side {1 -1} {
-    lassign [gain_pad $side] y1 y2
-    rect m1 $grx1 $y1 [gx_unit 0] $y2
-    rect m1 [gx_unit [expr {$n_grow - 1}]] $y1 $grx2 $y2
-}
-lassign [gain_pad -1] y1 y2
-rect m1 [gx_unit $gain_units] $y1 $grx2 $y2
-
-# gain_src to the replica's ring
-tie_ring gain_copy 0
-tie_ring gain_copy 2
-lassign [gain_pad 1] y1 y2 y_src_pad
-set x_ring [ring_x gain_copy -1]
-via via1 [gx_unit 1] $y_src_pad
-wire m2 0.3 [gx_unit 1] $y_src_pad [expr {$x_ring - 0.8}] $y_src_pad
-wire m2 0.3 [expr {$x_ring - 0.8}] $y_src_pad [expr {$x_ring - 0.8}] [get gain_copy cy]
-wire m2 0.3 [expr {$x_ring - 0.8}] [get gain_copy cy] $x_ring [get gain_copy cy]
-via via1 $x_ring [get gain_copy cy]
-
-# vbg on the middle stripe and both gates (contacted at alternate ends)
-set x_vbg [sx gain_copy 1]
-set y_vbg [expr {[get gain_copy cy] - 0.3}]
-stack $x_vbg $y_vbg m1 m3
-wire m3 0.3 $x_vbg $y_vbg $x_vbg $track(vbg)
-via via2 $x_vbg $track(vbg)
-foreach k {0 1} {
-    set side [gate_sides gain_copy $k]
-    lassign [pad_row gain_copy $side] near far
-    set y [expr {($near + $far) / 2.0 + $side * 0.1}]
-    rect m1 [expr {[gx gain_copy $k] - 0.16}] [expr {$y - 0.16}] [expr {[gx gain_copy $k] + 0.16}] [expr {$y + 0.16}]
-    via via1 [gx gain_copy $k] $y
-    wire m2 0.3 [gx gain_copy $k] $y [gx gain_copy $k] $y_vbg
-    wire m2 0.3 [gx gain_copy $k] $y_vbg $x_vbg $y_vbg
-}
-
-# Deep n-well with its n-well ring: 1.03 um inside and 0.4 um outside the
-# deep n-well edge, clear of the p-well tap ring by 0.6 um.
-set hole [list [expr {[get gain_copy x1] - 0.6}] [expr {[get gain_copy y1] - 0.6}] \
-               [expr {[get gain_copy x2] + 0.6}] [expr {[get gain_copy y2] + 0.6}]]
-lassign $hole hx1 hy1 hx2 hy2
-set dx1 [expr {$hx1 - 1.03}]
-set dy1 [expr {$hy1 - 1.03}]
-set dx2 [expr {$hx2 + 1.03}]
-set dy2 [expr {$hy2 + 1.03}]
-rect dnwell $dx1 $dy1 $dx2 $dy2
-rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] $hx1 [expr {$dy2 + 0.4}]
-rect nwell $hx2 [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]
-rect nwell $hx1 [expr {$dy1 - 0.4}] $hx2 $hy1
-rect nwell $hx1 $hy2 $hx2 [expr {$dy2 + 0.4}]
-
-# n-well tap on the lower side, up from the vdd track
-set y_tap [expr {($dy1 - 0.4 + $hy1) / 2.0}]
-set x_tap [expr {$hx1 + 0.3}]
-rect nsubdiff [expr {$hx1 - 0.3}] [expr {$y_tap - 0.3}] [expr {$hx1 + 1.2}] [expr {$y_tap + 0.3}]
-rect nsc [expr {$hx1 - 0.1}] [expr {$y_tap - 0.085}] [expr {$hx1 + 1.0}] [expr {$y_tap + 0.085}]
-rect locali [expr {$hx1 - 0.2}] [expr {$y_tap - 0.2}] [expr {$hx1 + 1.1}] [expr {$y_tap + 0.2}]
-rect viali [expr {$hx1 - 0.05}] [expr {$y_tap - 0.085}] [expr {$hx1 + 0.95}] [expr {$y_tap + 0.085}]
-rect m1 [expr {$hx1 - 0.15}] [expr {$y_tap - 0.2}] [expr {$hx1 + 1.05}] [expr {$y_tap + 0.2}]
-stack $x_tap $y_tap m1 m3
-wire m3 0.3 $x_tap $y_tap $x_tap $track(vdd)
-via via2 $x_tap $track(vdd)
-
-# row ring down to the vss strap of the vcas decoupling
-set x $grx1
-stack $x $cyg m1 m3
-wire m3 0.3 $x $cyg $x [get cvcas cy]
-via via2 $x [get cvcas cy]
-
-# ------------------------------------------------------------------------------
 # Decoupling
 # ------------------------------------------------------------------------------
 # Every stripe of a MOS capacitor is on its rail through a metal2 strap and
@@ -680,7 +575,7 @@ foreach name {cvcas cvbp} side {1 -1} {
 set x [expr {[xp [expr {$n_pmos - 1}]] + 4.0}]
 via via1 $x $gate_y(cvcas)
 wire m2 0.3 $x $gate_y(cvcas) $x $track(vcas)
-set x [expr {$x_pull + 6.0}]
+set x [expr {([get load_diode x2] + [get load_shift x1]) / 2.0}]
 via via1 $x $gate_y(cvbp)
 wire m2 0.3 $x $gate_y(cvbp) $x $y_vbp
 
@@ -688,7 +583,7 @@ wire m2 0.3 $x $gate_y(cvbp) $x $y_vbp
 # Tracks
 # ------------------------------------------------------------------------------
 # Output tracks from the mirror columns to the right side.  vbg carries the
-# gain stage's 60 uA on 0.3 um of metal2.
+# gain stage's 120 uA on 0.3 um of metal2.
 set x_end [expr {$x_edge - 1.5}]
 foreach net {vbf vbg} {
     set cols [lsearch -all $pmos_out $net]
@@ -696,9 +591,7 @@ foreach net {vbf vbg} {
 }
 set cols [lsearch -all $pmos_out vcas]
 wire m2 0.3 $out([lindex $cols 0]) $track(vcas) [expr {$x_edge - 0.15}] $track(vcas)
-wire m2 0.3 $x_vdd $track(vdd) $x_tap $track(vdd)
-via via1 $x_vdd $track(vdd)
-section vbg 0.075 m2 [expr {$x_end - 2.0}] [expr {$track(vbg) - 0.3}] [expr {$x_end - 2.0}] [expr {$track(vbg) + 0.3}]
+section vbg 0.125 m2 [expr {$x_end - 2.0}] [expr {$track(vbg) - 0.3}] [expr {$x_end - 2.0}] [expr {$track(vbg) + 0.3}]
 
 # vbf and vbg leave at the bottom edge for the follower and the gain stage
 foreach net {vbf vbg} x [list [expr {$x_end - 1.0}] $x_end] {
@@ -706,6 +599,7 @@ foreach net {vbf vbg} x [list [expr {$x_end - 1.0}] $x_end] {
     wire m3 0.3 $x $track($net) $x 0.15
     pin $net m3 $x 0.3
 }
+cuts vbg_exit 0.125 via2 [expr {$x_end - 0.3}] [expr {$track(vbg) - 0.3}] [expr {$x_end + 0.3}] [expr {$track(vbg) + 0.3}]
 pin vcas m2 [expr {$x_edge - 0.3}] $track(vcas)
 pin vbp m2 [expr {$x_edge - 0.3}] $y_vbp
 pin iref m3 $x_iref [expr {$y_vdd + $rail_width / 2.0 - 0.3}]
@@ -713,17 +607,18 @@ pin iref m3 $x_iref [expr {$y_vdd + $rail_width / 2.0 - 0.3}]
 # ------------------------------------------------------------------------------
 # Rails
 # ------------------------------------------------------------------------------
-# vdd on the top edge and down the left edge to the mirror rings, vss on the
+# vdd on the top edge and down the left edge to the mirror's bus, vss on the
 # bottom edge and up the right edge.  Each is 1 um of metal1 for the block's
-# 0.2 mA.
+# 0.23 mA.
 bar m1 $rail_width 0 $x_edge $y_vdd
-wire m1 $rail_width $x_vdd $track(vdd) $x_vdd $y_vdd
+wire m1 $rail_width $x_vdd [expr {$y_vdd_bus - $bus_width / 2.0 + $rail_width / 2.0}] $x_vdd $y_vdd
 foreach edge {-1 1} {
     set x [ring_x cvbp $edge]
     rect m1 [expr {$x - 0.115}] [get cvbp cy] [expr {$x + 0.115}] $y_vdd
 }
 section vdd_rail 0.25 m1 [expr {$x_edge / 2.0}] [expr {$y_vdd - 0.6}] [expr {$x_edge / 2.0}] [expr {$y_vdd + 0.6}]
-section vdd_strap 0.25 m1 [expr {$x_vdd - 0.6}] [expr {($y_cas + $y_src) / 2.0}] [expr {$x_vdd + 0.6}] [expr {($y_cas + $y_src) / 2.0}]
+set y [expr {($y_top + [get cvbp y1]) / 2.0}]
+section vdd_strap 0.2 m1 [expr {$x_vdd - 0.6}] $y [expr {$x_vdd + 0.6}] $y
 pin vdd m1 [expr {$x_vdd + 1.0}] $y_vdd
 
 bar m1 $rail_width 0 $x_edge $y_vss
@@ -732,8 +627,8 @@ foreach edge {-1 1} {
     set x [ring_x cvcas $edge]
     rect m1 [expr {$x - 0.115}] $y_vss [expr {$x + 0.115}] [get cvcas cy]
 }
-section vss_rail 0.25 m1 [expr {$x_edge / 2.0}] [expr {$y_vss - 0.6}] [expr {$x_edge / 2.0}] [expr {$y_vss + 0.6}]
-section vss_strap 0.25 m1 [expr {$x_vss - 0.6}] $y_cas [expr {$x_vss + 0.6}] $y_cas
+section vss_rail 0.15 m1 [expr {$x_edge / 2.0}] [expr {$y_vss - 0.6}] [expr {$x_edge / 2.0}] [expr {$y_vss + 0.6}]
+section vss_strap 0.15 m1 [expr {$x_vss - 0.6}] $y_cas [expr {$x_vss + 0.6}] $y_cas
 pin vss m1 [expr {$x_vdd + 1.0}] $y_vss
 
 # ------------------------------------------------------------------------------
