@@ -9,13 +9,9 @@
 # four capacitor units is one generated device.
 set size {
     unit  {w 320 l 10 nf 16}
-    rdamp {w 20  l 2.32}
+    rdamp {w 2   l 88}
 }
 set units 4
-
-# Contact head of the damping resistor, measured on the generator: half
-# width, and start and end of its metal1 beyond the body.
-set head {9.98 0.055 2.1}
 
 # largest supply current of a 40 fC pulse
 set current 0.3
@@ -32,6 +28,7 @@ set spine_width   10.0
 set spine_gap     0.6
 set ring_reach    0.3
 set resistor_gap  1.0
+set lead_length   2.0
 set pad_reach     3.0
 
 set output build/gds/tia_decap.gds
@@ -56,13 +53,8 @@ for {set k 0} {$k < $units} {incr k} {
     place c$k [expr {-300.0 - 10 * $k}] -300
 }
 
-# The resistor is drawn without its guard ring, which would be li1 alone.  Its
-# poly body on field oxide needs no tap, and the units' rings beside it tap the
-# substrate.
-device rdamp sky130_fd_pr__res_generic_po [list w [dict get $size rdamp w] l [dict get $size rdamp l] guard 0]
-select cell rdamp
-clockwise 90
-select clear
+# straight metal1 body, drawn upright
+device rdamp sky130_fd_pr__res_generic_m1 [list w [dict get $size rdamp w] l [dict get $size rdamp l]]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -70,8 +62,9 @@ select clear
 # The units are stacked on shared ring lines and centred on the origin.  The
 # top net runs in horizontal strips of metal2 and metal3 over the ring lines,
 # joined by a spine on the left, and vss in strips over the units' centres,
-# joined by a spine on the right.  The resistor sits left of the top spine,
-# turned so that its heads face vdd and the spine.
+# joined by a spine on the right.  The resistor runs upright left of the top
+# spine, with vdd at its upper end.  Its body is longer than the stack is
+# high, so the top spine is carried down to meet the lower end's lead.
 lassign [half c0] unit_hw unit_hh
 set unit_pitch [expr {2 * ($unit_hh - $ring_inset)}]
 set y_first [expr {-($units - 1) / 2.0 * $unit_pitch}]
@@ -91,8 +84,7 @@ for {set j 0} {$j <= $units} {incr j} {
 }
 set centre [lmap k [range 0 [expr {$units - 1}]] {get c$k cy}]
 
-# turned a quarter, so its half width and height swap
-lassign [half rdamp] rdamp_hh rdamp_hw
+lassign [half rdamp] rdamp_hw rdamp_hh
 set x_rdamp [expr {$x_top1 - $resistor_gap - $rdamp_hw}]
 place rdamp $x_rdamp 0
 
@@ -105,14 +97,21 @@ proc plate {x1 y1 x2 y2} {
     rect m3 $x1 $y1 $x2 $y2
 }
 
-# head of the resistor on its left (-1) or right (1): x1 y1 x2 y2 of its metal1
-proc head_box {side} {
-    global head x_rdamp size
-    lassign $head hw near far
-    set hl [expr {[dict get $size rdamp l] / 2.0}]
-    set xa [expr {$x_rdamp + $side * ($hl + $near)}]
-    set xb [expr {$x_rdamp + $side * ($hl + $far)}]
-    return [list [expr {min($xa, $xb)}] -$hw [expr {max($xa, $xb)}] $hw]
+# Metal1 lead at the resistor's lower (-1) or upper (1) end: x1 y1 x2 y2.  It
+# covers the generator's own metal1 end and runs lead_length beyond it.
+proc lead_box {side} {
+    global x_rdamp x_top2 rdamp_hw rdamp_hh lead_length pad_reach size
+    set body [expr {[dict get $size rdamp l] / 2.0}]
+    set ya [expr {$side * $body}]
+    set yb [expr {$side * ($rdamp_hh + $lead_length)}]
+    if {$side > 0} {
+        set x1 [expr {$x_rdamp - $rdamp_hw - $pad_reach}]
+        set x2 [expr {$x_rdamp + $rdamp_hw}]
+    } else {
+        set x1 [expr {$x_rdamp - $rdamp_hw}]
+        set x2 $x_top2
+    }
+    return [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -147,12 +146,12 @@ foreach y $line {
 # ------------------------------------------------------------------------------
 # Strips and spines
 # ------------------------------------------------------------------------------
-# Hand estimate of the wiring in series with the resistor, with both pins fed
-# at mid-height (ohm)
-#   strips and spines, metal2 with metal3 at 0.034 ohm/sq     0.13
-#   via1, via2 and mcon arrays, mostly at the heads           0.10
+# Hand estimate of the wiring in series with the resistor, with vss fed at
+# mid-height and the top net at the foot of its spine (ohm)
+#   strips and spines, metal2 with metal3 at 0.034 ohm/sq     0.22
+#   resistor leads, their via1 and via2 arrays                0.20
 #   contacts to the units' gates and stripes                  0.09
-#   total, against 5.6 ohm                                    0.32
+#   total, against 5.56 ohm                                   0.51
 
 # Metal3 doubles every strip, joined to its metal2 by three rows of via2.
 foreach cy $centre {
@@ -168,27 +167,22 @@ foreach y $line j [range 0 $units] {
     plate $x_top1 $y1 $x2 $y2
     via_array via2 [expr {$x_top1 + 0.1}] [expr {$ym - 0.65}] [expr {$x2 - 0.1}] [expr {$ym + 0.65}]
 }
-plate $x_top1 [expr {[lindex $line 0] - $band_half}] $x_top2 [expr {[lindex $line end] + $band_half}]
+set y_foot [expr {min([lindex $line 0] - $band_half, [lindex [lead_box -1] 1])}]
+plate $x_top1 $y_foot $x_top2 [expr {[lindex $line end] + $band_half}]
 plate $x_vss1 [expr {[lindex $centre 0] - $vss_half}] $x_vss2 [expr {[lindex $centre end] + $vss_half}]
 
 # ------------------------------------------------------------------------------
 # Damping resistor
 # ------------------------------------------------------------------------------
-# The generator contacts each head with one row of 58 licon, 1.9 um beyond the
-# body, so each head adds about 2.6 ohm of contacts (152 ohm each) and 4.6 ohm
-# of poly (48.2 ohm/sq).  Neither LVS nor the capacitance-only extraction sees
-# these 14 ohm in series with the 5.6 ohm body.
-
-# Each head goes up to metal2 and metal3 through arrays over its whole metal1.
-# The top head joins the spine, and the vdd head is the pin's pad.
+# Each lead goes up to metal2 and metal3 through arrays over its whole
+# metal1.  The lower lead runs under the top spine and joins it, and the upper
+# one reaches pad_reach to the left as the vdd pin's pad.
 foreach side {-1 1} {
-    lassign [head_box $side] x1 y1 x2 y2
+    lassign [lead_box $side] x1 y1 x2 y2
+    rect m1 $x1 $y1 $x2 $y2
+    plate $x1 $y1 $x2 $y2
     via_array via1 [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] [expr {$x2 - 0.03}] [expr {$y2 - 0.03}]
-    set reach($side) [expr {$side > 0 ? $x_top1 : $x1 - $pad_reach}]
-    set xa [expr {min($x1, $reach($side))}]
-    set xb [expr {max($x2, $reach($side))}]
-    plate $xa $y1 $xb $y2
-    via_array via2 [expr {$xa + 0.05}] [expr {$y1 + 0.05}] [expr {$xb - 0.05}] [expr {$y2 - 0.05}]
+    via_array via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
 # ------------------------------------------------------------------------------
@@ -196,10 +190,10 @@ foreach side {-1 1} {
 # ------------------------------------------------------------------------------
 # The block carries no DC current, and the path check refuses an empty list,
 # so the main feeds are stated at the largest current of a 40 fC pulse.
-lassign [head_box -1] x1 y1 x2 y2
-pin vdd m3 [expr {($reach(-1) + $x2) / 2.0}] 0
+lassign [lead_box 1] x1 y1 x2 y2
+pin vdd m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 cuts damp_vdd $current via1 $x1 $y1 $x2 $y2
-lassign [head_box 1] x1 y1 x2 y2
+lassign [lead_box -1] x1 y1 x2 y2
 cuts damp_top $current via1 $x1 $y1 $x2 $y2
 
 set y [lindex $centre 0]
