@@ -21,12 +21,11 @@ xcsupply4 vss     vddg     vss  vss  sky130_fd_pr__nfet_01v8  l=10 w=320 nf=16 a
 * ------------------------------------------------------------------------------
 * Coupling and gate bias
 * ------------------------------------------------------------------------------
-* Two 1 pF plates give 2 pF against about 55 fF at the gate, Miller included.
+* Two 1 pF plates give 2 pF against about 55 fF of device load at the gate,
+* Miller included, and about 20 fF of wiring in the drawn stage. The bottom
+* plates are on fol_out, so their load to the substrate falls on the follower.
 xcc1     gate     fol_out  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
 xcc2     gate     fol_out  sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
-* Estimated bottom-plate load of both plates (990 um2 at 0.04 fF/um2),
-* which the MIM model leaves out.
-cbottom  fol_out  vss      40f
 
 * Ten 20 kohm units make 200 kohm, which puts the high-pass corner near 0.4 MHz.
 xrb1     vbg      bias1    vss  sky130_fd_pr__res_high_po  w=0.69 l=41.4
