@@ -6,14 +6,15 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 # Total width, length and fingers as in cells/tia_gain.spice.  The replica is
-# drawn as two halves of two fingers, one on each side of M1.
+# drawn as two halves of two fingers, one on each side of M1, and the supply
+# resistor as nx straight runs in series.
 set size {
     m1      {w 32   l 0.16 nf 20}
     rep     {w 3.2  l 0.16 nf 2}
     csupply {w 320  l 10   nf 16}
     unit    {w 2.85 l 3.3}
     bias    {w 0.69 l 41.4}
-    supply  {w 8    l 5}
+    supply  {w 0.8  l 184  nx 4}
     cc      {w 22.2 l 22.2}
 }
 
@@ -48,7 +49,9 @@ set rail_width    1.0
 # generators
 set unit_pad      {1.405 -0.025 2.02}
 set bias_pad      {0.295 -0.055 2.05}
-set supply_pad    {3.98  0.055  2.1}
+
+# metal1 beyond the supply resistor's ends, for its turns and terminals
+set turn_reach    1.0
 
 set output build/gds/tia_gain.gds
 
@@ -93,7 +96,15 @@ set bias_pitch [pitch sky130_fd_pr__res_high_po_0p69 $bias_params nx]
 device brow sky130_fd_pr__res_high_po_0p69 [concat $bias_params [list nx 10]]
 place brow -600 -100
 
-device rsupply sky130_fd_pr__res_generic_po [list w [dict get $size supply w] l [dict get $size supply l]]
+# The supply resistor is generated as runs side by side and turned a quarter,
+# so that they lie along the vdd rail.
+set runs [dict get $size supply nx]
+set run_l [expr {[dict get $size supply l] / double($runs)}]
+set supply_params [list w [dict get $size supply w] l $run_l]
+set supply_pitch [pitch sky130_fd_pr__res_generic_m1 $supply_params nx]
+device rsupply sky130_fd_pr__res_generic_m1 [concat $supply_params [list nx $runs]]
+select cell rsupply
+clockwise 90
 place rsupply -700 -100
 
 # The plates are mirrored so that the bottom plate's metal4 strip faces the
@@ -118,7 +129,7 @@ lassign [half m1] m1_hw m1_hh
 lassign [half rep_left] rep_hw rep_hh
 lassign [half row] row_hw row_hh
 lassign [half brow] brow_hw brow_hh
-lassign [half rsupply] rsupply_hw rsupply_hh
+lassign [half rsupply] rsupply_hh rsupply_hw
 lassign [half cc1] cc_hw cc_hh
 
 set cs_ring [expr {$cs_hh - $ring_inset}]
@@ -155,7 +166,7 @@ place rep_right [expr {$xc + $x_rep}] $y_device
 # supply resistor at the top right, rails at the top edge
 set y_vbg_top [expr {$band_top + $track_space}]
 set y_vdd [expr {$y_vbg_top + $track_space + $rail_width / 2.0}]
-set x_rsupply [expr {$xc + $column_hw + $column_gap + $rsupply_hw}]
+set x_rsupply [expr {$xc + $column_hw + $column_gap + $turn_reach + $rsupply_hw}]
 place rsupply $x_rsupply [expr {$y_vdd - $rail_width / 2.0 - 0.3 - $rsupply_hh}]
 
 # ------------------------------------------------------------------------------
@@ -506,21 +517,60 @@ section vbg_track $replica_current m2 [expr {$x_vbg + 1.0}] [expr {$y_vbg - 0.3}
 # ------------------------------------------------------------------------------
 # Supply resistor and vddg
 # ------------------------------------------------------------------------------
-# top head up to the vdd rail, bottom head to RL in metal3 over M1's left end
-set cx [get rsupply cx]
-set head_hw [lindex $supply_pad 0]
-lassign [unit_head [get rsupply cy] [dict get $size supply l] $supply_pad 1] y1 y2
-rect m1 [expr {$cx - $head_hw}] $y1 [expr {$cx + $head_hw}] $y_vdd
-set y [expr {($y2 + $y_vdd - $rail_width / 2.0) / 2.0}]
-section supply_vdd $stage_current m1 [expr {$cx - $head_hw - 0.5}] $y [expr {$cx + $head_hw + 0.5}] $y
+# The runs are joined in metal1 at alternate ends, which leaves both ends of
+# the resistor on the left: the top run up to the vdd rail, the bottom one down
+# to a landing and on to RL in metal3 over M1's left end.  Metal1 meets a run
+# only beyond its end, since metal1 along its side would short part of it.
+# Each turn adds about 1.1 squares (0.14 ohm) of plain metal1, which neither
+# the model nor the extraction sees.
+set run_hw [expr {[dict get $size supply w] / 2.0}]
+set run_end [expr {$rsupply_hw - $run_l / 2.0}]
+set body_x1 [expr {[get rsupply x1] + $run_end}]
+set body_x2 [expr {[get rsupply x2] - $run_end}]
+set turn_x1 [expr {[get rsupply x1] - $turn_reach}]
+set turn_x2 [expr {[get rsupply x2] + $turn_reach}]
+set run_y {}
+for {set k 0} {$k < $runs} {incr k} {
+    lappend run_y [expr {[get rsupply cy] + (($runs - 1) / 2.0 - $k) * $supply_pitch}]
+}
+set y_top [lindex $run_y 0]
+set y_bottom [lindex $run_y end]
 
-lassign [unit_head [get rsupply cy] [dict get $size supply l] $supply_pad -1] - - y_vddg
-lassign [landing [expr {$cx - 3.5}] [expr {$y_vddg - 0.7}] [expr {$cx + 3.5}] [expr {$y_vddg + 0.7}] m4] part1 part2
+# top run
+set x [get rsupply cx]
+section supply_run $stage_current m1 $x [expr {$y_top - $run_hw - 0.07}] $x [expr {$y_top + $run_hw + 0.07}]
+
+# turns, the first on the right
+for {set k 0} {$k < $runs - 1} {incr k} {
+    set upper [lindex $run_y $k]
+    set lower [lindex $run_y [expr {$k + 1}]]
+    if {$k % 2} {
+        lassign [list $turn_x1 $body_x1] a1 a2
+    } else {
+        lassign [list $body_x2 $turn_x2] a1 a2
+    }
+    rect m1 $a1 [expr {$lower - $run_hw}] $a2 [expr {$upper + $run_hw}]
+    set y [expr {($upper + $lower) / 2.0}]
+    section supply_turn_$k $stage_current m1 [expr {$a1 - 0.5}] $y [expr {$a2 + 0.5}] $y
+}
+
+# vdd end
+rect m1 $turn_x1 [expr {$y_top - $run_hw}] $body_x1 $y_vdd
+set y [expr {$y_top + $run_hw + 0.15}]
+section supply_vdd $stage_current m1 [expr {$turn_x1 - 0.5}] $y [expr {$body_x1 + 0.5}] $y
+
+# vddg end and landing
+set y_vddg [expr {[get rsupply y1] - $track_space - 0.75}]
+rect m1 $turn_x1 $y_vddg $body_x1 [expr {$y_bottom + $run_hw}]
+set y [expr {$y_bottom - $run_hw - $track_space / 2.0}]
+section supply_vddg $stage_current m1 [expr {$turn_x1 - 0.5}] $y [expr {$body_x1 + 0.5}] $y
+set x_landing [expr {$turn_x1 + 3.55}]
+lassign [landing [expr {$x_landing - 3.5}] [expr {$y_vddg - 0.7}] [expr {$x_landing + 3.5}] [expr {$y_vddg + 0.7}] m4] part1 part2
 cuts supply_via1 $stage_current via1 {*}$part1
 cuts supply_via2 $stage_current via2 {*}$part2
 
 set x [sx m1 2]
-wire m3 0.8 $cx $y_vddg $x $y_vddg
+wire m3 0.8 $x_landing $y_vddg $x $y_vddg
 wire m3 1.3 $x $y_vddg $x $land_y2
 lassign [landing {*}[head_box 3 $land_y1 $land_y2]] part1 part2
 cuts vddg_landing_via1 $stage_current via1 {*}$part1
@@ -552,7 +602,7 @@ foreach n {1 2 3 4} {
     wire m4 0.6 $x $y $x_trunk $y
 }
 wire m4 1.0 $x_trunk $cs_gate(1) $x_trunk $y_vddg
-wire m4 1.0 [get rsupply cx] $y_vddg $x_trunk $y_vddg
+wire m4 1.0 $x_landing $y_vddg $x_trunk $y_vddg
 
 # rings stacked on shared lines, up to the vss rail
 foreach edge {-1 1} {
@@ -611,8 +661,8 @@ section vss_rail [expr {$stage_current + $replica_current}] m1 [expr {$x_column 
 pin vss m1 0.5 $y_vss
 
 bar m1 $rail_width 0 $x_edge $y_vdd
-section vdd_rail $stage_current m1 [expr {$x_rsupply - 6.0}] [expr {$y_vdd - 0.6}] \
-                                   [expr {$x_rsupply - 6.0}] [expr {$y_vdd + 0.6}]
+section vdd_rail $stage_current m1 [expr {$turn_x1 - 1.0}] [expr {$y_vdd - 0.6}] \
+                                   [expr {$turn_x1 - 1.0}] [expr {$y_vdd + 0.6}]
 pin vdd m1 0.5 $y_vdd
 
 # ------------------------------------------------------------------------------
