@@ -26,13 +26,19 @@ bias derives every bias from a 20 uA reference.
              +----+--- Rf legs 5k/15k/30k, Cf ---+
              |                                   |
       in ----+-- gate --[ M1 + cascode M2, load M3 ]-+-- tia_out --[ follower ]-- fol_out --||-- gain stage -- out
-      (sensor, Cdet)                                                                       2 pF  |            (100 fF)
-                                                                                               200 k
-      iref --[ tia_bias ]-- vbp, vcas (core)   vbf (follower)   vbg (gain stage) --------------+
+      (sensor, Cdet)                                                                       2 pF  |     |      (100 fF)
+                                                                                               200 k  vddg: 30 ohm from vdd,
+      iref --[ tia_bias ]-- vbp, vcas (core)   vbf (follower)   vbg (replica in the gain stage) --+     100 pF to vss
+
+      vdd --[ tia_decap: 5.6 ohm, 100 pF ]-- vss
 
 The sensor draws current out of ``in``, so ``tia_out`` rises and ``out`` falls
 from a baseline near vdd - 0.7 V. A peak is the size of that excursion from the
 quiescent baseline.
+
+The gain stage's load hangs from a local filtered node, so its class A signal
+current closes beside the stage and not through the bond wires, and each
+channel carries its own damped decoupling (section 9).
 
 2 Pins
 ======
@@ -158,6 +164,13 @@ Cf is shared by all legs, so the charge gain rises less than Rf on the 15 and
 30 kohm legs, where Rf Cf shapes the pulse. The rows of section 4 apply to code
 001 alone. Code 111 has the lowest gain, and in the gain map it falls below
 6 mV/fC at ff_hot from 1.8 pF and at tt on 3.8 pF.
+
+The higher gains reach the gain stage's headroom before 40 fC, most at
+ss_cold and 1.7 V, so each code has a linear charge range of its own, which
+the table below gives. Above it a code still gives a monotonic peak, but one
+that a single line no longer describes within 5%.
+
+.. include:: linear_ranges.rst
 
 .. figure:: gain_cdet.png
    :width: 800px
@@ -323,11 +336,11 @@ because most charges of the set lie near 10 fC.
 8 Layout
 ========
 
-Three blocks are drawn in Magic by one Tcl script each, with the kit's device
-generators and the drawing procedures of layout/draw.tcl. The gain stage is
-simulated as a schematic. Each drawn block's extraction (capacitance only)
-replaces its schematic in every bench of signoff/caspar_tia.toml, and each has
-a configuration of kind analog of its own.
+Every block is drawn in Magic by one Tcl script, with the kit's device
+generators and the drawing procedures of layout/draw.tcl. Each drawn block's
+extraction (capacitance only) replaces its schematic in every bench of
+signoff/caspar_tia.toml, and each has a configuration of kind analog of its
+own.
 
 * tia_core (layout/tia_core.tcl) holds the input device in 80 fingers with a
   dummy at each end, its gates contacted at both ends, the cascode, the load,
@@ -335,13 +348,25 @@ a configuration of kind analog of its own.
   about the centre with the 5 kohm leg in the middle and a dummy unit at each
   end.
 * tia_bias (layout/tia_bias.tcl) holds the pfet mirror sources and their lvt
-  cascodes in interdigitated columns (dummy, gain, follower, master, cascode
-  bias, gain, gain, dummy), the nfet units on ``vbn`` likewise (dummy, load,
-  reference, sink, load, dummy), the resistor rows, the gain stage's replica
-  in an isolated p-well inside a deep n-well tied to vdd, and the two 5 pF MOS
-  capacitors.
+  cascodes in eleven interdigitated columns (dummy, three gain, follower,
+  master, cascode bias, three gain, dummy), the nfet units on ``vbn`` likewise
+  (dummy, load, reference, sink, load, dummy), the resistor row and the two
+  5 pF MOS capacitors. Metal1 buses along both mirror rows meet every ring
+  line, so no DC current flows in a guard ring's local interconnect.
 * tia_follower (layout/tia_follower.tcl) holds the native follower, with the
   generator's thick-oxide and native layers, above its sink.
+* tia_gain (layout/tia_gain.tcl) holds the gain device in 20 fingers with end
+  dummies and its gates contacted at both ends, and its replica in two halves
+  of two fingers mirrored about it, each in its own isolated p-well inside one
+  deep n-well tied to vdd. RS, RL and the replica's degeneration share one row
+  of 2.85 x 3.3 um units (dummy, replica, replica, RL, RS, RS, RL, replica,
+  replica, dummy) with a common centroid. The two 1 pF MIMs, the ten 20 kohm
+  gate-bias units, the 30 ohm metal1 supply resistor in four runs and the four
+  25 pF MOS units of ``vddg`` complete it.
+* tia_decap (layout/tia_decap.tcl) holds four 25 pF MOS units on shared ring
+  lines, the 5.6 ohm metal1 damping resistor beside them and interleaved
+  metal2 and metal3 combs on ``top`` and vss. The wiring adds about 0.5 ohm to
+  the damping (hand estimate in the script).
 
 .. figure:: tia_core_layout.png
    :width: 600px
@@ -359,41 +384,128 @@ a configuration of kind analog of its own.
 
    tia_follower as drawn by layout/tia_follower.tcl, plotted the same way.
 
+.. figure:: tia_gain_layout.png
+   :width: 600px
+
+   tia_gain as drawn by layout/tia_gain.tcl, plotted the same way.
+
+.. figure:: tia_decap_layout.png
+   :width: 600px
+
+   tia_decap as drawn by layout/tia_decap.tcl, plotted the same way.
+
 The figures of the drawn blocks come from the sign-off runs of their own
 configurations (``make signoff``), with wiring capacitances summed from the
 extracted netlists, and are listed below.
 
-===================================  ==============  ==============  ==============
-Figure                               tia_core        tia_bias        tia_follower
-===================================  ==============  ==============  ==============
-Outline (um)                         52.3 by 55.3    87.1 by 97.4    8.3 by 15.5
-Area, signoff's figure (um2)         2888            8482            129
-DRC errors                           0               0               0
-LVS                                  match           match           match
-Extracted wiring, whole block (fF)   279             824             14.9
-===================================  ==============  ==============  ==============
+==================================  ============  ============  ============  ==============  =============
+Figure                              tia_core      tia_bias      tia_follower  tia_gain        tia_decap
+==================================  ============  ============  ============  ==============  =============
+Outline (um)                        52.3 by 55.3  87.1 by 96.6  8.3 by 15.5   168.5 by 138.5  193.6 by 92.6
+Area, signoff's figure (um2)        2888          8413          129           23334           17920
+DRC errors                          0             0             0             0               0
+LVS                                 match         match         match         match           match
+Extracted wiring, whole block (fF)  279           962           14.9          839             1081
+==================================  ============  ============  ============  ==============  =============
 
 The extracted wiring on the nets between blocks is listed below.
 
-==========  ==========  =====================
-Net         Block       Extracted wiring (fF)
-==========  ==========  =====================
-``in``      tia_core    36.5
-``gate``    tia_core    40.9
-``tia_out`` tia_core    38.2
-``tia_out`` follower    4.6
-``fol_out`` follower    5.8
-``vbp``     tia_bias    107
-``vcas``    tia_bias    102
-``vbf``     tia_bias    23.1
-``vbg``     tia_bias    32.3
-``iref``    tia_bias    14.3
-==========  ==========  =====================
+===========  ============  =====================
+Net          Block         Extracted wiring (fF)
+===========  ============  =====================
+``in``       tia_core      36.5
+``gate``     tia_core      40.9
+``tia_out``  tia_core      38.2
+``tia_out``  tia_follower  4.6
+``fol_out``  tia_follower  5.8
+``fol_out``  tia_gain      112.9
+``out``      tia_gain      19.1
+``vbp``      tia_bias      107
+``vcas``     tia_bias      100.5
+``vbf``      tia_bias      21.9
+``vbg``      tia_bias      43.2
+``vbg``      tia_gain      14.0
+``iref``     tia_bias      14.4
+===========  ============  =====================
 
 Most of the wiring on ``vbp`` and ``vcas`` is the gate strap of each line's own
-5 pF MOS capacitor. Every main current path of the three blocks is stated in
-its script with its worst-corner current, and ``make current-paths`` holds the
-drawn widths and cuts in the GDS to the kit's DC ratings at 90 C from its
-technology LEF. The 1.82 mA of the core is the largest, and its most used
-section is at 59% of its rating. Local interconnect has no rating in the LEF,
-so the short li1 runs inside the generated devices are not checked.
+5 pF MOS capacitor. Of the 112.9 fF on ``fol_out`` in the gain stage, 88.9 fF
+is counted between the two plates of the coupling MIMs, on top of the MIM
+device itself (design note 9.8). Every main current path of the five blocks is
+stated in its script with its worst-corner current, and ``make
+current-paths`` holds the drawn widths and cuts in the GDS to the kit's DC
+ratings at 90 C from its technology LEF. The 1.82 mA of the core is the
+largest, and its most used section is at 59% of its rating. Local
+interconnect has no rating in the LEF, so the short li1 runs inside the
+generated devices are not checked.
+
+9 Package
+=========
+
+9.1 Supply, ground and the sensor's return
+------------------------------------------
+
+In a pixel ASIC each supply reaches the chip through bond wires, and each
+sensor's back plane returns on the board, so every detector capacitance sits
+between its channel's ``in`` and the package ground. A millivolt of on-chip
+vss against that ground puts 1.8 fC into every channel on 1.8 pF. The gain
+stage is class A, so it takes its signal current (about 0.3 mA at the peak of
+40 fC) from the supply. Its load therefore hangs from a local node ``vddg``,
+fed from vdd through a 30 ohm metal1 resistor and held by 100 pF of MOS
+capacitance to vss beside the stage. Each pulse's current closes in that loop,
+and vdd sees it spread over 3 ns. The node droops by about 0.7% of a 40 fC
+peak, which reaches ``out`` in the pulse's own direction, and sits 18 mV below
+vdd at rest.
+
+Each channel carries tia_decap, 100 pF of MOS capacitance behind a 5.6 ohm
+metal1 resistor between vdd and vss. Two channels share one pair of bond
+wires, so their two blocks make 200 pF behind 2.8 ohm, which damps the
+resonance with 2 nH of wire loop to a Q near 1. Undamped, 200 pF rings with
+the wires near 250 MHz.
+
+9.2 Package bench
+-----------------
+
+benches/package.sp and benches/package_pair.sp model the package outside the
+IP. One bond wire of 0.2 ohm and ``bond_inductance`` (1 nH by default) on each
+of vdd and vss serves every two channels, the supply is decoupled by 100 nF
+off the chip, and every sensor and detector capacitance returns to the package
+ground outside the bond wires. The first deck runs one channel on codes 1 and
+4 at 0.5 and 3.8 pF, and at 1.8 pF in the package and again on an ideal
+supply. The second runs two channels on the shared wires with 40 fC on 1.8 pF
+into one, at 1 nH and at 3 nH. Their rows, which are the project's own, are
+listed below with the figures of the sign-off run (``make signoff``, every
+block extracted).
+
+================================================  ====  ==============  =====  ==
+Figure                                            tt    ss_cold ff_hot  Limit
+================================================  ====  ==============  =====  ==
+Overshoot, 0.5 and 3.8 pF, codes 1 and 4 (%)      4.09  2.89            5.53   15
+Peak change, 0.5 to 3.8 pF, 10 fC (%)             18.2  16.7            20.8   30
+10 fC peak on 1.8 pF against an ideal supply (%)  0.39  0.43            0.39   3
+Crosstalk, 40 fC on 1.8 pF, 1 nH (%)              0.63  0.61            0.66   1
+Crosstalk, 3 nH (%)                               1.01  0.95            1.10
+Change of the vdd wire's current, 40 fC (uA)      89.9  95.4            90.0
+Change of the vss wire's current, 40 fC (uA)      90.7  96.1            91.0
+================================================  ====  ==============  =====  ==
+
+The same channel with its gain stage on vdd and no decoupling (design note
+9.1) read 3.1 to 3.5% against the ideal supply, 3.8 to 5.3% of crosstalk at
+1 nH and 21 to 30% at 3 nH, with 300 to 340 uA of change in each wire. The
+planted fault gain_load_on_vdd, the load fed from vdd again in schematic and
+layout, reads 2.29 to 2.83% of crosstalk in the same sign-off run and is
+caught by the crosstalk row.
+
+9.3 Crosstalk against the bond wire
+-----------------------------------
+
+With the stage's current closed locally, what remains is the sensor's own
+current, which leaves through the input device and the vss bond wire, and the
+coupling enters the neighbour at ``in`` through its detector capacitance from
+the on-chip ground. It therefore grows with the inductance of the vss wire.
+
+.. include:: package_crosstalk.rst
+
+Keep the vss bond wire short, or double it, and return the sensor's back plane
+to the package ground next to the chip's vss pad. A row of 1% holds at 1 nH
+only.

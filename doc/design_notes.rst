@@ -649,14 +649,14 @@ filter elements, 100 pF with 5.6 ohm of decoupling in each channel) gave the
 figures below. The droop is the local node's largest dip during the 40 fC
 pulse, as a share of that pulse's peak at ``out``, which it reaches one to one.
 
-=============  ==========  ===================  =============================
-Filter         Droop (%)   Crosstalk, 1 nH (%)  Bond-wire current change (uA)
-=============  ==========  ===================  =============================
-20 ohm, 100 pF 0.68        0.73                 115
-40 ohm, 100 pF 0.81        0.52                 75
-20 ohm, 200 pF 0.40        0.48                 71
-40 ohm, 200 pF 0.45        0.40                 44
-=============  ==========  ===================  =============================
+==============  =========  ===================  =============================
+Filter          Droop (%)  Crosstalk, 1 nH (%)  Bond-wire current change (uA)
+==============  =========  ===================  =============================
+20 ohm, 100 pF  0.68       0.73                 115
+40 ohm, 100 pF  0.81       0.52                 75
+20 ohm, 200 pF  0.40       0.48                 71
+40 ohm, 200 pF  0.45       0.40                 44
+==============  =========  ===================  =============================
 
 The droop was far below the charge-over-capacitance estimate, because the
 stage's current pulse is shorter than 2 ns. 30 ohm and 100 pF (3 ns) were
@@ -704,7 +704,8 @@ by about 3%, and the stage turns each percent into 6.5 mV at ``out``. The gain
 device and the resistors leave about 8 mV with a perfect replica and current.
 Mirror devices of four times the area in the bias (nfet reference and sink,
 pfet master and gain leg) brought tt from 18.8 to 15.0 mV. No replica within
-the power row reaches 10 mV. The four-finger replica at 120 uA is kept, and
+the power row reaches 10 mV. With every block drawn, the sign-off run reads
+18.8, 21.4 and 16.9 mV. The four-finger replica at 120 uA is kept, and
 baseline_spread stays open with its figure. The discriminator takes its
 threshold from its own channel's baseline, so the spread reaches its
 threshold only through the preamplifier's own offset.
@@ -745,3 +746,18 @@ the pair bench with 20 ohm in the schematic raised the crosstalk from 0.59 to
 filter (30.0 ohm at tt from an operating point of the kit's model) and
 2 x 88 um for the decoupling (5.56 ohm). Their temperature coefficient is
 0.32%/K, so both move by about 18% at -30 and 85 C.
+
+9.8 Extraction of the drawn gain stage and decoupling
+------------------------------------------------------
+
+The gain stage's extraction (``signoff extract``) carries 88.9 fF between
+``fol_out`` and ``gate`` as wiring, on top of the two MIM devices. It matches
+the overlap of metal4 over metal3 at 84 aF/um2 across the 950 um2 of the top
+plates, which the capacitor plate between them screens, so the extraction
+counts that area twice. It adds about 4% to the 2 pF coupling, in the
+direction that passes more signal, and Cf of the core carries the same few
+percent, in the direction that lowers the charge gain. It is left as
+extracted. Magic also keeps the body of each metal1 resistor as a net of its
+own, held to ground through 1e15 ohm, with 10 to 15 fF of wiring that the
+resistor's ends therefore do not carry. Both are small against the block
+totals (839 and 1081 fF).

@@ -293,17 +293,25 @@ a schematic, unless the entry names another run.
      - Every gain code above 1 compresses inside 3 to 40 fC at ss_cold
        (code 4 reads 17.4%).
      - minor for the rows
-     - Open. The datasheet is to give each code's linear charge range at
-       every corner, with the gain stage on its local supply.
-     - open for the gain stage's redesign.
+     - The headroom cannot reach 40 fC on the higher codes (P2). The
+       datasheet gives each code's linear charge range at every corner
+       (section 5): code 100 reaches {R4_SS} fC at ss_cold, code 010
+       {R2_SS} fC, and code 001 the whole 40 fC.
+     - ``make code-ranges``, the charge sweep from 3 to 40 fC on codes 1, 2,
+       4 and 7 at the three corners, recorded in the datasheet with its run.
    * - D2
      - The output baseline spreads by about 20 mV (one sigma) over mismatch,
        about 2.5 fC, from the gain stage's replica.
      - serious for the discriminator
-     - Open. A larger replica and a row on the baseline's spread come with
-       the gain stage's redesign, and the discriminator takes its threshold
-       from its own channel's baseline.
-     - open for the gain stage's redesign.
+     - The replica moved into the gain stage beside its device, at twice
+       the area and the same current density (four fingers at 120 uA). The
+       spread is now held by the row baseline_spread and reads 18.8, 21.4
+       and 16.9 mV, still above its 10 mV. The replica is not its main
+       term: the bias chain's current spread and the gain device and
+       resistors leave about 16 and 8 mV (design note 9.4), and three
+       replica sizes all missed. The discriminator takes its threshold from
+       its own channel's baseline.
+     - the baseline_spread row, open on signoff/pending with its figure.
    * - D3
      - The bias's level shift runs in triode at ff_hot (Vsd 0.13 V against
        0.46 V), and the 15 and 30 kohm switches are about 7% of their legs
@@ -344,3 +352,107 @@ a schematic, unless the entry names another run.
      - Each drop runs in the gap beside its leg's outer unit, with a spur
        of the same net in the mirrored gap, and no metal lies over a unit.
      - the layout plot and the LVS run.
+
+6 Review of the plan beyond the specification
+=============================================
+
+The plan for the discriminator, the drawn channel and the array was reviewed
+before design by one reviewer with the specification, the plan and this
+record, by hand and with small numerical models on the channel's transistor
+pulses. Its findings on the supply and the package are listed in the table
+below. The findings on the discriminator (E2 to E9) come with that block.
+The figures of the fixes come from the sign-off run of
+signoff/caspar_tia.toml (``make signoff``) with every block extracted,
+unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The class A gain stage draws about 0.3 mA of signal current from the
+       supply at 40 fC. Through 1 nH and 0.2 ohm on each supply it moves the
+       on-chip ground against the package ground, to which every detector
+       returns, and a neighbour's ``out`` dips far beyond 1% of the peak. A
+       bench that returned the detector to on-chip vss would hide the path.
+     - serious
+     - The package benches return every sensor and detector to the package
+       ground outside the bond wires. The gain stage runs from a local
+       filtered node (30 ohm, 100 pF), and each channel carries 100 pF of
+       decoupling behind 5.6 ohm (tia_decap). The crosstalk fell from
+       3.8 to 5.3 to 0.61 to 0.66% at 1 nH (design note 9.1). The array, its
+       pads and the discriminator's vddd decoupling come with those blocks.
+     - the crosstalk row (benches/package_pair.sp), the planted fault
+       gain_load_on_vdd, which feeds the load from vdd and reads
+       2.29 to 2.83%, and signoff/caspar_tia_decap.toml on the drawn
+       decoupling. The array's rows stay on signoff/pending.
+   * - E10
+     - In its package the channel couples to itself: with 200 pF of
+       undamped decoupling the overshoot on 3.8 pF went from 3.6 to 11.2%
+       at tt, and no row of the specification sees a package.
+     - serious
+     - The local supply and the damped decoupling, and the specification's
+       overshoot and peak-change limits repeated on the package bench,
+       with the channel's own peak against an ideal supply in the same run.
+       Overshoot 2.9 to 5.5%, peak change 16.7 to 20.8% and the channel's own
+       peak within 0.43% at the three corners.
+     - the package_overshoot, package_peak_change and package_self rows
+       (benches/package.sp).
+
+7 Review of the package plan
+============================
+
+The package plan first replaced the class A gain stage with a differential
+pair. One reviewer worked it through with transistor runs of the channel and
+a sizing sweep of the pair at ss_cold, and the plan kept the class A stage on
+a local filtered supply. Its findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A differential pair at 0.6 mA needs about twice the load for a gain
+       of two from one output, which put the output pole near 0.3 GHz:
+       4.86 mV/fC at ff_hot and 5.76% linearity at ss_cold.
+     - serious
+     - The class A stage stays, with its load on a local node fed through
+       30 ohm of metal1 and held by 100 pF of MOS capacitance beside it.
+       Every row of the specification holds (section 3 of the README).
+     - the package rows and every row of the specification on the drawn
+       stage; signoff/caspar_tia_gain.toml holds its linearity.
+   * - P2
+     - Finding D1 cannot be fixed by headroom: 40 fC needs 0.52 and 0.60 V
+       of swing at ss_cold on codes 2 and 4.
+     - serious for the promise
+     - The datasheet gives each code's linear charge range at every corner
+       (section 5). Code 100 reaches {R4_SS} fC at ss_cold and code 010
+       {R2_SS} fC.
+     - ``make code-ranges``, a recorded run of the charge sweep at codes 1,
+       2, 4 and 7 and the three corners.
+   * - P3
+     - The 1% crosstalk rests on the bond wire's inductance: it grows with
+       the inductance and crosses 1% near 2.5 nH, because most of it enters
+       at ``in`` through the detector from the on-chip ground.
+     - serious for what the row means
+     - The inductance is a bench parameter. The row holds at 1 nH, the
+       figure at 3 nH is printed beside it (0.95 to 1.10%), and the datasheet
+       gives the crosstalk against the inductance.
+     - the crosstalk row and its printed crosstalk_3nh_pct, and
+       ``make package-sweep`` (0.5 to 3 nH, recorded in the datasheet).
+   * - P4
+     - A pair's two loads would have to match in capacitance too, or the
+       supply current moves with the signal.
+     - moderate
+     - None needed, since the pair was not built.
+     - nothing: no pair is built.

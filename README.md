@@ -10,12 +10,16 @@ Caspar-TIA is the timing channel of a thin-LGAD pixel readout ASIC in SKY130 at 
          +----+--- Rf legs 5k/15k/30k, Cf ---+
          |                                   |
   in ----+-- gate --[ M1 + cascode M2, load M3 ]-+-- tia_out --[ follower ]-- fol_out --||-- gain stage -- out
-  (sensor, Cdet)                                                                       2 pF  |            (100 fF)
-                                                                                           200 k
-  iref --[ tia_bias ]-- vbp, vcas (core)   vbf (follower)   vbg (gain stage) --------------+
+  (sensor, Cdet)                                                                       2 pF  |     |      (100 fF)
+                                                                                           200 k  vddg: 30 ohm from vdd,
+  iref --[ tia_bias ]-- vbp, vcas (core)   vbf (follower)   vbg (replica in the gain stage) --+     100 pF to vss
+
+  vdd --[ tia_decap: 5.6 ohm, 100 pF ]-- vss
 ```
 
 The sensor draws current out of `in`, so `tia_out` rises and `out` falls from a baseline near vdd - 0.7 V. A peak is the size of that excursion from the quiescent baseline.
+
+The gain stage is class A, so its signal current would flow through the bond wires and come back into every channel's input through the detectors, which return to the package ground. Its load therefore hangs from a local node `vddg`, fed from vdd through 30 ohm of metal1 and held by 100 pF to vss beside the stage, so each pulse's current closes there. Each channel also carries 100 pF of decoupling behind 5.6 ohm (tia_decap), so that two channels on one pair of bond wires damp their resonance with the wires to a Q near 1. The stage's replica sits beside its gain device and takes 120 uA from the bias.
 
 ## 2 Ports
 
@@ -37,33 +41,41 @@ The same file holds `tia_channel_open`, which contains every block and wire load
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -30 C, res and cap high) and ff_hot (ff, 1.9 V, 85 C, res and cap low). Every figure is on 10 fC and 1.8 pF on the 5 kohm setting unless its row says otherwise. The jitter is an estimate, the output `.noise` RMS from 1 MHz to 5 GHz over the transient slope at 30% of the peak.
 
-### 3.1 Channel on three drawn blocks
+### 3.1 Channel on five drawn blocks
 
-The figures below come from the sign-off run of signoff/caspar_tia.toml (`make signoff`), which simulates tia_bias, tia_core and tia_follower extracted from their layouts (capacitance only) and tia_gain as a schematic. signoff prints these rows as "on the schematic" because tia_gain is not drawn yet. The rows charge gain, its mismatch samples, rise and jitter are also held in signoff/caspar_tia_core.toml, which is described in section 3.3.
+The figures below come from the sign-off run of signoff/caspar_tia.toml (`make signoff`), which simulates all five blocks (tia_bias, tia_core, tia_follower, tia_gain and tia_decap) extracted from their layouts with capacitance only. The rows charge gain, its mismatch samples, rise and jitter are also held in signoff/caspar_tia_core.toml, which is described in section 3.3.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
-| Charge gain (mV/fC) | 8.07 | 8.87 | 7.28 | at least 6 | met |
-| Charge gain, lowest of 10 mismatch samples (mV/fC) | 7.94 | 8.74 | 7.17 | at least 6 | met |
-| Peak change, 0.5 to 3.8 pF (%) | 18.8 | 17.2 | 21.4 | at most 30 | met |
-| 10-90% rise on 3.8 pF (ns) | 0.66 | 0.68 | 0.65 | at most 2.0 | met |
-| Jitter estimate (ps) | 12.9 | 10.7 | 15.4 | at most 30, stretch 20 | met |
-| Output noise, 1 MHz to 5 GHz (mV rms) | 1.50 | 1.33 | 1.64 | | |
-| Slope at 30% of peak (mV/ns) | 116 | 124 | 106 | | |
-| Linearity, 3, 10, 20 and 40 fC (%) | 0.55 | 1.69 | 2.26 | at most 5 | met |
-| Overshoot, worst of 0.5 and 3.8 pF on codes 1 and 4 (%) | 3.70 | 2.50 | 5.14 | at most 15 | met |
-| Supply power (mW) | 5.05 | 4.73 | 5.41 | at most 5.5 at tt | met |
-| Pulse train repeat error (%) | 1.33 | 1.19 | 1.53 | 3 at tt, 5 | met |
+| Charge gain (mV/fC) | 7.94 | 8.71 | 7.20 | at least 6 | met |
+| Charge gain, lowest of 10 mismatch samples (mV/fC) | 7.82 | 8.58 | 7.10 | at least 6 | met |
+| Peak change, 0.5 to 3.8 pF (%) | 18.5 | 17.0 | 21.0 | at most 30 | met |
+| 10-90% rise on 3.8 pF (ns) | 0.67 | 0.68 | 0.65 | at most 2.0 | met |
+| Jitter estimate (ps) | 12.8 | 10.6 | 15.2 | at most 30, stretch 20 | met |
+| Output noise, 1 MHz to 5 GHz (mV rms) | 1.44 | 1.28 | 1.58 | | |
+| Slope at 30% of peak (mV/ns) | 113 | 120 | 104 | | |
+| Linearity, 3, 10, 20 and 40 fC (%) | 0.59 | 1.23 | 2.01 | at most 5 | met |
+| Overshoot, worst of 0.5 and 3.8 pF on codes 1 and 4 (%) | 3.10 | 1.97 | 4.46 | at most 15 | met |
+| Supply power (mW) | 5.15 | | | at most 5.5 at tt | met |
+| Pulse train repeat error (%) | 1.32 | 1.18 | 1.51 | 3 at tt, 5 | met |
 | Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 62.8 | 65.1 | 60.6 | at least 45 | met |
-| Start-up settling (us) | 2.24 | 3.22 | 1.00 | at most 5 | met |
-| Model peak error against the transistors, 0.5, 1.8 and 3.8 pF (%) | 0.91 | 0.84 | 1.01 | at most 10 | met |
-| Model 30% crossing against the transistors, worst of 0.5, 1.8 and 3.8 pF (ps) | 14.6 | 12.6 | 15.5 | at most 20 | met |
-| Model 10-90% rise against the transistors, worst of the three (%) | 3.01 | 2.87 | 3.05 | at most 5 | met |
-| Model linearity, full 3 to 40 fC sweep (%) | 1.44 | 1.43 | 3.39 | at most 5 | met |
-| Model time walk, 30% CFD over the Landau charge set (ps) | 0.84 | 0.86 | 1.92 | | |
-| Model jitter, 30% CFD over the Landau charge set (ps) | 12.2 | 10.1 | 14.5 | | |
+| Start-up settling (us) | 2.41 | 3.38 | 1.34 | at most 5 | met |
+| Model peak error against the transistors, 0.5, 1.8 and 3.8 pF (%) | 0.50 | 0.51 | 0.51 | at most 10 | met |
+| Model 30% crossing against the transistors, worst of 0.5, 1.8 and 3.8 pF (ps) | 13.1 | 11.1 | 13.9 | at most 20 | met |
+| Model 10-90% rise against the transistors, worst of the three (%) | 2.98 | 2.85 | 3.05 | at most 5 | met |
+| Model linearity, full 3 to 40 fC sweep (%) | 1.15 | 1.22 | 2.76 | at most 5 | met |
+| Model time walk, 30% CFD over the Landau charge set (ps) | 0.67 | 0.73 | 1.57 | | |
+| Model jitter, 30% CFD over the Landau charge set (ps) | 12.0 | 9.77 | 14.2 | | |
+| Package: overshoot, 0.5 and 3.8 pF, codes 1 and 4 (%) | 4.09 | 2.89 | 5.53 | at most 15 | met |
+| Package: peak change, 0.5 to 3.8 pF (%) | 18.2 | 16.7 | 20.8 | at most 30 | met |
+| Package: 10 fC peak against an ideal supply (%) | 0.39 | 0.43 | 0.39 | at most 3 | met |
+| Package: crosstalk, 40 fC on 1.8 pF, 1 nH (%) | 0.63 | 0.61 | 0.66 | at most 1 | met |
+| Package: crosstalk, 3 nH (%) | 1.01 | 0.95 | 1.10 | | |
+| Baseline spread of `out`, sigma of 10 mismatch samples (mV) | 18.8 | 21.4 | 16.9 | at most 10 | open |
 
-The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists, which also gives 5.05 mW at tt. The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own. doc/datasheet.rst gives every figure of this section with its run.
+The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists (section 3.4). The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own, as are the package rows and the baseline spread (section 3.6).
+
+The baseline spread misses its 10 mV and stands on signoff/pending. Three replicas at the same current density all missed, because the bias chain's current spread and the gain device and resistors leave more than 10 mV even with a perfect replica (doc/design_notes.rst, section 9.4). With it open, the sign-off of signoff/caspar_tia.toml ends in SIGNOFF OPEN. doc/datasheet.rst gives every figure of this section with its run.
 
 ### 3.2 Design targets on the schematic
 
@@ -77,25 +89,29 @@ The schematic was closed with margin for the layout before the core was drawn. T
 | Phase margin, worst case (deg) | at least 55 | 45 | 66.4 | 68.4 | 63.4 |
 | Supply power (mW) | at most 5.3 at tt | 5.5 | 5.05 | | |
 
-Every target is met. Against those schematic runs the three drawn blocks cost about 4% of charge gain and 1.6 points of peak change at ff_hot.
+Every target is met. Against those schematic runs the channel with every block drawn (section 3.1), its gain stage on the local supply and its larger replica, has about 6% less charge gain on the lowest mismatch sample and 1.2 points more peak change at ff_hot.
 
 ### 3.3 Drawn blocks
 
-Three blocks are drawn by Magic Tcl scripts in layout/, each with the kit's device generators and the drawing procedures of layout/draw.tcl. Each has a configuration of kind analog of its own with zero DRC errors and an LVS match in the sign-off run. The table below gives each block's outline and its row, from that run.
+Every block is drawn by a Magic Tcl script in layout/, with the kit's device generators and the drawing procedures of layout/draw.tcl. Each has a configuration of kind analog of its own with zero DRC errors and an LVS match in the sign-off run. The table below gives each block's area and its row, from that run.
 
 | Block | Script | Area (um2) | Configuration | Row on the extracted block | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| tia_core | layout/tia_core.tcl | 2888 | signoff/caspar_tia_core.toml | charge gain, lowest of 10 mismatch samples (mV/fC) | 7.99 | 8.78 | 7.24 |
-| tia_bias | layout/tia_bias.tcl | 8482 | signoff/caspar_tia_bias.toml | start-up settling (us) | 2.25 | 3.22 | 1.01 |
-| tia_follower | layout/tia_follower.tcl | 129 | signoff/caspar_tia_follower.toml | charge gain (mV/fC) | 8.40 | 9.18 | 7.62 |
+| tia_core | layout/tia_core.tcl | 2888 | signoff/caspar_tia_core.toml | charge gain, lowest of 10 mismatch samples (mV/fC) | 7.96 | 8.75 | 7.22 |
+| tia_bias | layout/tia_bias.tcl | 8413 | signoff/caspar_tia_bias.toml | start-up settling (us) | 2.27 | 3.21 | 1.21 |
+| tia_follower | layout/tia_follower.tcl | 129 | signoff/caspar_tia_follower.toml | charge gain (mV/fC) | 8.43 | 9.20 | 7.66 |
+| tia_gain | layout/tia_gain.tcl | 23334 | signoff/caspar_tia_gain.toml | linearity, 3 to 40 fC (%) | 0.55 | 1.38 | 2.04 |
+| tia_decap | layout/tia_decap.tcl | 17920 | signoff/caspar_tia_decap.toml | crosstalk, 40 fC, two channels in the package (%) | 0.72 | 0.69 | 0.76 |
 
-In caspar_tia_core.toml the other three blocks are schematics, and it also holds the charge gain (7.31 mV/fC at ff_hot), rise (0.67 ns at worst) and jitter (15.5 ps at worst) rows that the specification asks on an extracted layout. The configurations of the bias and the follower simulate only their own block extracted.
+In caspar_tia_core.toml the other blocks are schematics, and it also holds the charge gain (7.35 mV/fC at ff_hot), rise (0.67 ns at worst) and jitter (15.6 ps at worst) rows that the specification asks on an extracted layout. The other configurations simulate only their own block extracted.
 
-- tia_core holds the input device in 80 fingers with an end dummy each side, contacted at both gate ends by its own rows of poly contacts, and the twenty 2.5 kohm units in one row, each leg symmetric about the centre with a dummy at each end. Its extraction in the sign-off run adds 38.2 fF of wiring at `tia_out`, 36.5 fF at `in` and 40.9 fF at `gate`.
-- tia_bias holds the pfet mirror sources and their lvt cascodes in columns ordered dummy, gain, follower, master, cascode bias, gain, gain, dummy, and the nfet units on `vbn` ordered dummy, load, reference, sink, load, dummy. The gain stage's replica sits in an isolated p-well in a deep n-well tied to vdd. The two 5 pF MOS capacitors on `vcas` and `vbp` fill most of its area.
-- tia_follower holds the native follower above its sink, with the generator's thick-oxide and native layers, both gates contacted at both ends. Its extraction in the same run adds 4.6 fF at `tia_out` and 5.8 fF at `fol_out`.
+- tia_core holds the input device in 80 fingers with an end dummy each side, contacted at both gate ends by its own rows of poly contacts, and the twenty 2.5 kohm units in one row, each leg symmetric about the centre with a dummy at each end.
+- tia_bias holds the pfet mirror sources and their lvt cascodes in eleven interdigitated columns (dummy, three gain, follower, master, cascode bias, three gain, dummy), so the master sits at the centroid of the gain stage's six units, and the nfet units on `vbn` ordered dummy, load, reference, sink, load, dummy. A metal1 vdd bus along the pfet row meets every ring line, and a metal1 vss bus runs under the nfet row, so no DC current flows in a guard ring's local interconnect. The two 5 pF MOS capacitors on `vcas` and `vbp` fill most of its area.
+- tia_follower holds the native follower above its sink, with the generator's thick-oxide and native layers, both gates contacted at both ends.
+- tia_gain holds the gain device in 20 fingers with end dummies, its gates contacted at both ends, and its replica in two halves of two fingers mirrored about it, each in its own isolated p-well inside one deep n-well tied to vdd. RS, RL and the replica's degeneration share one row of 2.85 x 3.3 um units with a dummy at each end and a common centroid. The two 1 pF MIMs, the ten 20 kohm gate-bias units, the 30 ohm metal1 supply resistor (four 46 um runs in series) and the four 25 pF MOS units of the local supply complete it.
+- tia_decap holds four 25 pF MOS units on shared ring lines and the 5.6 ohm metal1 damping resistor beside them, with interleaved metal2 and metal3 combs. The wiring adds about 0.5 ohm to the damping by hand estimate.
 
-Every main current path of the three blocks is stated in its script with its worst-corner current. `make current-paths` reads each GDS with the klayout module and holds each stated section's drawn width and each via box's cut count to the kit's DC ratings at 90 C, which it reads from the kit's technology LEF (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA a cut, via2 and via3 0.48 mA a cut, mcon 0.36 mA a cut). The busiest path is the 1.82 mA of the core (ff_hot, quiescent bench), whose most used section is at 59% of its rating. Local interconnect has no rating in the LEF, so the short li1 runs inside the generated devices are not checked.
+Every main current path is stated in its block's script with its worst-corner current. `make current-paths` reads each GDS with the klayout module and holds each stated section's drawn width and each via box's cut count to the kit's DC ratings at 90 C, which it reads from the kit's technology LEF (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA a cut, via2 and via3 0.48 mA a cut, mcon 0.36 mA a cut). The busiest path is the 1.82 mA of the core (ff_hot, quiescent bench), whose most used section is at 59% of its rating, and the gain stage's via2 exits from its source and drain straps are at 73%. The decoupling carries no DC current, so its feeds are stated at 0.3 mA, above the largest change of a bond wire's current in a 40 fC pulse. Local interconnect has no rating in the LEF, so the short li1 runs inside the generated devices are not checked.
 
 ![tia_core layout](doc/tia_core_layout.png)
 
@@ -103,9 +119,13 @@ Every main current path of the three blocks is stated in its script with its wor
 
 ![tia_follower layout](doc/tia_follower_layout.png)
 
+![tia_gain layout](doc/tia_gain_layout.png)
+
+![tia_decap layout](doc/tia_decap_layout.png)
+
 The plots are generated by doc/plot_layout.py (`make plot`).
 
-The wire loads in cells/tia_channel.spice now stand only for the routes between blocks, which no layout draws yet, and for the input bump. They are the input bump and its route (25 fF), the bias lines from tia_bias to the core (20 fF each on `vbp` and `vcas`) and to the follower and gain stage (10 fF each on `vbf` and `vbg`), `tia_out` from the core's pin to the follower (5 fF), `fol_out` to the gain stage (10 fF) and `out` to the discriminator input (15 fF). Each block's own wiring comes from its extraction, and tia_gain, still a schematic, carries its estimated bottom-plate load.
+The wire loads in cells/tia_channel.spice stand only for the routes between blocks, which no layout draws yet, and for the input bump. They are the input bump and its route (25 fF), the bias lines from tia_bias to the core (20 fF each on `vbp` and `vcas`) and to the follower and gain stage (10 fF each on `vbf` and `vbg`), `tia_out` from the core's pin to the follower (5 fF), `fol_out` to the gain stage (10 fF) and `out` to the discriminator input (15 fF). Each block's own wiring comes from its extraction.
 
 ### 3.4 Crossings, overload and gain-code change
 
@@ -113,13 +133,18 @@ The runs outside CI are recorded in doc/crossings.rst (six crossings of process,
 
 ### 3.5 Planted faults
 
-Three planted faults stand in tests/faults/ as patches that signoff applies to a copy of the project. Each is caught in the sign-off run (`make signoff`), as listed below.
+Four planted faults stand in tests/faults/ as patches that signoff applies to a copy of the project. Each is caught in the sign-off run (`make signoff`), as listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| cf_side_doubled | Cf drawn with twice its side, in schematic and layout | charge_gain, 4.16 to 4.40 mV/fC at the three corners |
-| gain_bias_leg_short | the gain stage's leg of the bias drawn with two units instead of three, in schematic and layout | linearity_sweep on the model, 5.55 to 9.20% at the three corners |
+| cf_side_doubled | Cf drawn with twice its side, in schematic and layout | charge_gain, 4.12 to 4.33 mV/fC at the three corners |
+| gain_bias_leg_short | the gain stage's leg of the bias drawn with four units instead of six, in schematic and layout | linearity_sweep on the model, 5.96 to 8.20% at the three corners |
+| gain_load_on_vdd | the gain stage's load fed from vdd instead of its local node, in schematic and layout | crosstalk, 2.29 to 2.83% at the three corners |
 | switch_on_outer_unit | each switch drawn to the outer unit of its leg's left half instead of the inner one | LVS of tia_core (signoff/caspar_tia_core.toml) |
+
+### 3.6 Package
+
+Two plain decks model the package outside the IP: benches/package.sp (one channel) and benches/package_pair.sp (two channels on one pair of bond wires). Each supply comes through 0.2 ohm and 1 nH (the parameter `bond_inductance`) for every two channels, with 100 nF off the chip, and every sensor and detector capacitance returns to the package ground outside the bond wires. Their rows are in section 3.1. During a 40 fC pulse the current in each bond wire changes by 90 to 96 uA at the three corners (sign-off run), against 300 to 340 uA before the gain stage had its local supply. doc/datasheet.rst (section 9) gives the bench, the crosstalk against the bond wire's inductance and an application note on bond wires and the sensor's return, and doc/design_notes.rst (section 9) the figures before the local supply and the sizing runs.
 
 ## 4 Use
 
@@ -138,7 +163,9 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make code-change` | steps the gain code through 1, 7, 4, 7, 2, 7 and 1 at tt, ss_cold and ff_hot and prints the settling after each change |
 | `make gain-map` | runs the pulse bench over detector capacitance and gain code at tt, ss_cold and ff_hot into build/gain_map |
 | `make power-corners` | runs the power bench at tt, ss_cold and ff_hot into build/power_corners |
-| `make plots` | writes the datasheet's tables and plots in doc/ from the sign-off run in build/signoff and the gain map |
+| `make code-ranges` | runs the charge sweep (3 to 40 fC) on codes 1, 2, 4 and 7 at tt, ss_cold and ff_hot into build/code_ranges, for each code's linear charge range |
+| `make package-sweep` | runs the two-channel package bench at 0.5, 1, 2 and 3 nH of bond wire at tt, ss_cold and ff_hot into build/package_sweep |
+| `make plots` | writes the datasheet's tables and plots in doc/ from the sign-off run in build/signoff, the gain map, the code ranges and the package sweep |
 
 The targets `crossings`, `overload` and `code-change` run outside CI on crossings/caspar_tia_crossings.toml, which includes the sign-off configuration and adds the crossing corners and the quiescent, overload and code_change benches. They take a few minutes at most with `JOBS=2`. `make gain-map` also runs outside CI, in about five minutes with `JOBS=2`.
 
@@ -148,11 +175,11 @@ The design files are listed below.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain) and the channel tia_channel |
+| cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain, tia_decap) and the channel tia_channel |
 | benches/ | ngspice decks of the benches, the shared bench fixture, measure.py, which takes the figures from their waveforms, and model.py with the model's block-run decks |
 | model/ | the real-number channel model and its Icarus run (SystemVerilog), and fit.py, which fits its parameters and its timing statistics |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| layout/ | the Magic Tcl scripts of tia_core, tia_bias and tia_follower, the drawing procedures they share (draw.tcl), and current_paths.py, which holds their current paths to the kit's ratings |
+| layout/ | the Magic Tcl scripts of tia_core, tia_bias, tia_follower, tia_gain and tia_decap, the drawing procedures they share (draw.tcl), and current_paths.py, which holds their current paths to the kit's ratings |
 | crossings/ | the configuration of the runs outside CI and the script that writes doc/crossings.rst |
 | tests/ | tests of measure.py, the model and its fits, the current-path check and the document scripts, their cases, and the planted faults in tests/faults/ |
 | doc/ | datasheet with its generated tables and plots and their scripts, design review record, design notes, the generated record of the crossing corners, and the layout plots with their script |
