@@ -220,6 +220,12 @@ proc ring {name} {
                  [expr {[get $name x2] - $ring_inset}] [expr {[get $name y2] - $ring_inset}]]
 }
 
+# ring side of a device: x of its left (-1) or right (1) ring line
+proc ring_x {name side} {
+    lassign [ring $name] rx1 ry1 rx2 ry2
+    return [expr {$side < 0 ? $rx1 : $rx2}]
+}
+
 # metal2 strap across the listed stripes, with a column of via1 cuts on each
 proc strap {name stripes y width {rows 1}} {
     global via_pitch
@@ -232,6 +238,20 @@ proc strap {name stripes y width {rows 1}} {
         }
     }
     wire m2 $width [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Every stripe of a MOS capacitor on its guard ring: a metal2 strap across
+# all stripes at the device's middle, taken to both ring lines.
+proc capacitor_stripes {name} {
+    global finger
+    lassign $finger($name) nf wf dx
+    set cy [get $name cy]
+    strap $name [range 0 $nf] $cy 0.4
+    foreach edge {-1 1} {
+        set x [ring_x $name $edge]
+        via via1 $x $cy
+        wire m2 0.4 [sx $name [expr {$edge < 0 ? 0 : $nf}]] $cy $x $cy
+    }
 }
 
 # metal1 gate strap over the pads of the listed gates on one side

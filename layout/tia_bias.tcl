@@ -161,12 +161,6 @@ proc stripe_stack {name j y} {
     return [sx $name $j]
 }
 
-# ring side of a device: x of its left (-1) or right (1) ring line
-proc ring_x {name side} {
-    lassign [ring $name] rx1 ry1 rx2 ry2
-    return [expr {$side < 0 ? $rx1 : $rx2}]
-}
-
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
@@ -561,13 +555,7 @@ via via2 $x [get cvbp cy]
 # mirror.
 foreach name {cvcas cvbp} side {1 -1} {
     lassign $finger($name) nf wf dx
-    set cy [get $name cy]
-    strap $name [range 0 $nf] $cy 0.4
-    foreach edge {-1 1} {
-        set x [ring_x $name $edge]
-        via via1 $x $cy
-        wire m2 0.4 [sx $name [expr {$edge < 0 ? 0 : $nf}]] $cy $x $cy
-    }
+    capacitor_stripes $name
     set gate_y($name) [gate_strap $name [range 0 [expr {$nf - 1}]] $side]
 }
 

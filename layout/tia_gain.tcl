@@ -194,12 +194,6 @@ proc bias_head_y {side} {
     return [unit_head [get brow cy] [dict get $size bias l] $bias_pad $side]
 }
 
-# ring side of a device: x of its left (-1) or right (1) ring line
-proc ring_x {name side} {
-    lassign [ring $name] rx1 ry1 rx2 ry2
-    return [expr {$side < 0 ? $rx1 : $rx2}]
-}
-
 # Gate rows at both ends: pads on every gate, a metal1 strap over the active
 # gates and the end dummies' pads onto the guard ring.  Returns the two rows.
 proc gate_rows {name} {
@@ -588,13 +582,7 @@ set x_trunk [expr {$x_edge - 1.0}]
 foreach n {1 2 3 4} {
     set name cs$n
     lassign $finger($name) nf wf dx
-    set cy [get $name cy]
-    strap $name [range 0 $nf] $cy 0.4
-    foreach edge {-1 1} {
-        set x [ring_x $name $edge]
-        via via1 $x $cy
-        wire m2 0.4 [sx $name [expr {$edge < 0 ? 0 : $nf}]] $cy $x $cy
-    }
+    capacitor_stripes $name
     set y [gate_strap $name [range 0 [expr {$nf - 1}]] 1]
     set cs_gate($n) $y
     set x [gx $name [expr {$nf - 1}]]
