@@ -77,6 +77,17 @@ check: test current-paths signoff
 # Runs outside CI
 # ------------------------------------------------------------------------------
 JOBS             ?= 2
+comma            := ,
+space            := $(subst ,, )
+
+# A run whose rows may miss by design: the command, its log and its exit
+# status are kept beside its folder, and the caller checks its figures.
+define recorded_run
+	@mkdir -p $(dir $(2))
+	@echo "$(1)"
+	@{ $(1); echo $$? > $(2).status; } 2>&1 | tee $(2).log
+	@echo "signoff exited with $$(cat $(2).status); the log is $(2).log"
+endef
 OUTSIDE_CONFIG   := crossings/caspar_tia_crossings.toml
 CROSSINGS        := ss_cold_1v7,ss_cold_1v9,ff_hot_1v7,ff_cold_1v9,ss_cold_1v7_res_cap_low,ff_hot_1v9_res_cap_high
 CROSSING_BENCHES := quiescent pulse cdet_sweep stability
@@ -94,9 +105,7 @@ CROSSINGS_RUN = signoff sim $(OUTSIDE_CONFIG) $(CROSSING_BENCHES) --corner $(CRO
 # The datasheet is written even when a run fails, so that the failure is
 # recorded, and the target then exits with signoff's status.
 crossings: layout
-	@mkdir -p $(dir $(CROSSINGS_OUT))
-	@echo "$(CROSSINGS_RUN)"
-	@{ $(CROSSINGS_RUN); echo $$? > $(CROSSINGS_OUT).status; } 2>&1 | tee $(CROSSINGS_OUT).log
+	$(call recorded_run,$(CROSSINGS_RUN),$(CROSSINGS_OUT))
 	$(PYTHON) crossings/crossings_datasheet.py --config $(OUTSIDE_CONFIG) --corners $(CROSSINGS) \
 	  --benches "$(CROSSING_BENCHES)" --out $(CROSSINGS_OUT) --log $(CROSSINGS_OUT).log \
 	  --command "$(CROSSINGS_RUN)" --output doc/crossings.rst
@@ -111,12 +120,9 @@ GAIN_MAP_RUN = signoff sim signoff/caspar_tia.toml pulse --corner $(SIGNOFF_CORN
 	--at cdet=$(GAIN_MAP_CDET) --at gain_code=$(GAIN_MAP_CODES) -j $(JOBS) --out $(GAIN_MAP_OUT)
 
 gain-map: layout
-	@mkdir -p $(dir $(GAIN_MAP_OUT))
-	@echo "$(GAIN_MAP_RUN)"
-	@{ $(GAIN_MAP_RUN); echo $$? > $(GAIN_MAP_OUT).status; } 2>&1 | tee $(GAIN_MAP_OUT).log
+	$(call recorded_run,$(GAIN_MAP_RUN),$(GAIN_MAP_OUT))
 	$(PYTHON) doc/plots.py --check-gain-map --gain-map $(GAIN_MAP_OUT) --corners $(SIGNOFF_CORNERS) \
 	  --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES)
-	@echo "gain-map: signoff exited with $$(cat $(GAIN_MAP_OUT).status); the log is $(GAIN_MAP_OUT).log"
 
 # linear charge range of each gain code, 3 to 40 fC on 1.8 pF
 CODE_RANGES_OUT ?= build/code_ranges
@@ -125,15 +131,33 @@ code-ranges: layout
 	  --at gain_code=$(GAIN_MAP_CODES) -j $(JOBS) --out $(CODE_RANGES_OUT)
 
 # crosstalk of two channels against the bond wires' inductance
+# The crosstalk row is meant for 1 nH, and 3 nH misses it at tt and ff_hot, so
+# signoff exits with 1. The status is recorded, and the target fails only
+# when a run printed no crosstalk.
 PACKAGE_SWEEP_OUT ?= build/package_sweep
-package-sweep: layout
-	signoff sim signoff/caspar_tia.toml package_pair --corner $(SIGNOFF_CORNERS) --samples 0 \
-	  --at bond_inductance=0.5n,1n,2n,3n -j $(JOBS) --out $(PACKAGE_SWEEP_OUT)
+BOND_INDUCTANCES  := 0.5n 1n 2n 3n
+PACKAGE_SWEEP_RUN = signoff sim signoff/caspar_tia.toml package_pair --corner $(SIGNOFF_CORNERS) --samples 0 \
+	--at bond_inductance=$(subst $(space),$(comma),$(BOND_INDUCTANCES)) -j $(JOBS) --out $(PACKAGE_SWEEP_OUT)
 
-# supply power at every sign-off corner (the power row holds at tt alone)
+package-sweep: layout
+	$(call recorded_run,$(PACKAGE_SWEEP_RUN),$(PACKAGE_SWEEP_OUT))
+	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do for inductance in $(BOND_INDUCTANCES); do \
+	  grep -q "^package_pair $$corner bond_inductance=$$inductance: crosstalk_pct=" $(PACKAGE_SWEEP_OUT).log \
+	    || { echo "package-sweep: no crosstalk at $$corner, $$inductance"; exit 1; }; \
+	done; done
+
+# supply power at every sign-off corner
+# The power row holds at tt alone, and ff_hot at 1.9 V draws more than its
+# limit, so signoff prints a miss there and exits with 1. The status is
+# recorded, and the target fails only when a corner printed no power.
 POWER_OUT ?= build/power_corners
+POWER_RUN = signoff sim signoff/caspar_tia.toml power --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(POWER_OUT)
+
 power-corners: layout
-	signoff sim signoff/caspar_tia.toml power --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(POWER_OUT)
+	$(call recorded_run,$(POWER_RUN),$(POWER_OUT))
+	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do \
+	  grep -q "^power $$corner: .*power_mw=" $(POWER_OUT).log || { echo "power-corners: no power at $$corner"; exit 1; }; \
+	done
 
 # 200 fC overload and its recovery
 overload: layout

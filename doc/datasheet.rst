@@ -80,9 +80,10 @@ this datasheet are untrimmed.
 Besides the sign-off corners of section 4.1, the quiescent, pulse, cdet_sweep
 and stability benches were run at six crossings of process, supply,
 temperature and passives within these conditions (``make crossings``, recorded
-in doc/crossings.rst, with tia_bias, tia_core and tia_follower extracted and
-tia_gain as a schematic). No row missed there. The lowest charge gain was
-7.53 mV/fC and the largest peak change 21.9%, both at ff, 85 C and 1.7 V.
+in doc/crossings.rst, with every block extracted from its layout). No row
+missed there. The lowest charge gain was 7.43 mV/fC and the largest peak change
+21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at
+ss, -30 C and 1.7 V with low passives.
 
 4 Electrical characteristics
 ============================
@@ -126,8 +127,7 @@ baseline after it.
    :width: 800px
 
    Output pulse at 10 fC on code 1 at tt, from the gain map (``make gain-map``)
-   with tia_bias, tia_core and tia_follower extracted and tia_gain as a
-   schematic. The dashed pulses are the model's, from the model bench of the
+   with every block extracted. The dashed pulses are the model's, from the model bench of the
    sign-off run.
 
 The linearity row takes the peaks at 3, 10, 20 and 40 fC on the transistors,
@@ -138,7 +138,7 @@ own least-squares line.
    :width: 800px
 
    Deviation of the peak from its line on 1.8 pF. Lines are the model, points
-   the transistors of the sign-off run's linearity bench, with three blocks
+   the transistors of the sign-off run's linearity bench, with every block
    extracted.
 
 The time walk and jitter of a 30% constant-fraction discriminator come from the
@@ -177,16 +177,13 @@ that a single line no longer describes within 5%.
 
    Charge gain at 10 fC against detector capacitance for each code, tt solid
    with markers, ss_cold dashed and ff_hot dotted. From the gain map
-   (``make gain-map``) with tia_bias, tia_core and tia_follower extracted and
-   tia_gain as a schematic.
+   (``make gain-map``) with every block extracted.
 
 6 Application notes
 ===================
 
 The runs of this section are outside CI, on crossings/caspar_tia_crossings.toml
-with tia_bias, tia_core and tia_follower extracted from their layouts and
-tia_gain as a schematic, at
-tt, ss_cold and ff_hot on the 5 kohm setting unless stated. doc/design_notes.rst
+with every block extracted from its layout, at tt, ss_cold and ff_hot on the 5 kohm setting unless stated. doc/design_notes.rst
 (section 6) holds their full record.
 
 6.1 Code 000
@@ -207,12 +204,12 @@ below.
 =======  ===========  ===========  ===========  ===========  ===================
 Corner   7 to 4 (us)  7 to 2 (us)  4 to 7 (us)  2 to 7 (us)  1 to 7, 7 to 1 (us)
 =======  ===========  ===========  ===========  ===========  ===================
-tt       1.27         0.96         0.55         0.52         under 0.01
-ss_cold  1.40         1.03         0.55         0.51         under 0.01
-ff_hot   1.08         0.85         0.52         0.50         under 0.01
+tt       1.31         1.00         0.57         0.53         under 0.01
+ss_cold  1.44         1.05         0.56         0.51         under 0.01
+ff_hot   1.12         0.88         0.53         0.51         under 0.01
 =======  ===========  ===========  ===========  ===========  ===================
 
-A change that turns the 5 kohm leg off or on moves ``out`` by 0.55 to 0.88 V,
+A change that turns the 5 kohm leg off or on moves ``out`` by 0.57 to 0.86 V,
 because the switch charge lands on ``in`` while the loop runs on the 15 or
 30 kohm leg. Hits must not be used for 1.5 us after a change of
 code. Changes that keep the 5 kohm leg on settle within 10 ns.
@@ -227,14 +224,14 @@ below.
 =======  ===============  ================  =======================  =============
 Corner   10 fC peak (mV)  200 fC peak (mV)  Overshoot after it (mV)  Recovery (us)
 =======  ===============  ================  =======================  =============
-tt       80.7             749               41.0                     0.70
-ss_cold  88.7             619               23.8                     0.79
-ff_hot   72.8             875               69.0                     0.61
+tt       79.4             738               34.0                     0.73
+ss_cold  87.1             626               18.3                     0.82
+ff_hot   72.0             848               61.6                     0.63
 =======  ===============  ================  =======================  =============
 
 The TIA and the gain stage leave their linear range at 200 fC, so the peak is
 far below twenty times the 10 fC peak. The tail follows the 400 ns coupling
-network of the gain stage, and a hit within 0.8 us of an overload reads wrong
+network of the gain stage, and a hit within 0.85 us of an overload reads wrong
 by more than 1% of a 10 fC peak.
 
 7 Behavioural model
@@ -269,8 +266,7 @@ samples.
 
 The command bench ``model`` of signoff/caspar_tia.toml (benches/model.py) fits
 every parameter at each sign-off corner from block runs through signoff's
-models and netlists, with tia_bias, tia_core and tia_follower extracted and
-tia_gain as a schematic. Each deck takes its supply, temperature and seed from
+models and netlists, with every block extracted. Each deck takes its supply, temperature and seed from
 signoff's header alone, which the bench places after every line of the deck's
 own. The runs are these:
 

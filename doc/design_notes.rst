@@ -272,9 +272,9 @@ headroom than planned, and the gain stage is AC-coupled, so nothing was changed.
 6 Overload and gain-code change
 ===============================
 
-Both runs are outside CI, on crossings/caspar_tia_crossings.toml with
-tia_bias, tia_core and tia_follower extracted from their layouts and tia_gain
-as a schematic, at tt, ss_cold and ff_hot on the 5 kohm setting unless stated.
+Both runs are outside CI, on crossings/caspar_tia_crossings.toml with every
+block extracted from its layout, at tt, ss_cold and ff_hot on the 5 kohm
+setting unless stated.
 
 6.1 Recovery from 200 fC
 ------------------------
@@ -293,24 +293,24 @@ listed below.
      - Overshoot after it (mV)
      - Recovery (us)
    * - tt
-     - 80.7
-     - 749
-     - 41.0
-     - 0.70
+     - 79.4
+     - 738
+     - 34.0
+     - 0.73
    * - ss_cold
-     - 88.7
-     - 619
-     - 23.8
-     - 0.79
+     - 87.1
+     - 626
+     - 18.3
+     - 0.82
    * - ff_hot
-     - 72.8
-     - 875
-     - 69.0
-     - 0.61
+     - 72.0
+     - 848
+     - 61.6
+     - 0.63
 
 The 200 fC peak is far from twenty times the 10 fC peak because the TIA and the
 gain stage leave their linear range. The tail is set by the 400 ns coupling
-network of the gain stage, so a hit within about 0.8 us of an overload reads
+network of the gain stage, so a hit within about 0.85 us of an overload reads
 low or high by more than 1% of a 10 fC peak.
 
 6.2 Settling after a change of gain code
@@ -331,30 +331,30 @@ every edge. The settling time is taken to within 1 mV of the new baseline.
      - 2 to 7 (us)
      - 1 to 7, 7 to 1 (us)
    * - tt
-     - 1.27
-     - 0.96
-     - 0.55
-     - 0.52
+     - 1.31
+     - 1.00
+     - 0.57
+     - 0.53
      - under 0.01
    * - ss_cold
-     - 1.40
-     - 1.03
-     - 0.55
+     - 1.44
+     - 1.05
+     - 0.56
      - 0.51
      - under 0.01
    * - ff_hot
-     - 1.08
-     - 0.85
-     - 0.52
-     - 0.50
+     - 1.12
+     - 0.88
+     - 0.53
+     - 0.51
      - under 0.01
 
-A change that turns the 5 kohm leg off or on moves ``out`` by 0.55 to 0.88 V,
+A change that turns the 5 kohm leg off or on moves ``out`` by 0.57 to 0.86 V,
 because the switch charge lands on ``in`` while the loop runs on the 15 or
 30 kohm leg. The 180 um switch of section 2.3 puts more charge there than the
 first 40 um switch did. With the 40 um switch the largest settling time at tt
 was 0.69 us and the largest excursion 0.52 V (same run with that switch), and
-with the 180 um switch it is 1.27 us. The bits are static in use, so a channel
+with the 180 um switch it is 1.31 us. The bits are static in use, so a channel
 must be left 1.5 us after a change of code before its hits are used. Changes
 that keep the 5 kohm leg on (1 to 7 and 7 to 1) settle within 10 ns.
 

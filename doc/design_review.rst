@@ -295,8 +295,8 @@ a schematic, unless the entry names another run.
      - minor for the rows
      - The headroom cannot reach 40 fC on the higher codes (P2). The
        datasheet gives each code's linear charge range at every corner
-       (section 5): code 100 reaches {R4_SS} fC at ss_cold, code 010
-       {R2_SS} fC, and code 001 the whole 40 fC.
+       (section 5): code 100 reaches 30 fC at ss_cold, code 010
+       35 fC, and code 001 the whole 40 fC.
      - ``make code-ranges``, the charge sweep from 3 to 40 fC on codes 1, 2,
        4 and 7 at the three corners, recorded in the datasheet with its run.
    * - D2
@@ -306,7 +306,8 @@ a schematic, unless the entry names another run.
      - The replica moved into the gain stage beside its device, at twice
        the area and the same current density (four fingers at 120 uA). The
        spread is now held by the row baseline_spread and reads 18.8, 21.4
-       and 16.9 mV, still above its 10 mV. The replica is not its main
+       and 16.9 mV in the sign-off run with every block extracted, still
+       above its 10 mV. The replica is not its main
        term: the bias chain's current spread and the gain device and
        resistors leave about 16 and 8 mV (design note 9.4), and three
        replica sizes all missed. The discriminator takes its threshold from
@@ -436,8 +437,8 @@ a local filtered supply. Its findings are listed in the table below.
        of swing at ss_cold on codes 2 and 4.
      - serious for the promise
      - The datasheet gives each code's linear charge range at every corner
-       (section 5). Code 100 reaches {R4_SS} fC at ss_cold and code 010
-       {R2_SS} fC.
+       (section 5). Code 100 reaches 30 fC at ss_cold and code 010
+       35 fC.
      - ``make code-ranges``, a recorded run of the charge sweep at codes 1,
        2, 4 and 7 and the three corners.
    * - P3

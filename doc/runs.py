@@ -33,7 +33,9 @@ def named(error, path):
 # ------------------------------------------------------------------------------
 
 def parse_where(where, path="values.csv"):
-    """Corner and point of a where field: 'tt cdet=0.5p gain_code=1' or 'tt sample 3'."""
+    """Corner and point of a where field: 'tt cdet=0.5p gain_code=1', 'tt sample 3'
+    or, for a row over samples, 'tt, sigma of 10 samples'."""
+    where, _, statistic = where.partition(", ")
     words = where.split()
     if not words or "=" in words[0]:
         raise RunError(f"{path}: no corner in where field '{where}'")
@@ -49,6 +51,8 @@ def parse_where(where, path="values.csv"):
             raise RunError(f"{path}: unreadable where field '{where}'")
         point[name] = value
         index += 1
+    if statistic:
+        point["statistic"] = statistic
     return corner, point
 
 

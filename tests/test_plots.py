@@ -46,6 +46,12 @@ def test_values_parse_corner_and_point():
     assert overshoot["corner"] == "tt" and overshoot["point"] == {"cdet": "3.8p", "gain_code": "1"}
 
 
+def test_statistic_of_samples_is_kept_apart():
+    assert runs.parse_where("ss_cold, sigma of 10 samples") == ("ss_cold", {"statistic": "sigma of 10 samples"})
+    assert runs.parse_where("tt cdet=0.5p, sigma of 10 samples")[1] == {"cdet": "0.5p",
+                                                                        "statistic": "sigma of 10 samples"}
+
+
 def test_missing_values_fail(tmp_path):
     with pytest.raises(runs.RunError, match="values.csv: no such file"):
         runs.read_values(tmp_path / "values.csv")

@@ -129,7 +129,7 @@ The wire loads in cells/tia_channel.spice stand only for the routes between bloc
 
 ### 3.4 Crossings, overload and gain-code change
 
-The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, with tia_bias, tia_core and tia_follower extracted) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.53 mV/fC and the largest peak change 21.9%, both at ff, 85 C and 1.7 V. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.61 to 0.79 us, and a change of gain code settles in at most 1.40 us.
+The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, with every block extracted) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles in at most 1.44 us. The supply power is 4.80 mW at ss_cold and 5.55 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.15 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
 
 ### 3.5 Planted faults
 
