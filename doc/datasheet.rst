@@ -319,14 +319,14 @@ noise gives each crossing. The plot's charge bins use the same definition.
 
 .. include:: model_figures.rst
 
-In the sign-off run the model's peaks are within 1.01% of the transistors' at
-every corner and detector capacitance, its 30% crossing is 12.6 to 15.5 ps
-early and its rise 2.9 to 3.0% longer. The model holds the static curvatures of
+In the sign-off run the model's peaks are within 0.51% of the transistors' at
+every corner and detector capacitance, its 30% crossing is 11.1 to 13.9 ps
+early and its rise 2.8 to 3.0% longer. The model holds the static curvatures of
 the follower and gain stage but not the core's compression during a fast
-pulse, so its full sweep reads 1.44, 1.43 and 3.39% at tt, ss_cold and ff_hot,
-against 0.55, 1.69 and 2.26% on the transistors at the four charges of the
+pulse, so its full sweep reads 1.15, 1.22 and 2.76% at tt, ss_cold and ff_hot,
+against 0.59, 1.23 and 2.01% on the transistors at the four charges of the
 linearity row in the same run (section 4.3). The CFD jitter over the charge
-set (10.1 to 14.5 ps) lies close to the estimate at 10 fC (10.7 to 15.4 ps),
+set (9.8 to 14.2 ps) lies close to the estimate at 10 fC (10.6 to 15.2 ps),
 because most charges of the set lie near 10 fC.
 
 8 Layout
