@@ -190,21 +190,13 @@ section vss_ring_right 1.82 m1 [expr {-$x}] [expr {$ry1 - 0.2}] [expr {-$x}] [ex
 # go to the guard ring.
 set frame_left [expr {$rx1 - 0.7}]
 set frame_right [expr {$rx2 + 0.7}]
-foreach side {1 -1} {
-    set y [gate_row m1 $side [range 0 $last]]
-    set gate_row($side) $y
-    set edge [expr {$cy1 + $side * $wf1 / 2.0}]
-    rect m1 [expr {[gx m1 1] - $pad_hw(m1)}] [expr {$edge + $side * $row_start}] \
-            [expr {[gx m1 [expr {$last - 1}]] + $pad_hw(m1)}] [expr {$edge + $side * ($row_ring - 0.265)}]
-    rect m1 $rx1 [expr {$y - 0.145}] [expr {[gx m1 0] + 0.115}] [expr {$y + 0.145}]
-    rect m1 [expr {[gx m1 $last] - 0.115}] [expr {$y - 0.145}] $rx2 [expr {$y + 0.145}]
+lassign [gate_rows m1] gate_top gate_bottom
+foreach y [list $gate_top $gate_bottom] {
     foreach k [list 1 [expr {$last - 1}]] x [list $frame_left $frame_right] {
         via via1 [gx m1 $k] $y
         wire m2 0.3 [gx m1 $k] $y $x $y
     }
 }
-set gate_top $gate_row(1)
-set gate_bottom $gate_row(-1)
 wire m2 0.4 $frame_left $gate_bottom $frame_left $gate_top
 wire m2 0.4 $frame_right $gate_bottom $frame_right $gate_top
 

@@ -194,26 +194,6 @@ proc bias_head_y {side} {
     return [unit_head [get brow cy] [dict get $size bias l] $bias_pad $side]
 }
 
-# Gate rows at both ends: pads on every gate, a metal1 strap over the active
-# gates and the end dummies' pads onto the guard ring.  Returns the two rows.
-proc gate_rows {name} {
-    global finger pad_hw row_start row_ring
-    lassign $finger($name) nf wf dx
-    set last [expr {$nf - 1}]
-    lassign [ring $name] rx1 ry1 rx2 ry2
-    set cy [get $name cy]
-    foreach side {1 -1} {
-        set y [gate_row $name $side [range 0 $last]]
-        set rows($side) $y
-        set edge [expr {$cy + $side * $wf / 2.0}]
-        rect m1 [expr {[gx $name 1] - $pad_hw($name)}] [expr {$edge + $side * $row_start}] \
-                [expr {[gx $name [expr {$last - 1}]] + $pad_hw($name)}] [expr {$edge + $side * ($row_ring - 0.265)}]
-        rect m1 $rx1 [expr {$y - 0.145}] [expr {[gx $name 0] + 0.115}] [expr {$y + 0.145}]
-        rect m1 [expr {[gx $name $last] - 0.115}] [expr {$y - 0.145}] $rx2 [expr {$y + 0.145}]
-    }
-    return [list $rows(1) $rows(-1)]
-}
-
 # Landing of a metal3 (or metal4) drop on metal1: the cuts of each layer in a
 # part of the box of their own, since cuts of different pitch that overlap in
 # part break into slivers, and every metal over the whole box.  Each part is
