@@ -311,16 +311,32 @@ def printed_over_points(out, bench, corners, points, name):
     return values, [str(Path(folder, "post.log")) for folder in folders.values()]
 
 
+def sweep_charges_fc(folder):
+    """Charges of a charge sweep run, from the files its deck echoes beside each pulse."""
+    charges, index = [], 0
+    while Path(folder, f"sweep_charge{index}.dat").is_file():
+        try:
+            charges.append(runs.measure.read_number(folder, f"sweep_charge{index}", "qin") * 1e15)
+        except runs.measure.MeasureError as error:
+            raise runs.RunError(str(error)) from None
+        index += 1
+    if not charges:
+        raise runs.RunError(f"{folder}: no sweep_charge0.dat")
+    return charges
+
+
 def write_linear_ranges(code_ranges, output):
     corners = list(runs.MODEL_CORNERS)
     points = {code: {"gain_code": code} for code, _, _, _ in GAIN_CODES}
     reach, sources = printed_over_points(code_ranges, "charge_sweep", corners, points, "linear_range_fc")
+    first = runs.run_folder(code_ranges, "charge_sweep", corners[0], points[GAIN_CODES[0][0]])
+    charges = join_words([f"{charge:g}" for charge in sweep_charges_fc(first)])
     out = banner("linear_ranges.rst", "linear charge range of each gain code", "doc/characteristics.py", sources)
     out.append(paragraph(
         f"The linear charge range of each code on 1.8 pF is given below, from the charge sweep run in "
         f"{code_ranges}, with {runs.netlist_words(runs.netlist_sources(code_ranges))}. It is the largest charge "
         f"up to which the peaks from 3 fC lie within {runs.measure.LINEAR_BOUND_PCT:g}% of their least-squares "
-        f"line, with the sweep at 3, 5, 7.5, 10, 15, 20, 25, 30, 35 and 40 fC."))
+        f"line, with the sweep at {charges} fC."))
     out.append("")
     rows = [[bits, legs] + [number(reach[corner, code]) for corner in corners]
             for code, bits, legs, _ in GAIN_CODES]

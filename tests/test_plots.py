@@ -252,6 +252,8 @@ def sweep_run(folder, reach):
             run = folder / "spec" / "charge_sweep" / f"{corner}_gain_code_{code}.0"
             run.mkdir(parents=True)
             (run / "post.log").write_text(f"error_pct = 1.2\nlinear_range_fc = {reach[corner, code]}\n")
+            for index, charge in enumerate((3, 5, 7.5, 10, 15, 20, 25, 30, 35, 40)):
+                (run / f"sweep_charge{index}.dat").write_text(f"qin {charge}e-15\n")
     return folder
 
 
@@ -266,6 +268,16 @@ def test_linear_ranges_by_corner_and_code(tmp_path):
     assert rows["100"] == ["36.0", "31.0", "26.0"]
     assert rows["001"] == ["39.0", "34.0", "29.0"]
     assert "tia_gain extracted from its layout" in " ".join(output.read_text().split())
+    assert "sweep at 3, 5, 7.5, 10, 15, 20, 25, 30, 35 and 40 fC" in " ".join(output.read_text().split())
+
+
+def test_linear_ranges_without_the_sweep_charges_fail(tmp_path):
+    reach = {(corner, code): 40 for corner in CORNERS for code, _, _, _ in characteristics.GAIN_CODES}
+    folder = sweep_run(tmp_path / "run", reach)
+    for path in (folder / "spec" / "charge_sweep" / "tt_gain_code_1.0").glob("sweep_charge*.dat"):
+        path.unlink()
+    with pytest.raises(runs.RunError, match="sweep_charge0"):
+        characteristics.write_linear_ranges(folder, tmp_path / "linear_ranges.rst")
 
 
 def test_linear_ranges_without_a_figure_fail(tmp_path):
