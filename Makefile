@@ -58,7 +58,8 @@ plots: plot
 	@status=0; \
 	$(PYTHON) doc/characteristics.py --channel-run $(SIGNOFF_OUT)/caspar_tia --core-run $(SIGNOFF_OUT)/caspar_tia_core \
 	  --gain-map $(GAIN_MAP_OUT) --code-ranges $(CODE_RANGES_OUT) \
-	  --package-sweep $(PACKAGE_SWEEP_OUT) --output doc || status=1; \
+	  --package-sweep $(PACKAGE_SWEEP_OUT) --bond-inductances $(subst $(space),$(comma),$(BOND_INDUCTANCES)) \
+	  --output doc || status=1; \
 	$(PYTHON) doc/plots.py --gain-map $(GAIN_MAP_OUT) --signoff $(SIGNOFF_OUT)/caspar_tia --output doc \
 	  --corners $(SIGNOFF_CORNERS) --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES) || status=1; \
 	exit $$status

@@ -345,12 +345,9 @@ def write_linear_ranges(code_ranges, output):
     Path(output).write_text("\n".join(out))
 
 
-BOND_INDUCTANCES = ("0.5n", "1n", "2n", "3n")
-
-
-def write_package_crosstalk(package_sweep, output):
+def write_package_crosstalk(package_sweep, inductances, output):
     corners = list(runs.MODEL_CORNERS)
-    points = {inductance: {"bond_inductance": inductance} for inductance in BOND_INDUCTANCES}
+    points = {inductance: {"bond_inductance": inductance} for inductance in inductances}
     crosstalk, sources = printed_over_points(package_sweep, "package_pair", corners, points, "crosstalk_pct")
     out = banner("package_crosstalk.rst", "crosstalk against bond-wire inductance", "doc/characteristics.py",
                  sources)
@@ -361,7 +358,7 @@ def write_package_crosstalk(package_sweep, output):
         f"channel's out against the peak of 40 fC on 1.8 pF in the other, with 0.2 ohm in each wire."))
     out.append("")
     rows = [[number(runs.spice_number(inductance) * 1e9)] + [number(crosstalk[corner, inductance]) for corner in corners]
-            for inductance in BOND_INDUCTANCES]
+            for inductance in inductances]
     out.append(table(["Bond wire (nH)"] + [f"{corner} (%)" for corner in corners], rows))
     out.append("")
     Path(output).write_text("\n".join(out))
@@ -403,6 +400,8 @@ def main(argv=None):
     parser.add_argument("--gain-map", default="build/gain_map")
     parser.add_argument("--code-ranges", default="build/code_ranges")
     parser.add_argument("--package-sweep", default="build/package_sweep")
+    parser.add_argument("--bond-inductances", default="0.5n,1n,2n,3n",
+                        help="the inductances of the package sweep, as its run set them")
     parser.add_argument("--output", default="doc")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
@@ -416,7 +415,8 @@ def main(argv=None):
         ("model_figures.rst", lambda path: write_model_figures(arguments.channel_run, path)),
         ("gain_codes.rst", lambda path: write_gain_codes(arguments.gain_map, path)),
         ("linear_ranges.rst", lambda path: write_linear_ranges(arguments.code_ranges, path)),
-        ("package_crosstalk.rst", lambda path: write_package_crosstalk(arguments.package_sweep, path)),
+        ("package_crosstalk.rst", lambda path: write_package_crosstalk(arguments.package_sweep,
+                                                                         arguments.bond_inductances.split(","), path)),
     )
     return runs.write_all(jobs, output, "characteristics")
 
