@@ -10,7 +10,8 @@ Caspar-TIA model stage runs
 * supply and reference
 vsupply vdd 0 {vdd}
 xreference iref vdd bench_reference
-xbias iref vbp vcas vbf vbg vdd 0 tia_bias
+xbias iref vbp vcas vbf vbg vbd vdd 0 tia_bias
+xmvbd_diode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * follower from its quiescent input, loaded by the gain stage
 vlevel tia_level 0 dc {tia_level}

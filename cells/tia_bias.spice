@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * tia_bias.spice  cascode current-mirror bias from 20 uA reference
 * ------------------------------------------------------------------------------
-.subckt tia_bias iref vbp vcas vbf vbg vdd vss
+.subckt tia_bias iref vbp vcas vbf vbg vbd vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -96,6 +96,14 @@ xmfol_diode        vbf         vbf    vss         vss         sky130_fd_pr__nfet
 * its own.
 xmgain_src         gain_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=480   nf=12 ad=69.6   as=139.2  pd=483.48 ps=966.96
 xmgain_cas         vbg         vcp    gain_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=240   nf=12 ad=34.8   as=69.6   pd=243.48 ps=486.96
+
+* ------------------------------------------------------------------------------
+* Discriminator bias
+* ------------------------------------------------------------------------------
+* 20 uA source and cascode, one master unit. The diode that sets vbd sits in
+* the discriminator.
+xmdisc_src         disc_mid    vgp    vdd         vdd         sky130_fd_pr__pfet_01v8     l=1    w=80    nf=2  ad=11.6   as=23.2   pd=80.58  ps=161.2
+xmdisc_cas         vbd         vcp    disc_mid    vdd         sky130_fd_pr__pfet_01v8_lvt l=1    w=40    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
 
 * ------------------------------------------------------------------------------
 * Decoupling

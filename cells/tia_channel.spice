@@ -13,10 +13,10 @@
 * Every block and wire load of the channel lives here, with in and gate as
 * separate ports. The stability bench probes the loop between them, so it sees
 * the same wiring as every other bench.
-.subckt tia_channel_open in gate out g0 g1 g2 iref vdd vss
+.subckt tia_channel_open in gate out g0 g1 g2 iref vbd vdd vss
 
 * blocks
-xbias  iref vbp vcas vbf vbg vdd vss                  tia_bias
+xbias  iref vbp vcas vbf vbg vbd vdd vss              tia_bias
 xcore  in gate tia_out g0 g1 g2 vbp vcas vdd vss      tia_core
 xfol   tia_out fol_out vbf vdd vss                    tia_follower
 xgain  fol_out vbg out vdd vss                        tia_gain
@@ -35,11 +35,15 @@ cw_vbp     vbp      vss  20f
 cw_vcas    vcas     vss  20f
 cw_vbf     vbf      vss  10f
 cw_vbg     vbg      vss  10f
+cw_vbd     vbd      vss  10f
 .ends tia_channel_open
 
 * ------------------------------------------------------------------------------
 * Channel
 * ------------------------------------------------------------------------------
 .subckt tia_channel in out g0 g1 g2 iref vdd vss
-xopen  in in out g0 g1 g2 iref vdd vss                tia_channel_open
+xopen  in in out g0 g1 g2 iref vbd vdd vss            tia_channel_open
+
+* stand-in for the discriminator's bias diode
+xmvbd_diode vbd vbd vss vss sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends tia_channel

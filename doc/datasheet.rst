@@ -17,7 +17,8 @@ drives the 100 fF input of a later discriminator. Three res_high_po feedback
 legs of 5, 15 and 30 kohm are enabled by static gain bits, and one cap_mim_m3_1
 capacitor across them holds the loop damping from 0.5 to 3.8 pF of detector
 capacitance. The 5 kohm setting is the timing setting. A cascode current-mirror
-bias derives every bias from a 20 uA reference.
+bias derives every bias from a 20 uA reference. It also sources 20 uA on
+``vbd`` into the bias diode of the discriminator.
 
 ::
 
@@ -344,11 +345,12 @@ own.
   about the centre with the 5 kohm leg in the middle and a dummy unit at each
   end.
 * tia_bias (layout/tia_bias.tcl) holds the pfet mirror sources and their lvt
-  cascodes in eleven interdigitated columns (dummy, three gain, follower,
-  master, cascode bias, three gain, dummy), the nfet units on ``vbn`` likewise
-  (dummy, load, reference, sink, load, dummy), the resistor row and the two
-  5 pF MOS capacitors. Metal1 buses along both mirror rows meet every ring
-  line, so no DC current flows in a guard ring's local interconnect.
+  cascodes in twelve interdigitated columns (dummy, three gain, follower,
+  master, cascode bias, three gain, discriminator bias, dummy), the nfet units
+  on ``vbn`` likewise (dummy, load, reference, sink, load, dummy), the resistor
+  row and the two 5 pF MOS capacitors. Metal1 buses along both mirror rows
+  meet every ring line, so no DC current flows in a guard ring's local
+  interconnect.
 * tia_follower (layout/tia_follower.tcl) holds the native follower, with the
   generator's thick-oxide and native layers, above its sink.
 * tia_gain (layout/tia_gain.tcl) holds the gain device in 20 fingers with end
@@ -397,11 +399,11 @@ extracted netlists, and are listed below.
 ==================================  ============  ============  ============  ==============  =============
 Figure                              tia_core      tia_bias      tia_follower  tia_gain        tia_decap
 ==================================  ============  ============  ============  ==============  =============
-Outline (um)                        52.3 by 55.3  87.1 by 96.6  8.3 by 15.5   168.5 by 138.5  193.6 by 92.6
-Area, signoff's figure (um2)        2888          8413          129           23334           17920
+Outline (um)                        52.3 by 55.3  90.7 by 97.4  8.3 by 15.5   168.5 by 138.5  193.6 by 92.6
+Area, signoff's figure (um2)        2888          8831          129           23334           17920
 DRC errors                          0             0             0             0               0
 LVS                                 match         match         match         match           match
-Extracted wiring, whole block (fF)  279           962           14.9          839             1081
+Extracted wiring, whole block (fF)  279           1027          14.9          839             1081
 ==================================  ============  ============  ============  ==============  =============
 
 The extracted wiring on the nets between blocks is listed below.
@@ -416,12 +418,13 @@ Net          Block         Extracted wiring (fF)
 ``fol_out``  tia_follower  5.8
 ``fol_out``  tia_gain      112.9
 ``out``      tia_gain      19.1
-``vbp``      tia_bias      107
-``vcas``     tia_bias      100.5
-``vbf``      tia_bias      21.9
-``vbg``      tia_bias      43.2
+``vbp``      tia_bias      107.1
+``vcas``     tia_bias      101.2
+``vbf``      tia_bias      23.2
+``vbg``      tia_bias      45.1
 ``vbg``      tia_gain      14.0
 ``iref``     tia_bias      14.4
+``vbd``      tia_bias      13.2
 ===========  ============  =====================
 
 Most of the wiring on ``vbp`` and ``vcas`` is the gate strap of each line's own

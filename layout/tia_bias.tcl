@@ -25,10 +25,11 @@ set size {
 
 # Mirror rows, from the left.  The two single copies flank the master, and the
 # gain stage's six units stand three on each side, so their centroid is the
-# master's.  A dummy closes each end, so every active unit has a unit on
-# either side.
-set pmos_order {dummy gain gain gain fol master cas gain gain gain dummy}
-set pmos_out   {dummy vbg vbg vbg vbf vcp vcas vbg vbg vbg dummy}
+# master's.  The discriminator's unit stands outside the gain units, where it
+# leaves their centroid in place.  A dummy closes each end, so every active
+# unit has a unit on either side.
+set pmos_order {dummy gain gain gain fol master cas gain gain gain disc dummy}
+set pmos_out   {dummy vbg vbg vbg vbf vcp vcas vbg vbg vbg vbd dummy}
 
 # The load sink's two units flank the reference and the sink (L R S L), so its
 # centroid lies midway between theirs.
@@ -187,13 +188,13 @@ set y_vss [expr {$rail_width / 2.0}]
 set y_cvcas [expr {$rail_width + 0.5 + $cvcas_hh}]
 
 # tracks from the bottom
-set track_nets {vcas vbf vbg}
+set track_nets {vcas vbf vbg vbd}
 set y 0
 foreach net $track_nets {
     set track($net) [expr {$y_cvcas + $cvcas_hh + 1.2 + $y * $track_pitch}]
     incr y
 }
-set y_mirror [expr {$track(vbg) + 1.4}]
+set y_mirror [expr {$track([lindex $track_nets end]) + 1.4}]
 set y_cas [expr {$y_mirror + $cas_ring}]
 set y_src [expr {$y_cas + $cas_ring + $src_ring}]
 set y_top [expr {$y_src + $src_ring}]
@@ -214,8 +215,6 @@ set x_right [expr {$x_mirror + $n_pmos * $pmos_pitch}]
 
 place cvcas [expr {$x_band + $cvcas_hw}] $y_cvcas
 place cvbp [expr {$x_band + $cvbp_hw}] $y_cvbp
-set x_edge [expr {[get cvbp x2] + $band_gap}]
-set x_vss [expr {$x_edge - $rail_width / 2.0}]
 
 # resistor row under the vgp strap, nfet mirror below it on the same ring line
 set x_ref [expr {$x_right + $ring_inset + $side_gap}]
@@ -251,6 +250,10 @@ foreach name {load_diode load_shift} {
     place $name $x [expr {$y_top - 1.5 - 3.1}]
     set x [expr {$x + $hw + $side_gap}]
 }
+
+# right edge clear of the vbp decoupling and of both device rows
+set x_edge [expr {max([get cvbp x2], [get fol_diode x2], [get load_shift x2]) + $band_gap}]
+set x_vss [expr {$x_edge - $rail_width / 2.0}]
 
 # ------------------------------------------------------------------------------
 # Pfet mirror
@@ -328,7 +331,7 @@ join_rings [lmap c [range 0 $n_pmos] {expr {$x_mirror + $c * $pmos_pitch}}] \
 set y_vdd_bus [expr {$y_top - 0.05 + $bus_width / 2.0}]
 bar m1 $bus_width 0 [expr {$x_right + 0.115}] $y_vdd_bus
 set x [expr {$x_mirror - 0.5}]
-section vdd_bus 0.2 m1 $x [expr {$y_vdd_bus - 0.6}] $x [expr {$y_vdd_bus + 0.6}]
+section vdd_bus 0.22 m1 $x [expr {$y_vdd_bus - 0.6}] $x [expr {$y_vdd_bus + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Nfet mirror
@@ -573,16 +576,18 @@ wire m2 0.3 $x $gate_y(cvbp) $x $y_vbp
 # Output tracks from the mirror columns to the right side.  vbg carries the
 # gain stage's 120 uA on 0.3 um of metal2.
 set x_end [expr {$x_edge - 1.5}]
-foreach net {vbf vbg} {
+foreach net {vbf vbg vbd} {
     set cols [lsearch -all $pmos_out $net]
     wire m2 0.3 $out([lindex $cols 0]) $track($net) $x_end $track($net)
 }
 set cols [lsearch -all $pmos_out vcas]
 wire m2 0.3 $out([lindex $cols 0]) $track(vcas) [expr {$x_edge - 0.15}] $track(vcas)
 section vbg 0.125 m2 [expr {$x_end - 2.0}] [expr {$track(vbg) - 0.3}] [expr {$x_end - 2.0}] [expr {$track(vbg) + 0.3}]
+section vbd 0.025 m2 [expr {$x_end - 2.5}] [expr {$track(vbd) - 0.3}] [expr {$x_end - 2.5}] [expr {$track(vbd) + 0.3}]
 
-# vbf and vbg leave at the bottom edge for the follower and the gain stage
-foreach net {vbf vbg} x [list [expr {$x_end - 1.0}] $x_end] {
+# vbf, vbg and vbd leave at the bottom edge for the follower, the gain stage
+# and the discriminator
+foreach net {vbf vbg vbd} x [list [expr {$x_end - 1.0}] $x_end [expr {$x_end - 2.0}]] {
     via via2 $x $track($net)
     wire m3 0.3 $x $track($net) $x 0.15
     pin $net m3 $x 0.3
@@ -597,16 +602,16 @@ pin iref m3 $x_iref [expr {$y_vdd + $rail_width / 2.0 - 0.3}]
 # ------------------------------------------------------------------------------
 # vdd on the top edge and down the left edge to the mirror's bus, vss on the
 # bottom edge and up the right edge.  Each is 1 um of metal1 for the block's
-# 0.23 mA.
+# 0.25 mA.
 bar m1 $rail_width 0 $x_edge $y_vdd
 wire m1 $rail_width $x_vdd [expr {$y_vdd_bus - $bus_width / 2.0 + $rail_width / 2.0}] $x_vdd $y_vdd
 foreach edge {-1 1} {
     set x [ring_x cvbp $edge]
     rect m1 [expr {$x - 0.115}] [get cvbp cy] [expr {$x + 0.115}] $y_vdd
 }
-section vdd_rail 0.25 m1 [expr {$x_edge / 2.0}] [expr {$y_vdd - 0.6}] [expr {$x_edge / 2.0}] [expr {$y_vdd + 0.6}]
+section vdd_rail 0.27 m1 [expr {$x_edge / 2.0}] [expr {$y_vdd - 0.6}] [expr {$x_edge / 2.0}] [expr {$y_vdd + 0.6}]
 set y [expr {($y_top + [get cvbp y1]) / 2.0}]
-section vdd_strap 0.2 m1 [expr {$x_vdd - 0.6}] $y [expr {$x_vdd + 0.6}] $y
+section vdd_strap 0.22 m1 [expr {$x_vdd - 0.6}] $y [expr {$x_vdd + 0.6}] $y
 pin vdd m1 [expr {$x_vdd + 1.0}] $y_vdd
 
 bar m1 $rail_width 0 $x_edge $y_vss

@@ -35,7 +35,7 @@ The channel subcircuit `tia_channel` (cells/tia_channel.spice) has the ports bel
 
 At least one gain bit must be set, since code 000 leaves the loop with no DC path. The bits are static, and a change of code needs about 1.5 us to settle (doc/design_notes.rst, section 6.2).
 
-The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring.
+The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring. `tia_channel_open` also brings out `vbd`, the discriminator's 20 uA bias from tia_bias. tia_channel ends it in an nfet_01v8 diode (10/2 um) that stands for the discriminator's bias diode, so every row, power included, sees that leg in use.
 
 ## 3 Results
 
@@ -56,7 +56,7 @@ The figures below come from the sign-off run of signoff/caspar_tia.toml (`make s
 | Slope at 30% of peak (mV/ns) | 113 | 120 | 104 | | |
 | Linearity, 3, 10, 20 and 40 fC (%) | 0.59 | 1.23 | 2.01 | at most 5 | met |
 | Overshoot, worst of 0.5 and 3.8 pF on codes 1 and 4 (%) | 3.10 | 1.97 | 4.46 | at most 15 | met |
-| Supply power (mW) | 5.15 | | | at most 5.5 at tt | met |
+| Supply power (mW) | 5.19 | | | at most 5.5 at tt | met |
 | Pulse train repeat error (%) | 1.32 | 1.18 | 1.51 | 3 at tt, 5 | met |
 | Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 62.8 | 65.1 | 60.6 | at least 45 | met |
 | Start-up settling (us) | 2.41 | 3.38 | 1.34 | at most 5 | met |
@@ -98,7 +98,7 @@ Every block is drawn by a Magic Tcl script in layout/, with the kit's device gen
 | Block | Script | Area (um2) | Configuration | Row on the extracted block | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | tia_core | layout/tia_core.tcl | 2888 | signoff/caspar_tia_core.toml | charge gain, lowest of 10 mismatch samples (mV/fC) | 7.96 | 8.75 | 7.22 |
-| tia_bias | layout/tia_bias.tcl | 8413 | signoff/caspar_tia_bias.toml | start-up settling (us) | 2.27 | 3.21 | 1.21 |
+| tia_bias | layout/tia_bias.tcl | 8831 | signoff/caspar_tia_bias.toml | start-up settling (us) | 2.28 | 3.22 | 1.25 |
 | tia_follower | layout/tia_follower.tcl | 129 | signoff/caspar_tia_follower.toml | charge gain (mV/fC) | 8.43 | 9.20 | 7.66 |
 | tia_gain | layout/tia_gain.tcl | 23334 | signoff/caspar_tia_gain.toml | linearity, 3 to 40 fC (%) | 0.55 | 1.38 | 2.04 |
 | tia_decap | layout/tia_decap.tcl | 17920 | signoff/caspar_tia_decap.toml | crosstalk, 40 fC, two channels in the package (%) | 0.72 | 0.69 | 0.76 |
@@ -106,7 +106,7 @@ Every block is drawn by a Magic Tcl script in layout/, with the kit's device gen
 In caspar_tia_core.toml the other blocks are schematics, and it also holds the charge gain (7.35 mV/fC at ff_hot), rise (0.67 ns at worst) and jitter (15.6 ps at worst) rows that the specification asks on an extracted layout. The other configurations simulate only their own block extracted.
 
 - tia_core holds the input device in 80 fingers with an end dummy each side, contacted at both gate ends by its own rows of poly contacts, and the twenty 2.5 kohm units in one row, each leg symmetric about the centre with a dummy at each end.
-- tia_bias holds the pfet mirror sources and their lvt cascodes in eleven interdigitated columns (dummy, three gain, follower, master, cascode bias, three gain, dummy), so the master sits at the centroid of the gain stage's six units, and the nfet units on `vbn` ordered dummy, load, reference, sink, load, dummy. A metal1 vdd bus along the pfet row meets every ring line, and a metal1 vss bus runs under the nfet row, so no DC current flows in a guard ring's local interconnect. The two 5 pF MOS capacitors on `vcas` and `vbp` fill most of its area.
+- tia_bias holds the pfet mirror sources and their lvt cascodes in twelve interdigitated columns (dummy, three gain, follower, master, cascode bias, three gain, discriminator bias, dummy), so the master sits at the centroid of the gain stage's six units, and the nfet units on `vbn` ordered dummy, load, reference, sink, load, dummy. A metal1 vdd bus along the pfet row meets every ring line, and a metal1 vss bus runs under the nfet row, so no DC current flows in a guard ring's local interconnect. The two 5 pF MOS capacitors on `vcas` and `vbp` fill most of its area.
 - tia_follower holds the native follower above its sink, with the generator's thick-oxide and native layers, both gates contacted at both ends.
 - tia_gain holds the gain device in 20 fingers with end dummies, its gates contacted at both ends, and its replica in two halves of two fingers mirrored about it, each in its own isolated p-well inside one deep n-well tied to vdd. RS, RL and the replica's degeneration share one row of 2.85 x 3.3 um units with a dummy at each end and a common centroid. The two 1 pF MIMs, the ten 20 kohm gate-bias units, the 30 ohm metal1 supply resistor (four 46 um runs in series) and the four 25 pF MOS units of the local supply complete it.
 - tia_decap holds four 25 pF MOS units on shared ring lines and the 5.6 ohm metal1 damping resistor beside them, with interleaved metal2 and metal3 combs. The wiring adds about 0.5 ohm to the damping by hand estimate.
@@ -125,11 +125,11 @@ Every main current path is stated in its block's script with its worst-corner cu
 
 The plots are generated by doc/plot_layout.py (`make plot`).
 
-The wire loads in cells/tia_channel.spice stand only for the routes between blocks, which no layout draws yet, and for the input bump. They are the input bump and its route (25 fF), the bias lines from tia_bias to the core (20 fF each on `vbp` and `vcas`) and to the follower and gain stage (10 fF each on `vbf` and `vbg`), `tia_out` from the core's pin to the follower (5 fF), `fol_out` to the gain stage (10 fF) and `out` to the discriminator input (15 fF). Each block's own wiring comes from its extraction.
+The wire loads in cells/tia_channel.spice stand only for the routes between blocks, which no layout draws yet, and for the input bump. They are the input bump and its route (25 fF), the bias lines from tia_bias to the core (20 fF each on `vbp` and `vcas`), to the follower and gain stage (10 fF each on `vbf` and `vbg`) and to the discriminator (10 fF on `vbd`), `tia_out` from the core's pin to the follower (5 fF), `fol_out` to the gain stage (10 fF) and `out` to the discriminator input (15 fF). Each block's own wiring comes from its extraction.
 
 ### 3.4 Crossings, overload and gain-code change
 
-The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, with every block extracted) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles in at most 1.44 us. The supply power is 4.80 mW at ss_cold and 5.55 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.15 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
+The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, with every block extracted) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles in at most 1.44 us. The supply power is 4.84 mW at ss_cold and 5.59 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.19 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
 
 ### 3.5 Planted faults
 
