@@ -35,3 +35,31 @@ rlow1  g1 vss {bit1 > 0.5 ? 1t : 1k}
 rhigh2 g2 vdd {bit2 > 0.5 ? 1k : 1t}
 rlow2  g2 vss {bit2 > 0.5 ? 1t : 1k}
 .ends bench_bits
+
+* ------------------------------------------------------------------------------
+* Threshold bits
+* ------------------------------------------------------------------------------
+* Static CMOS levels on vddd, one bit each, from the threshold code
+.subckt bench_threshold t0 t1 t2 t3 vddd vss code=4
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+rhigh0 t0 vddd {bit0 > 0.5 ? 1k : 1t}
+rlow0  t0 vss  {bit0 > 0.5 ? 1t : 1k}
+rhigh1 t1 vddd {bit1 > 0.5 ? 1k : 1t}
+rlow1  t1 vss  {bit1 > 0.5 ? 1t : 1k}
+rhigh2 t2 vddd {bit2 > 0.5 ? 1k : 1t}
+rlow2  t2 vss  {bit2 > 0.5 ? 1t : 1k}
+rhigh3 t3 vddd {bit3 > 0.5 ? 1k : 1t}
+rlow3  t3 vss  {bit3 > 0.5 ? 1t : 1k}
+.ends bench_threshold
+
+* ------------------------------------------------------------------------------
+* Hit load
+* ------------------------------------------------------------------------------
+* A standard-cell inverter input and 20 fF of route
+.subckt bench_hit_load hit vddd vss
+xinv  hit vss vss vddd vddd hit_b sky130_fd_sc_hd__inv_2
+croute hit vss 20f
+.ends bench_hit_load

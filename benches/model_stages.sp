@@ -11,7 +11,7 @@ Caspar-TIA model stage runs
 vsupply vdd 0 {vdd}
 xreference iref vdd bench_reference
 xbias iref vbp vcas vbf vbg vbd vdd 0 tia_bias
-xmvbd_diode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmvbd_diode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 l=8 w=10 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38
 
 * follower from its quiescent input, loaded by the gain stage
 vlevel tia_level 0 dc {tia_level}

@@ -36,7 +36,7 @@ xcore  in in tia_out g0 g1 g2 vbp vcas vdd_core 0     tia_core
 xfol   tia_out fol_out vbf vdd_follower 0             tia_follower
 xgain  fol_out vbg out vdd_gain 0                     tia_gain
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
-xmvbd_diode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmvbd_diode vbd vbd 0 0 sky130_fd_pr__nfet_01v8 l=8 w=10 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ vsupply vdd 0 {vdd}
 xreference_v iref_v vdd bench_reference
 xbits_v g0_v g1_v g2_v vdd 0 bench_bits code={gain_code}
 xchannel_v in_v gate_v out_v g0_v g1_v g2_v iref_v vbd_v vdd 0 tia_channel_open
-xmvbd_diode_v vbd_v vbd_v 0 0 sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmvbd_diode_v vbd_v vbd_v 0 0 sky130_fd_pr__nfet_01v8 l=8 w=10 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38
 vprobe_v gate_v in_v dc 0 ac 1
 cdet_v in_v 0 {cdet}
 xload_v out_v 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -29,7 +29,7 @@ xload_v out_v 0 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 xreference_i iref_i vdd bench_reference
 xbits_i g0_i g1_i g2_i vdd 0 bench_bits code={gain_code}
 xchannel_i in_i gate_i out_i g0_i g1_i g2_i iref_i vbd_i vdd 0 tia_channel_open
-xmvbd_diode_i vbd_i vbd_i 0 0 sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmvbd_diode_i vbd_i vbd_i 0 0 sky130_fd_pr__nfet_01v8 l=8 w=10 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38
 vprobe_i gate_i in_i dc 0 ac 0
 iinject_i 0 in_i dc 0 ac 1
 cdet_i in_i 0 {cdet}

@@ -44,6 +44,6 @@ cw_vbd     vbd      vss  10f
 .subckt tia_channel in out g0 g1 g2 iref vdd vss
 xopen  in in out g0 g1 g2 iref vbd vdd vss            tia_channel_open
 
-* stand-in for the discriminator's bias diode
-xmvbd_diode vbd vbd vss vss sky130_fd_pr__nfet_01v8 l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* the discriminator's bias diode, same device as in tia_disc
+xmvbd_diode vbd vbd vss vss sky130_fd_pr__nfet_01v8 l=8 w=10 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38
 .ends tia_channel
