@@ -38,6 +38,16 @@ LANDAU_WIDTH = 0.82e-15      # C, 0.082 of the most probable value
 CHARGE_RANGE = (3e-15, 40e-15)
 LANDAU_SEED = 7301
 
+# ToT correction, fitted on the timing run's set and judged on a second one
+JUDGE_SEED = 18119
+
+# discriminator block runs (model_disc.sp) and transistor hits (disc_hits.sp)
+SHAPE_START = 2e-9           # s, where the pulse shape begins in the block runs
+DISC_QUIET = 1.5e-9          # s, rest before the triangle or the pulse
+FEWEST_DELAYS = 6            # pulses with a hit that the delay curves need
+HIT_CHARGES = (3, 10, 20, 40)   # fC, the transistor hits that the correction is applied to
+HIT_START = 5e-9             # s, sensor pulse time in disc_hits.sp
+
 SOURCES = [ROOT / "model" / "tia_model.sv", ROOT / "model" / "tia_model_run.sv"]
 
 
@@ -69,6 +79,7 @@ def compose(deck, header, netlist, params=None):
         raise BenchError(f"{deck}: no .control section")
     lines = [own[0]]
     lines += body(ROOT / "cells" / "tia_channel.spice")
+    lines += body(ROOT / "cells" / "tia_channel_le.spice")
     lines += body(ROOT / "benches" / "fixture.spice")
     lines += own[1:control]
     lines += [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
@@ -122,6 +133,12 @@ def fit_blocks(folder):
     table = measure.read_table(path)
     noise = fit.noise_source(measure.column(table, "frequency", path), measure.column(table, "density", path), *NOISE_BAND)
 
+    path = Path(folder, "model_ac_loaded.dat")
+    table = measure.read_table(path)
+    loaded = fit.one_pole(measure.column(table, "frequency", path),
+                          -measure.phasor(table, "out", path) / measure.phasor(table, "fol_out", path),
+                          STAGE_TOP, coupled=True)
+
     params = {
         "rf": float(np.mean(dcs)),
         "b1_0": line["b1_0"], "b1_c": line["b1_c"], "b2_0": line["b2_0"], "b2_c": line["b2_c"],
@@ -129,8 +146,9 @@ def fit_blocks(folder):
         "gain": gain["gain"], "gain_tau": gain["tau"], "coupling_tau": gain["coupling_tau"],
         "curvature": 0.0,
         "noise_rms": noise["rms"], "noise_tau": noise["tau"],
+        "loaded_gain": loaded["gain"], "loaded_gain_tau": loaded["tau"], "loaded_coupling_tau": loaded["coupling_tau"],
     }
-    quality = {"loops": loops, "line": line, "follower": follower, "gain": gain, "noise": noise}
+    quality = {"loops": loops, "line": line, "follower": follower, "gain": gain, "noise": noise, "loaded": loaded}
     return params, quality
 
 
@@ -177,6 +195,228 @@ def read_rows(path, names):
 
 
 # ------------------------------------------------------------------------------
+# Discriminator
+# ------------------------------------------------------------------------------
+
+def write_shape(folder):
+    """The model's 10 fC pulse on 1.8 pF with the discriminator as load, as a
+    unit shape from SHAPE_START for the block runs' file source."""
+    columns = read_rows(Path(folder, "model_shape.dat"), ("time_ns", "out_mv"))
+    time, depth = columns["time_ns"] * 1e-9, -columns["out_mv"] * 1e-3
+    if np.any(np.diff(time) <= 0) or time[0] != 0:
+        raise BenchError("model_shape.dat: time must start at zero and rise")
+    peak = float(np.max(depth))
+    if peak < measure.SMALLEST_PULSE:
+        raise BenchError("model_shape.dat holds no pulse")
+    rows = ["0 0"] + [f"{SHAPE_START + t:.6e} {value / peak:.9e}" for t, value in zip(time, depth)]
+    Path(folder, "model_disc_shape.txt").write_text("\n".join(rows) + "\n")
+
+
+def hit_edges(time, hit, supply):
+    """Rising and falling times of hit through half its supply. hit must
+    start low."""
+    level = 0.5 * float(np.mean(supply))
+    above = hit >= level
+    if above[0]:
+        raise BenchError("hit is high at the start of the run")
+    rising, falling = [], []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - hit[index]) / (hit[index + 1] - hit[index])
+        when = float(time[index] + fraction * (time[index + 1] - time[index]))
+        (rising if above[index + 1] else falling).append(when)
+    return rising, falling
+
+
+def single_hit(path, time, hit, supply):
+    """Leading and trailing edge of the one hit of a run."""
+    rising, falling = hit_edges(time, hit, supply)
+    if len(rising) != 1 or len(falling) != 1:
+        raise BenchError(f"{path}: {len(rising)} rising and {len(falling)} falling edges of hit, not one hit")
+    return rising[0], falling[0]
+
+
+def disc_table(path):
+    try:
+        table = measure.read_table(path)
+        time = measure.column(table, "time", path)
+        if np.any(np.diff(time) <= 0):
+            raise BenchError(f"{path}: time does not rise")
+        return time, *(measure.column(table, name, path) for name in ("v(vddd)", "v(hit)", "v(out)", "v(xdut.ina)"))
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def numbered_runs(folder, stem):
+    """Files stem_N.dat of a foreach loop in the deck, by their number N."""
+    runs = []
+    for path in Path(folder).glob(f"{stem}_*.dat"):
+        try:
+            runs.append((float(path.stem[len(stem) + 1:]), path))
+        except ValueError:
+            raise BenchError(f"{path}: no number in the name") from None
+    return sorted(runs)
+
+
+def disc_levels(folder):
+    """Threshold and release level below the quiescent out (V) at zero rate,
+    from the slow triangles, read from out - ina because the loop moves ina."""
+    runs = numbered_runs(folder, "model_disc_triangle")
+    if len(runs) < 2:
+        raise BenchError("the discriminator runs left fewer than two triangles")
+    trips, releases = [], []
+    for rate, path in runs:
+        time, supply, hit, out, ina = disc_table(path)
+        difference = out - ina
+        rest = measure.baseline(time, difference, 0.0, DISC_QUIET)
+        rising, falling = single_hit(path, time, hit, supply)
+        trips.append(rest - float(np.interp(rising, time, difference)))
+        releases.append(rest - float(np.interp(falling, time, difference)))
+    rates = [rate for rate, _ in runs]
+    threshold, release = fit.zero_rate(rates, trips), fit.zero_rate(rates, releases)
+    if not 0 < release < threshold:
+        raise BenchError(f"release level {release * 1e3:.3g} mV against a threshold of {threshold * 1e3:.3g} mV")
+    return {"threshold": threshold, "release": release, "rates": rates, "trips": trips, "releases": releases}
+
+
+def disc_delays(folder, threshold, release):
+    """Overdrive (V), leading delay and trailing delay (s) of each pulse.
+
+    The leading delay runs from out's crossing of the threshold to hit's
+    rise, the trailing one from out's return through the release level to
+    hit's fall. Only the smallest pulses may pass without a hit.
+    """
+    runs = numbered_runs(folder, "model_disc_pulse")
+    found, missed = [], []
+    for _, path in runs:
+        time, supply, hit, out, _ = disc_table(path)
+        try:
+            base = measure.baseline(time, out, 0.0, DISC_QUIET)
+            size, when = measure.excursion(time, out, base, DISC_QUIET, time[-1], measure.NEGATIVE)
+            rising, falling = hit_edges(time, hit, supply)
+            if not rising and not falling:
+                missed.append(size - threshold)
+                continue
+            if len(rising) != 1 or len(falling) != 1:
+                raise BenchError(f"{path}: {len(rising)} rising and {len(falling)} falling edges of hit")
+            crossing = measure.crossing(time, out, base - threshold, DISC_QUIET, when, rising=False)
+            back = measure.crossing(time, out, base - release, when, time[-1], rising=True)
+        except measure.MeasureError as error:
+            raise BenchError(f"{path}: {error}") from None
+        found.append((size - threshold, rising[0] - crossing, falling[0] - back))
+    if len(found) < FEWEST_DELAYS:
+        raise BenchError(f"the discriminator runs left {len(found)} pulses with a hit, fewer than {FEWEST_DELAYS}")
+    found.sort()
+    if missed and max(missed) > found[0][0]:
+        raise BenchError(f"a pulse {max(missed) * 1e3:.3g} mV past the threshold gave no hit")
+    return tuple(np.array(values) for values in zip(*found))
+
+
+def transistor_hits(folder):
+    """Leading edge from the sensor's start and ToT (s) of the transistor hit
+    at each charge of HIT_CHARGES."""
+    hits = []
+    for charge in HIT_CHARGES:
+        path = Path(folder, f"disc_hits_{charge}.dat")
+        try:
+            table = measure.read_table(path)
+            time = measure.column(table, "time", path)
+            hit, supply = measure.column(table, "v(hit)", path), measure.column(table, "v(vddd)", path)
+        except measure.MeasureError as error:
+            raise BenchError(str(error)) from None
+        rising, falling = single_hit(path, time, hit, supply)
+        hits.append((rising - HIT_START, falling - rising))
+    return hits
+
+
+def write_comparator(folder, levels, leading, trailing):
+    values = {
+        "threshold": levels["threshold"], "hysteresis": levels["threshold"] - levels["release"],
+        "lead_t0": leading["t0"], "lead_k": leading["k"], "lead_power": leading["power"], "lead_slope": leading["slope"],
+        "trail_t0": trailing["t0"], "trail_k": trailing["k"], "trail_power": trailing["power"],
+        "trail_slope": trailing["slope"],
+    }
+    Path(folder, "model_comparator.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+
+
+def walk_run(folder, charges, name):
+    """Peak (V), leading edge from the sensor's start and ToT (s) of each
+    event of the model's discriminator."""
+    Path(folder, f"model_{name}_charges.txt").write_text("".join(f"{charge:.9e}\n" for charge in charges))
+    printed = model(folder, "walk", ["walk_events"], ["+comparator=model_comparator.txt",
+                                                      f"+charges=model_{name}_charges.txt", f"+walk=model_{name}.dat"])
+    if printed["walk_events"] != len(charges):
+        raise BenchError(f"the model ran {printed['walk_events']:g} of {len(charges)} events of {name}")
+    rows = read_rows(Path(folder, f"model_{name}.dat"), ("charge_fc", "peak_mv", "leading_ps", "tot_ps"))
+    if len(rows["charge_fc"]) != len(charges):
+        raise BenchError(f"model_{name}.dat holds {len(rows['charge_fc'])} of {len(charges)} events")
+    return rows["peak_mv"] * 1e-3, rows["leading_ps"] * 1e-12, rows["tot_ps"] * 1e-12
+
+
+def discriminator(folder, header, netlist, out_level):
+    """The comparator's fits, the ToT correction and its use on the transistor hits."""
+    model(folder, "shape", ["shape_peak_mv"])
+    write_shape(folder)
+    simulate("model_disc.sp", folder, header, netlist, {"out_level": out_level})
+    levels = disc_levels(folder)
+    overdrive, lead_delay, trail_delay = disc_delays(folder, levels["threshold"], levels["release"])
+    leading = fit.delay_curve(overdrive * 1e3, lead_delay)
+    trailing = fit.delay_curve(overdrive * 1e3, trail_delay)
+    write_comparator(folder, levels, leading, trailing)
+
+    # correction fitted on one seed, judged on the other
+    sets = {}
+    for seed, name in ((LANDAU_SEED, "walk_fit"), (JUDGE_SEED, "walk_judge")):
+        charges = fit.charge_set(EVENTS, MOST_PROBABLE, LANDAU_WIDTH, *CHARGE_RANGE, seed)
+        peak, lead, tot = walk_run(folder, charges, name)
+        reach = peak - levels["threshold"]
+        if reach.min() < overdrive.min() or reach.max() > overdrive.max():
+            raise BenchError(f"seed {seed} reaches {reach.min() * 1e3:.3g} to {reach.max() * 1e3:.3g} mV of overdrive, "
+                             f"outside the delay curves' {overdrive.min() * 1e3:.3g} to {overdrive.max() * 1e3:.3g} mV")
+        sets[name] = (lead, tot)
+    fit_lead, fit_tot = sets["walk_fit"]
+    coefficients = fit.walk_correction(fit_tot * 1e9, fit_lead * 1e12)
+    judge_lead, judge_tot = sets["walk_judge"]
+    residual = fit.corrected(coefficients, judge_tot * 1e9, judge_lead * 1e12)
+
+    # the model's own hits at the transistor charges, for the record
+    _, model_lead, model_tot = walk_run(folder, [charge * 1e-15 for charge in HIT_CHARGES], "walk_hits")
+    model_corrected = fit.corrected(coefficients, model_tot * 1e9, model_lead * 1e12)
+
+    # transistor hits
+    simulate("disc_hits.sp", folder, header, netlist)
+    hit_lead, hit_tot = (np.array(values) for values in zip(*transistor_hits(folder)))
+    hit_corrected = fit.corrected(coefficients, hit_tot * 1e9, hit_lead * 1e12)
+
+    figures = {
+        "disc_threshold_mv": levels["threshold"] * 1e3,
+        "disc_hysteresis_mv": (levels["threshold"] - levels["release"]) * 1e3,
+    }
+    for edge, curve in (("lead", leading), ("trail", trailing)):
+        figures[f"disc_{edge}_t0_ps"] = curve["t0"] * 1e12
+        figures[f"disc_{edge}_k_ps"] = curve["k"] * 1e12
+        figures[f"disc_{edge}_power"] = curve["power"]
+        figures[f"disc_{edge}_slope_ps"] = curve["slope"] * 1e12
+        figures[f"disc_{edge}_misfit_ps"] = curve["misfit"] * 1e12
+    figures["disc_overdrive_min_mv"] = overdrive.min() * 1e3
+    figures["disc_overdrive_max_mv"] = overdrive.max() * 1e3
+    figures["walk_raw_ps"] = float(np.std(judge_lead)) * 1e12
+    figures["walk_raw_span_ps"] = float(np.ptp(judge_lead)) * 1e12
+    figures["walk_corrected_ps"] = float(np.std(residual))
+    figures.update({f"correction_c{power}_ps": value for power, value in enumerate(coefficients)})
+    figures["correction_tot_min_ns"] = float(fit_tot.min()) * 1e9
+    figures["correction_tot_max_ns"] = float(fit_tot.max()) * 1e9
+    for index, charge in enumerate(HIT_CHARGES):
+        figures[f"transistor_leading{charge}fc_ps"] = hit_lead[index] * 1e12
+        figures[f"transistor_tot{charge}fc_ps"] = hit_tot[index] * 1e12
+        figures[f"transistor_corrected{charge}fc_ps"] = float(hit_corrected[index])
+        figures[f"model_leading{charge}fc_ps"] = model_lead[index] * 1e12
+        figures[f"model_tot{charge}fc_ps"] = model_tot[index] * 1e12
+        figures[f"model_corrected{charge}fc_ps"] = float(model_corrected[index])
+    figures["walk_transistor_corrected_ps"] = fit.largest_deviation(hit_corrected)
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -220,7 +460,7 @@ def peak_error_pct(reference, modelled):
 
 
 def bench(folder, header, netlist):
-    for deck in ("model_loop.sp", "model_reference.sp"):
+    for deck in ("model_loop.sp", "model_reference.sp", "model_loaded.sp"):
         simulate(deck, folder, header, netlist)
     tia_level = measure.read_number(folder, "model_levels", "tia_out")
     simulate("model_stages.sp", folder, header, netlist, {"tia_level": tia_level})
@@ -274,6 +514,9 @@ def bench(folder, header, netlist):
         raise BenchError(f"model_events.dat holds {len(events['charge_fc'])} of {len(charges)} events")
     figures["walk_ps"], figures["cfd_jitter_ps"] = fit.walk_and_jitter(events["clean_ps"], events["noisy_ps"])
 
+    # discriminator and ToT correction
+    figures.update(discriminator(folder, header, netlist, pulses[MAIN][2]))
+
     # parameters, for the record
     main = quality["loops"][MAIN]
     figures.update({
@@ -287,6 +530,9 @@ def bench(folder, header, netlist):
         "gain_stage_gain": params["gain"],
         "gain_stage_pole_mhz": 1e-6 / (2 * np.pi * params["gain_tau"]),
         "gain_stage_misfit_pct": 100 * quality["gain"]["misfit"],
+        "loaded_gain_stage_gain": params["loaded_gain"],
+        "loaded_gain_stage_pole_mhz": 1e-6 / (2 * np.pi * params["loaded_gain_tau"]),
+        "loaded_gain_stage_misfit_pct": 100 * quality["loaded"]["misfit"],
         "gain_stage_curvature_per_v": params["curvature"],
         "gain_stage_curvature_misfit_pct": 100 * stage["misfit"],
         "follower_curvature_per_v": params["fol_curvature"],

@@ -291,3 +291,134 @@ def walk_and_jitter(clean, noisy):
     if not (np.all(np.isfinite(clean)) and np.all(np.isfinite(noisy))):
         raise FitError("timing: a crossing is not finite")
     return float(np.ptp(clean)), float(np.std(noisy - clean))
+
+
+# ------------------------------------------------------------------------------
+# Discriminator
+# ------------------------------------------------------------------------------
+
+POWER_RANGE = (0.2, 3.0)     # searched exponents of the delay curve
+POWER_STEPS = 281
+DELAY_TOLERANCE = 10e-12     # s, largest misfit of a delay curve
+
+
+def _delay_terms(overdrive, power):
+    return [np.ones_like(overdrive), overdrive ** -power, np.log(overdrive)]
+
+
+def _delay_fit(overdrive, delay, power):
+    coefficients = _solve(_delay_terms(overdrive, power), delay)
+    residual = np.vstack(_delay_terms(overdrive, power)).T @ coefficients - delay
+    return float(np.sum(residual ** 2)), coefficients, residual
+
+
+def delay_curve(overdrive, delay):
+    """t0, k, power and slope of delay = t0 + k od^-power + slope ln(od).
+
+    For a given power the form is linear in t0, k and slope. The power is
+    taken from a grid and then refined by golden section between the grid
+    points beside the best one. Delays are in seconds. The overdrive's unit
+    is the caller's (mV in the bench), and k and the logarithm carry it.
+    """
+    overdrive, delay = (np.asarray(values, float) for values in (overdrive, delay))
+    if overdrive.ndim != 1 or overdrive.shape != delay.shape or len(overdrive) < 5:
+        raise FitError("delay curve: needs five or more overdrives, each with a delay")
+    if not (np.all(np.isfinite(overdrive)) and np.all(np.isfinite(delay))):
+        raise FitError("delay curve: a value is not finite")
+    if np.any(overdrive <= 0):
+        raise FitError("delay curve: an overdrive is not positive")
+    if len(set(overdrive.tolist())) != len(overdrive):
+        raise FitError("delay curve: an overdrive stands twice")
+
+    grid = np.linspace(*POWER_RANGE, POWER_STEPS)
+    costs = [_delay_fit(overdrive, delay, power)[0] for power in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _delay_fit(overdrive, delay, left)[0] < _delay_fit(overdrive, delay, right)[0]:
+            high = right
+        else:
+            low = left
+    power = (low + high) / 2
+    _, (t0, k, slope), residual = _delay_fit(overdrive, delay, power)
+    misfit = float(np.max(np.abs(residual)))
+    if misfit > DELAY_TOLERANCE:
+        raise FitError(f"delay curve: misfit {misfit:.3g} s at power {power:.3f}")
+    return {"t0": float(t0), "k": float(k), "power": float(power), "slope": float(slope),
+            "misfit": misfit}
+
+
+def delay_at(curve, overdrive):
+    overdrive = np.asarray(overdrive, float)
+    return curve["t0"] + curve["k"] * overdrive ** -curve["power"] + curve["slope"] * np.log(overdrive)
+
+
+def zero_rate(rates, levels):
+    """A level at zero ramp rate, by a straight line through levels taken at
+    two or more rates. A slow ramp still passes the level by its rate times
+    the comparator's delay before the output switches."""
+    rates, levels = (np.asarray(values, float) for values in (rates, levels))
+    if len(rates) < 2 or rates.shape != levels.shape:
+        raise FitError("zero rate: needs two or more rates, each with a level")
+    if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(levels))) or np.any(rates <= 0):
+        raise FitError("zero rate: a rate is not positive or a value is not finite")
+    if len(set(rates.tolist())) != len(rates):
+        raise FitError("zero rate: a rate stands twice")
+    return float(np.polyfit(rates, levels, 1)[1])
+
+
+# ------------------------------------------------------------------------------
+# Time-over-threshold correction
+# ------------------------------------------------------------------------------
+
+CORRECTION_ORDER = 2         # leading = sum of c_i ln(ToT)^i, i = 0 to this
+MONOTONIC_POINTS = 200
+
+
+def walk_correction(tot, leading, order=CORRECTION_ORDER):
+    """Coefficients c_0 ... c_order of leading = sum c_i ln(tot)^i.
+
+    The units are the caller's (ToT in ns and leading edge in ps in the
+    bench, so the logarithm is of ToT / 1 ns), and each c_i comes in the unit
+    of the leading edge. The fitted curve must fall as the ToT rises over the
+    whole fitted range, because a larger pulse is never later.
+    """
+    tot, leading = (np.asarray(values, float) for values in (tot, leading))
+    if tot.ndim != 1 or tot.shape != leading.shape or len(tot) < 2 * (order + 1):
+        raise FitError(f"ToT correction: needs {2 * (order + 1)} or more events, each with ToT and leading edge")
+    if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(leading))):
+        raise FitError("ToT correction: a value is not finite")
+    if np.any(tot <= 0):
+        raise FitError("ToT correction: a ToT is not positive")
+    if np.ptp(tot) == 0:
+        raise FitError("ToT correction: every event has the same ToT")
+    coefficients = _solve([np.log(tot) ** power for power in range(order + 1)], leading)
+    span = np.linspace(tot.min(), tot.max(), MONOTONIC_POINTS)
+    if np.any(np.diff(correction_at(coefficients, span)) > 0):
+        raise FitError("ToT correction: the fitted leading edge rises with ToT")
+    return [float(value) for value in coefficients]
+
+
+def correction_at(coefficients, tot):
+    logarithm = np.log(np.asarray(tot, float))
+    return sum(value * logarithm ** power for power, value in enumerate(coefficients))
+
+
+def corrected(coefficients, tot, leading):
+    """Leading edges less the correction at their ToT."""
+    tot, leading = (np.asarray(values, float) for values in (tot, leading))
+    if tot.shape != leading.shape or len(tot) == 0:
+        raise FitError("ToT correction: needs a ToT for each leading edge")
+    if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(leading))) or np.any(tot <= 0):
+        raise FitError("ToT correction: a ToT is not positive or a value is not finite")
+    return leading - correction_at(coefficients, tot)
+
+
+def largest_deviation(values):
+    """Largest distance of a value from the mean of all of them."""
+    values = np.asarray(values, float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise FitError("deviation: needs two or more finite values")
+    return float(np.max(np.abs(values - np.mean(values))))

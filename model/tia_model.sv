@@ -137,3 +137,68 @@ module constant_fraction #(parameter int SIZE = 4096);
   endfunction
 
 endmodule
+
+// ------------------------------------------------------------------------------
+// Leading-edge discriminator
+// ------------------------------------------------------------------------------
+// Samples of out go in one at a time, as changes from its baseline. hit rises
+// a delay after out falls through the threshold, and falls a delay after out
+// rises back through the release level. Both delays follow the pulse's
+// overdrive, its peak beyond the threshold, so the edges are only known once
+// the pulse has passed its peak.
+module leading_edge;
+
+  localparam real MV = 1e-3;
+
+  real threshold, hysteresis;                             // V
+  real lead_t0, lead_k, lead_power, lead_slope;           // s, s mV^power, -, s
+  real trail_t0, trail_k, trail_power, trail_slope;
+
+  // state
+  real trip_time, release_time, peak, last_time, last_level;
+  bit  started, over, done;
+
+  // delay = t0 + k od^-power + slope ln(od), od in mV
+  function automatic real delay(input real t0, input real k, input real power, input real slope,
+                                input real overdrive);
+    return t0 + k * $pow(overdrive / MV, -power) + slope * $ln(overdrive / MV);
+  endfunction
+
+  task automatic clear();
+    started = 0; over = 0; done = 0;
+    trip_time = 0.0; release_time = 0.0; peak = 0.0;
+  endtask
+
+  // level is the pulse's depth below the baseline, -out
+  task automatic sample(input real t, input real level);
+    real release_level;
+    release_level = threshold - hysteresis;
+    if (started && !done) begin
+      if (!over && level >= threshold) begin
+        trip_time = last_time + (t - last_time) * (threshold - last_level) / (level - last_level);
+        over = 1;
+      end
+      if (over && level > peak) peak = level;
+      if (over && level < release_level) begin
+        release_time = last_time + (t - last_time) * (last_level - release_level) / (last_level - level);
+        done = 1;
+      end
+    end
+    started = 1;
+    last_time = t;
+    last_level = level;
+  endtask
+
+  function automatic real overdrive();
+    return peak - threshold;
+  endfunction
+
+  function automatic real leading();
+    return trip_time + delay(lead_t0, lead_k, lead_power, lead_slope, overdrive());
+  endfunction
+
+  function automatic real trailing();
+    return release_time + delay(trail_t0, trail_k, trail_power, trail_slope, overdrive());
+  endfunction
+
+endmodule

@@ -1,10 +1,14 @@
 // ------------------------------------------------------------------------------
 // tia_model_run.sv  pulses, charge sweep and timing run of the model
 // ------------------------------------------------------------------------------
-// +params=FILE   `name value` lines of one corner
-// +charges=FILE  one charge (C) a line, the timing run's events
-// +job=swing     gate swing at 40 fC on 1.8 pF, for the curvature fit
-// +job=all       model_pulses.dat, model_sweep.dat and model_events.dat
+// +params=FILE      `name value` lines of one corner
+// +comparator=FILE  `name value` lines of the discriminator
+// +charges=FILE     one charge (C) a line, the timing run's events
+// +walk=FILE        leading edge and ToT of each event
+// +job=swing        gate swing at 40 fC on 1.8 pF, for the curvature fit
+// +job=all          model_pulses.dat, model_sweep.dat and model_events.dat
+// +job=shape        model_shape.dat, 10 fC on 1.8 pF with the discriminator as load
+// +job=walk         the +walk table over the +charges events
 module tia_model_run;
 
   localparam real DT             = 2e-12;
@@ -14,15 +18,20 @@ module tia_model_run;
   localparam int  EVENT_SAMPLES  = 1250;    // 2.5 ns, edge and peak
   localparam int  PULSE_DECIMATE = 5;       // 10 ps rows in model_pulses.dat
   localparam int  NOISE_SEED     = 20261;
+  localparam int  WALK_SAMPLES   = 5000;    // 10 ns, longest wait for the release
 
   tia_model channel();
   constant_fraction #(.SIZE(PULSE_SAMPLES)) clean();
   constant_fraction #(.SIZE(EVENT_SAMPLES)) noisy();
+  leading_edge discriminator();
+
+  // gain stage with the discriminator's input as its load
+  real loaded_gain, loaded_gain_tau, loaded_coupling_tau;
 
   real cdets[0:2] = '{0.5e-12, 1.8e-12, 3.8e-12};
   real pulses[0:2][0:PULSE_SAMPLES-1];
 
-  string params_path, charges_path;
+  string params_path, charges_path, comparator_path, walk_path;
   logic [8*8-1:0] job;
 
   // ----------------------------------------------------------------------------
@@ -32,8 +41,8 @@ module tia_model_run;
   // in a case statement.
   task automatic load(input string path);
     integer fd;
-    logic [13:0] seen;
-    logic [8*16-1:0] name;
+    logic [16:0] seen;
+    logic [8*24-1:0] name;
     real value;
     int lines;
     fd = $fopen(path, "r");
@@ -57,6 +66,9 @@ module tia_model_run;
         "noise_rms":    begin channel.noise_rms = value;    seen[11] = 1; end
         "noise_tau":    begin channel.noise_tau = value;    seen[12] = 1; end
         "fol_curvature": begin channel.fol_curvature = value; seen[13] = 1; end
+        "loaded_gain":  begin loaded_gain = value;          seen[14] = 1; end
+        "loaded_gain_tau": begin loaded_gain_tau = value;   seen[15] = 1; end
+        "loaded_coupling_tau": begin loaded_coupling_tau = value; seen[16] = 1; end
         default: $fatal(1, "model: unknown parameter %s in %s", name, path);
       endcase
     end
@@ -64,6 +76,50 @@ module tia_model_run;
     $fclose(fd);
     if (seen !== '1) $fatal(1, "model: parameters missing in %s (found %b)", path, seen);
     if (lines != $bits(seen)) $fatal(1, "model: a parameter stands twice in %s", path);
+  endtask
+
+  task automatic load_comparator(input string path);
+    integer fd;
+    logic [9:0] seen;
+    logic [8*24-1:0] name;
+    real value;
+    int lines;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: no comparator file %s", path);
+    seen = '0;
+    lines = 0;
+    while ($fscanf(fd, "%s %f", name, value) == 2) begin
+      lines = lines + 1;
+      case (name)
+        "threshold":   begin discriminator.threshold = value;   seen[0] = 1; end
+        "hysteresis":  begin discriminator.hysteresis = value;  seen[1] = 1; end
+        "lead_t0":     begin discriminator.lead_t0 = value;     seen[2] = 1; end
+        "lead_k":      begin discriminator.lead_k = value;      seen[3] = 1; end
+        "lead_power":  begin discriminator.lead_power = value;  seen[4] = 1; end
+        "lead_slope":  begin discriminator.lead_slope = value;  seen[5] = 1; end
+        "trail_t0":    begin discriminator.trail_t0 = value;    seen[6] = 1; end
+        "trail_k":     begin discriminator.trail_k = value;     seen[7] = 1; end
+        "trail_power": begin discriminator.trail_power = value; seen[8] = 1; end
+        "trail_slope": begin discriminator.trail_slope = value; seen[9] = 1; end
+        default: $fatal(1, "model: unknown comparator parameter %s in %s", name, path);
+      endcase
+    end
+    if (!$feof(fd)) $fatal(1, "model: unparsed line in %s", path);
+    $fclose(fd);
+    if (seen !== '1) $fatal(1, "model: comparator parameters missing in %s (found %b)", path, seen);
+    if (lines != $bits(seen)) $fatal(1, "model: a comparator parameter stands twice in %s", path);
+    if (discriminator.threshold <= 0.0 || discriminator.hysteresis < 0.0 ||
+        discriminator.hysteresis >= discriminator.threshold)
+      $fatal(1, "model: threshold %g V and hysteresis %g V in %s", discriminator.threshold,
+             discriminator.hysteresis, path);
+  endtask
+
+  // The discriminator's input pair loads out far less than the modelled
+  // 100 fF, so its runs take the gain stage as fitted with that load.
+  task automatic load_discriminator();
+    channel.gain = loaded_gain;
+    channel.gain_tau = loaded_gain_tau;
+    channel.coupling_tau = loaded_coupling_tau;
   endtask
 
   // ----------------------------------------------------------------------------
@@ -145,6 +201,46 @@ module tia_model_run;
     $display("events = %0d", events);
   endtask
 
+  task automatic write_shape();
+    integer fd;
+    real gate_peak, out_peak;
+    pulse(10e-15, CDET_MAIN, PULSE_SAMPLES, 0, gate_peak, out_peak);
+    fd = $fopen("model_shape.dat", "w");
+    $fdisplay(fd, "time_ns out_mv");
+    for (int k = 0; k < PULSE_SAMPLES; k += PULSE_DECIMATE)
+      $fdisplay(fd, "%.6g %.9g", k * DT * 1e9, clean.trace[k] * 1e3);
+    $fclose(fd);
+    $display("shape_peak_mv = %.9g", out_peak * 1e3);
+  endtask
+
+  // Each event runs without noise until out is back above the release level
+  task automatic write_walk(input string source_path, input string path);
+    integer source, fd, events, k;
+    real charge;
+    source = $fopen(source_path, "r");
+    if (source == 0) $fatal(1, "model: no charge file %s", source_path);
+    fd = $fopen(path, "w");
+    if (fd == 0) $fatal(1, "model: cannot write %s", path);
+    $fdisplay(fd, "charge_fc peak_mv leading_ps tot_ps");
+    events = 0;
+    while ($fscanf(source, "%f", charge) == 1) begin
+      channel.clear();
+      discriminator.clear();
+      for (k = 0; k < WALK_SAMPLES && !discriminator.done; k++) begin
+        channel.step(channel.sensor(charge, k * DT), CDET_MAIN);
+        discriminator.sample(k * DT, -channel.v_out);
+      end
+      if (!discriminator.done) $fatal(1, "model: no complete hit at %g C", charge);
+      $fdisplay(fd, "%.6g %.9g %.9g %.9g", charge * 1e15, discriminator.peak * 1e3,
+                discriminator.leading() * 1e12, (discriminator.trailing() - discriminator.leading()) * 1e12);
+      events = events + 1;
+    end
+    if (!$feof(source)) $fatal(1, "model: unparsed line in %s", source_path);
+    $fclose(source);
+    $fclose(fd);
+    $display("walk_events = %0d", events);
+  endtask
+
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model: +params=FILE is missing");
     if (!$value$plusargs("job=%s", job)) $fatal(1, "model: +job= is missing");
@@ -158,6 +254,18 @@ module tia_model_run;
         write_pulses();
         write_sweep();
         write_events(charges_path);
+      end
+      "shape": begin
+        load_discriminator();
+        write_shape();
+      end
+      "walk": begin
+        if (!$value$plusargs("comparator=%s", comparator_path)) $fatal(1, "model: +comparator=FILE is missing");
+        if (!$value$plusargs("charges=%s", charges_path)) $fatal(1, "model: +charges=FILE is missing");
+        if (!$value$plusargs("walk=%s", walk_path)) $fatal(1, "model: +walk=FILE is missing");
+        load_comparator(comparator_path);
+        load_discriminator();
+        write_walk(charges_path, walk_path);
       end
       default: $fatal(1, "model: unknown job %s", job);
     endcase

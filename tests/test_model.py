@@ -392,7 +392,8 @@ def sets(line, names):
     return False
 
 
-@pytest.mark.parametrize("deck", ["model_loop.sp", "model_reference.sp", "model_stages.sp"])
+@pytest.mark.parametrize("deck", ["model_loop.sp", "model_reference.sp", "model_stages.sp", "model_loaded.sp",
+                                  "model_disc.sp", "disc_hits.sp"])
 def test_no_composed_deck_sets_a_corner_parameter_after_the_header(deck):
     # corner lines as signoff writes them at ss_cold (vddd from the lock's params)
     header = CASES / "corner_header_ss_cold.spice"
@@ -454,6 +455,7 @@ PARAMS = {
     "rf": 4953.4, "b1_0": 4.3e-10, "b1_c": 73.0, "b2_0": 5.7e-20, "b2_c": 4.6e-8,
     "fol_gain": 0.856, "fol_tau": 4.0e-11, "fol_curvature": 0.0, "gain": 2.148, "gain_tau": 1.26e-10,
     "coupling_tau": 4.2e-7, "curvature": 0.0, "noise_rms": 1.6e-3, "noise_tau": 3.1e-10,
+    "loaded_gain": 2.144, "loaded_gain_tau": 7.3e-11, "loaded_coupling_tau": 4.5e-7,
 }
 
 
@@ -471,6 +473,7 @@ FITTED_TT = {
     "fol_gain": 0.856369, "fol_tau": 4.01067e-11, "fol_curvature": -0.0191105, "gain": 2.14810,
     "gain_tau": 1.25819e-10, "coupling_tau": 4.17140e-07, "curvature": 0.0740786,
     "noise_rms": 0.00157829, "noise_tau": 2.76352e-10,
+    "loaded_gain": 2.14416, "loaded_gain_tau": 7.33578e-11, "loaded_coupling_tau": 4.47631e-07,
 }
 TRANSISTOR_EDGES_TT = [(580.00e-12, 534.22e-12), (643.19e-12, 591.84e-12), (700.37e-12, 656.79e-12)]
 CROSSING_BOUND = 20e-12   # s, the model_crossing row

@@ -1,0 +1,378 @@
+# ------------------------------------------------------------------------------
+# test_model_disc.py  discriminator fits, model comparator and ToT correction
+# ------------------------------------------------------------------------------
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit      # noqa: E402
+import model    # noqa: E402
+from test_model import PARAMS   # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+OVERDRIVES = np.array([12, 16, 20, 24, 32, 48, 64, 96, 128, 192, 256, 320, 400], float)   # mV
+
+
+# ------------------------------------------------------------------------------
+# Delay curves and levels
+# ------------------------------------------------------------------------------
+
+def test_delay_curve_recovers_a_power_law():
+    delay = 0.95e-9 + 5.8e-9 * OVERDRIVES ** -1.39
+    curve = fit.delay_curve(OVERDRIVES, delay)
+    assert curve["t0"] == pytest.approx(0.95e-9, rel=0.01)
+    assert curve["k"] == pytest.approx(5.8e-9, rel=0.01)
+    assert curve["power"] == pytest.approx(1.39, rel=0.01)
+    assert abs(curve["slope"]) < 1e-14
+    assert curve["misfit"] < 1e-13
+
+
+def test_delay_curve_recovers_a_trailing_delay_with_its_logarithm():
+    delay = 2.3e-9 - 3.5e-9 * OVERDRIVES ** -0.6 - 0.17e-9 * np.log(OVERDRIVES)
+    curve = fit.delay_curve(OVERDRIVES, delay)
+    assert curve["t0"] == pytest.approx(2.3e-9, rel=0.01)
+    assert curve["k"] == pytest.approx(-3.5e-9, rel=0.01)
+    assert curve["power"] == pytest.approx(0.6, rel=0.01)
+    assert curve["slope"] == pytest.approx(-0.17e-9, rel=0.01)
+    assert fit.delay_at(curve, 50.0) == pytest.approx(2.3e-9 - 3.5e-9 * 50 ** -0.6 - 0.17e-9 * math.log(50), rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "zero", "twice", "step"])
+def test_delay_curve_rejects_bad_tables(damage):
+    overdrive = OVERDRIVES.copy()
+    delay = 0.95e-9 + 5.8e-9 * overdrive ** -1.39
+    if damage == "short":
+        overdrive, delay = overdrive[:4], delay[:4]
+    elif damage == "nan":
+        delay[3] = np.nan
+    elif damage == "zero":
+        overdrive[0] = 0.0
+    elif damage == "twice":
+        overdrive[1] = overdrive[0]
+    else:
+        # a delay that jumps by 100 ps, which no curve of the form follows
+        delay = np.where(overdrive < 60, 1.1e-9, 1.0e-9)
+    with pytest.raises(fit.FitError):
+        fit.delay_curve(overdrive, delay)
+
+
+def test_zero_rate_removes_the_ramp_term():
+    rates = [5e4, 1e5, 2e5]
+    assert fit.zero_rate(rates, [11.93e-3 + 3e-9 * rate for rate in rates]) == pytest.approx(11.93e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("rates, levels", [([5e4], [0.012]), ([5e4, 5e4], [0.012, 0.013]), ([5e4, 1e5], [0.012, np.nan])])
+def test_zero_rate_rejects_bad_sets(rates, levels):
+    with pytest.raises(fit.FitError):
+        fit.zero_rate(rates, levels)
+
+
+# ------------------------------------------------------------------------------
+# ToT correction
+# ------------------------------------------------------------------------------
+
+def synthetic_walk(tot):
+    logarithm = np.log(tot)
+    return 900.0 + 2500.0 * logarithm - 2400.0 * logarithm ** 2
+
+
+def test_correction_removes_a_synthetic_walk_exactly():
+    tot = np.linspace(2.0, 2.5, 500)
+    coefficients = fit.walk_correction(tot, synthetic_walk(tot))
+    assert coefficients == pytest.approx([900.0, 2500.0, -2400.0], rel=1e-6)
+    judged = np.linspace(2.01, 2.49, 300)
+    residual = fit.corrected(coefficients, judged, synthetic_walk(judged))
+    assert np.max(np.abs(residual)) < 1e-6
+    assert np.std(synthetic_walk(judged)) > 50.0
+
+
+def test_correction_that_rises_with_tot_fails():
+    tot = np.linspace(2.0, 2.5, 100)
+    with pytest.raises(fit.FitError, match="rises"):
+        fit.walk_correction(tot, 1000.0 + 100.0 * tot)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "negative", "flat"])
+def test_correction_rejects_bad_sets(damage):
+    tot = np.linspace(2.0, 2.5, 100)
+    leading = synthetic_walk(tot)
+    if damage == "short":
+        tot, leading = tot[:5], leading[:5]
+    elif damage == "nan":
+        leading[7] = np.nan
+    elif damage == "negative":
+        tot[0] = -1.0
+    else:
+        tot = np.full_like(tot, 2.2)
+    with pytest.raises(fit.FitError):
+        fit.walk_correction(tot, leading)
+
+
+def test_corrected_rejects_unpaired_or_bad_hits():
+    with pytest.raises(fit.FitError):
+        fit.corrected([900.0, 2500.0, -2400.0], [2.0, 2.2], [1500.0])
+    with pytest.raises(fit.FitError):
+        fit.corrected([900.0, 2500.0, -2400.0], [0.0, 2.2], [1500.0, 1400.0])
+
+
+def test_largest_deviation_is_from_the_mean():
+    assert fit.largest_deviation([10.0, 12.0, 14.0, 24.0]) == pytest.approx(9.0)
+    with pytest.raises(fit.FitError):
+        fit.largest_deviation([10.0])
+
+
+# ------------------------------------------------------------------------------
+# Block-run tables
+# ------------------------------------------------------------------------------
+
+DISC_HEADER = "time v(vddd) v(hit) v(out) v(xdut.ina)"
+
+
+def write_table(path, header, columns):
+    rows = [header] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def hit_wave(time, edges, supply=1.8):
+    """hit high between each (rise, fall) pair, with 20 ps edges."""
+    hit = np.zeros_like(time)
+    for rise, fall in edges:
+        hit = np.maximum(hit, np.clip((time - rise) / 20e-12 + 0.5, 0, 1) * np.clip((fall - time) / 20e-12 + 0.5, 0, 1))
+    return supply * hit
+
+
+def write_pulse(folder, overdrive_mv, threshold=0.012, release=0.0098, lead=1.0e-9, trail=1.2e-9, hits=1):
+    """A triangle pulse past the threshold and the hit a comparator with
+    fixed delays gives it."""
+    time = np.arange(0.0, 12e-9, 5e-12)
+    depth = threshold + overdrive_mv * 1e-3
+    shape = np.interp(time, [2e-9, 3e-9, 5e-9], [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    out = 1.14 - depth * shape
+    crossing = 2e-9 + threshold / depth * 1e-9
+    back = 5e-9 - release / depth * 2e-9
+    edges = [(crossing + lead, back + trail)][:hits]
+    if hits == 2:
+        edges = [(crossing + lead, crossing + lead + 0.2e-9), (crossing + lead + 0.5e-9, back + trail)]
+    write_table(Path(folder, f"model_disc_pulse_{overdrive_mv:g}.dat"), DISC_HEADER,
+                [time, np.full_like(time, 1.8), hit_wave(time, edges), out, np.full_like(time, 1.13)])
+
+
+def write_triangle(folder, rate, trip=0.012, release=0.0098, drift=0.0):
+    """A slow triangle whose hit edges sit at known levels of out - ina, with
+    ina moving by drift (V/s) while hit is high."""
+    span = 0.02
+    time = np.linspace(0.0, 4e-9 + 2 * span / rate, 20001)
+    depth = np.interp(time, [0, 2e-9, 2e-9 + span / rate, 2e-9 + 2 * span / rate], [0, 0, span, 0])
+    rise = 2e-9 + trip / rate
+    fall = 2e-9 + 2 * span / rate - release / rate
+    ina = 1.13 - drift * np.clip(time - rise, 0, fall - rise)
+    out = 1.14 - depth - drift * np.clip(time - rise, 0, fall - rise)
+    write_table(Path(folder, f"model_disc_triangle_{rate:g}.dat"), DISC_HEADER,
+                [time, np.full_like(time, 1.8), hit_wave(time, [(rise, fall)]), out, ina])
+
+
+def test_levels_read_out_less_ina(tmp_path):
+    for rate in (5e4, 1e5):
+        write_triangle(tmp_path, rate, drift=2e4)
+    levels = model.disc_levels(tmp_path)
+    assert levels["threshold"] == pytest.approx(0.012, abs=2e-6)
+    assert levels["release"] == pytest.approx(0.0098, abs=2e-6)
+
+
+def test_levels_need_two_triangles(tmp_path):
+    write_triangle(tmp_path, 5e4)
+    with pytest.raises(model.BenchError):
+        model.disc_levels(tmp_path)
+
+
+def test_delays_of_known_pulses(tmp_path):
+    for overdrive in OVERDRIVES[:8]:
+        write_pulse(tmp_path, overdrive)
+    overdrive, lead, trail = model.disc_delays(tmp_path, 0.012, 0.0098)
+    assert overdrive * 1e3 == pytest.approx(OVERDRIVES[:8], abs=1e-3)
+    assert lead == pytest.approx(np.full(8, 1.0e-9), abs=2e-12)
+    assert trail == pytest.approx(np.full(8, 1.2e-9), abs=2e-12)
+
+
+@pytest.mark.parametrize("damage", ["none", "garbled", "double", "missed"])
+def test_delays_fail_on_missing_or_bad_runs(tmp_path, damage):
+    if damage != "none":
+        for overdrive in OVERDRIVES[:8]:
+            write_pulse(tmp_path, overdrive, hits=0 if (damage == "missed" and overdrive == 24) else 1)
+    if damage == "garbled":
+        path = Path(tmp_path, "model_disc_pulse_32.dat")
+        path.write_text(path.read_text().replace("e-09", "e-0x", 1))
+    elif damage == "double":
+        write_pulse(tmp_path, 48, hits=2)
+    with pytest.raises(model.BenchError):
+        model.disc_delays(tmp_path, 0.012, 0.0098)
+
+
+HITS_HEADER = "time v(vddd) v(hit) v(out)"
+
+
+def write_hits(folder, edges_by_charge):
+    time = np.arange(0.0, 30e-9, 5e-12)
+    for charge, edges in edges_by_charge.items():
+        write_table(Path(folder, f"disc_hits_{charge}.dat"), HITS_HEADER,
+                    [time, np.full_like(time, 1.8), hit_wave(time, edges), np.full_like(time, 1.14)])
+
+
+def known_hits():
+    return {3: [(6.95e-9, 8.03e-9)], 10: [(6.49e-9, 8.67e-9)], 20: [(6.37e-9, 8.83e-9)], 40: [(6.27e-9, 8.91e-9)]}
+
+
+def test_transistor_hits_from_the_sensor_start(tmp_path):
+    write_hits(tmp_path, known_hits())
+    hits = model.transistor_hits(tmp_path)
+    assert [hit[0] for hit in hits] == pytest.approx([1.95e-9, 1.49e-9, 1.37e-9, 1.27e-9], abs=1e-12)
+    assert [hit[1] for hit in hits] == pytest.approx([1.08e-9, 2.18e-9, 2.46e-9, 2.64e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["missing", "none", "two", "high"])
+def test_transistor_hits_fail_on_a_missing_or_wrong_waveform(tmp_path, damage):
+    edges = known_hits()
+    if damage == "missing":
+        del edges[20]
+    elif damage == "none":
+        edges[10] = []
+    elif damage == "two":
+        edges[40] = [(6.27e-9, 6.5e-9), (7.0e-9, 8.91e-9)]
+    else:
+        edges[3] = [(-1e-9, 8.03e-9)]
+    write_hits(tmp_path, edges)
+    with pytest.raises(model.BenchError):
+        model.transistor_hits(tmp_path)
+
+
+def test_shape_file_fails_on_a_flat_pulse(tmp_path):
+    write_table(Path(tmp_path, "model_shape.dat"), "time_ns out_mv", [np.arange(0, 5, 0.01), np.zeros(500)])
+    with pytest.raises(model.BenchError):
+        model.write_shape(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Model comparator
+# ------------------------------------------------------------------------------
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            values[words[0].strip()] = float(words[1])
+    return values
+
+
+@pytest.fixture(scope="module")
+def icarus():
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not found")
+    return True
+
+
+@pytest.fixture(scope="module")
+def comparator(icarus, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("disc")
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "run.vvp"), str(ROOT / "model" / "tia_model.sv"),
+                    str(CASES / "disc_check.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(folder / "run.vvp")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return figures(result.stdout)
+
+
+def expected_edges(size, lead, trail):
+    """Leading edge and ToT (ps) of the check's triangle for given delays."""
+    crossing = 1e-9 + 0.010 / size * 1e-9
+    back = 4e-9 - 0.008 / size * 2e-9
+    return crossing * 1e12 + lead, (back - crossing) * 1e12 + trail - lead
+
+
+def curve_delays(size):
+    overdrive = (size - 0.010) * 1e3
+    lead = 1e-9 + 2e-9 * overdrive ** -0.5 - 10e-12 * math.log(overdrive)
+    trail = 1.2e-9 - 1e-9 * overdrive ** -0.8 + 20e-12 * math.log(overdrive)
+    return lead * 1e12, trail * 1e12
+
+
+def test_comparator_edges_with_fixed_delays(comparator):
+    for size in (20e-3, 80e-3):
+        name = f"fixed{size * 1e3:.0f}"
+        leading, tot = expected_edges(size, 1000.0, 1200.0)
+        assert comparator[f"{name}_done"] == 1
+        assert comparator[f"{name}_leading"] == pytest.approx(leading, abs=0.01)
+        assert comparator[f"{name}_tot"] == pytest.approx(tot, abs=0.01)
+
+
+def test_comparator_delays_follow_the_overdrive(comparator):
+    for size in (20e-3, 40e-3, 80e-3, 320e-3):
+        name = f"curve{size * 1e3:.0f}"
+        leading, tot = expected_edges(size, *curve_delays(size))
+        assert comparator[f"{name}_leading"] == pytest.approx(leading, abs=0.01)
+        assert comparator[f"{name}_tot"] == pytest.approx(tot, abs=0.01)
+
+
+def test_comparator_tot_rises_with_the_pulse(comparator):
+    tots = [comparator[f"curve{size}_tot"] for size in (20, 40, 80, 320)]
+    assert all(later > earlier for earlier, later in zip(tots, tots[1:]))
+    leads = [comparator[f"curve{size}_leading"] for size in (20, 40, 80, 320)]
+    assert all(later < earlier for earlier, later in zip(leads, leads[1:]))
+
+
+def test_comparator_misses_a_pulse_below_the_threshold(comparator):
+    assert comparator["small_done"] == 0
+
+
+COMPARATOR = {
+    "threshold": 0.0119, "hysteresis": 0.0022,
+    "lead_t0": 1.12e-9, "lead_k": 5.76e-9, "lead_power": 1.39, "lead_slope": -3.09e-11,
+    "trail_t0": 2.30e-9, "trail_k": -3.50e-9, "trail_power": 0.603, "trail_slope": -1.71e-10,
+}
+
+
+def walk(folder, comparator_values, extra_text=""):
+    Path(folder, "params.txt").write_text("".join(f"{name} {value!r}\n" for name, value in PARAMS.items()))
+    Path(folder, "comparator.txt").write_text(
+        "".join(f"{name} {value!r}\n" for name, value in comparator_values.items()) + extra_text)
+    Path(folder, "charges.txt").write_text("".join(f"{charge!r}\n" for charge in (5e-15, 10e-15, 20e-15, 40e-15)))
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "run.vvp"), str(ROOT / "model" / "tia_model.sv"),
+                    str(ROOT / "model" / "tia_model_run.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(folder / "run.vvp"), "+params=params.txt", "+job=walk",
+                           "+comparator=comparator.txt", "+charges=charges.txt", "+walk=walk.dat"],
+                          cwd=folder, capture_output=True, text=True)
+
+
+def test_model_walk_gives_falling_leading_edges_and_rising_tot(icarus, tmp_path):
+    result = walk(tmp_path, COMPARATOR)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["walk_events"] == 4
+    rows = np.loadtxt(tmp_path / "walk.dat", skiprows=1)
+    assert np.all(np.diff(rows[:, 2]) < 0)
+    assert np.all(np.diff(rows[:, 3]) > 0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "unknown", "twice", "garbled", "inverted"])
+def test_model_walk_rejects_a_bad_comparator_file(icarus, tmp_path, damage):
+    values, extra = dict(COMPARATOR), ""
+    if damage == "missing":
+        del values["trail_power"]
+    elif damage == "unknown":
+        values["lead_delay"] = 1e-9
+    elif damage == "twice":
+        extra = "threshold 0.02\n"
+    elif damage == "garbled":
+        extra = "lead_t0 fast\n"
+    else:
+        values["hysteresis"] = 0.02
+    result = walk(tmp_path, values, extra)
+    assert result.returncode != 0, result.stdout
