@@ -13,7 +13,7 @@ LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges package-sweep power-corners clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges package-sweep power-corners disc-runs threshold-codes clean
 
 all: check
 
@@ -62,6 +62,7 @@ plots: plot
 	  --output doc || status=1; \
 	$(PYTHON) doc/plots.py --gain-map $(GAIN_MAP_OUT) --signoff $(SIGNOFF_OUT)/caspar_tia --output doc \
 	  --corners $(SIGNOFF_CORNERS) --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES) || status=1; \
+	$(PYTHON) doc/disc_tables.py --disc-run $(DISC_OUT) --threshold-codes $(THRESHOLD_CODES_OUT) --output doc || status=1; \
 	exit $$status
 
 signoff: layout
@@ -90,8 +91,8 @@ define recorded_run
 	@echo "signoff exited with $$(cat $(2).status); the log is $(2).log"
 endef
 OUTSIDE_CONFIG   := crossings/caspar_tia_crossings.toml
-CROSSINGS        := ss_cold_1v7,ss_cold_1v9,ff_hot_1v7,ff_cold_1v9,ss_cold_1v7_res_cap_low,ff_hot_1v9_res_cap_high
-CROSSING_BENCHES := quiescent pulse cdet_sweep stability
+CROSSINGS        := ss_cold_1v7,ss_cold_1v9,ff_hot_1v7,ff_cold_1v9,ss_cold_1v7_res_cap_low,ff_hot_1v9_res_cap_high,tt_cold_1v8,tt_hot_1v8
+CROSSING_BENCHES := quiescent pulse cdet_sweep stability disc_hits disc_jitter disc_threshold package_hits
 SIGNOFF_CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS_OUT    ?= build/crossings
 OVERLOAD_OUT     ?= build/overload
@@ -159,6 +160,28 @@ power-corners: layout
 	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do \
 	  grep -q "^power $$corner: .*power_mw=" $(POWER_OUT).log || { echo "power-corners: no power at $$corner"; exit 1; }; \
 	done
+
+# discriminator benches and the model at the sign-off corners, with the
+# threshold spread's 30 samples, for the datasheet's discriminator tables
+# disc_power is meant for tt alone and may miss elsewhere, so the status is
+# recorded, and the target fails only when a bench printed nothing.
+DISC_OUT      ?= build/disc
+DISC_BENCHES  := disc_hits disc_jitter disc_threshold disc_cap disc_power package_hits model
+DISC_RUN = signoff sim signoff/caspar_tia.toml $(DISC_BENCHES) --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(DISC_OUT)
+
+disc-runs: layout
+	$(call recorded_run,$(DISC_RUN),$(DISC_OUT))
+	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do for bench in $(DISC_BENCHES); do \
+	  grep -q "^$$bench $$corner: " $(DISC_OUT).log || { echo "disc-runs: $$bench printed nothing at $$corner"; exit 1; }; \
+	done; done
+
+# threshold against the threshold code at the sign-off corners
+THRESHOLD_CODES_OUT ?= build/threshold_codes
+THRESHOLD_CODES     := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+threshold-codes: layout
+	signoff sim signoff/caspar_tia.toml disc_threshold --corner $(SIGNOFF_CORNERS) --samples 0 \
+	  --at threshold_code=$(THRESHOLD_CODES) -j $(JOBS) --out $(THRESHOLD_CODES_OUT)
 
 # 200 fC overload and its recovery
 overload: layout

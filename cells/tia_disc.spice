@@ -105,7 +105,8 @@ xmconv_mirror      conv        conv_m vdd         vdd         sky130_fd_pr__pfet
 * Hysteresis
 * ------------------------------------------------------------------------------
 * One threshold unit steered from pre_p to pre_n while hit is high. The loop
-* cancels the resting part, so the hysteresis at out is 2 I R / A, about 4 mV.
+* cancels the resting part, and only the step between the two states, about
+* 2 mV at out, is seen.
 xmhys_sink         hys_tail    vbd    vss         vss         sky130_fd_pr__nfet_01v8     l=8    w=0.5   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xmhys_hit          pre_n       inv1   hys_tail    vss         sky130_fd_pr__nfet_01v8     l=0.15 w=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmhys_idle         pre_p       inv2   hys_tail    vss         sky130_fd_pr__nfet_01v8     l=0.15 w=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -113,8 +114,10 @@ xmhys_idle         pre_p       inv2   hys_tail    vss         sky130_fd_pr__nfet
 * ------------------------------------------------------------------------------
 * Output on vddd
 * ------------------------------------------------------------------------------
-xminv1_n           inv1        conv   vss         vss         sky130_fd_pr__nfet_01v8     l=1    w=0.42  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xminv1_p           inv1        conv   vddd        vddd        sky130_fd_pr__pfet_01v8     l=0.15 w=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* conv falls only to about 0.9 V, so the first inverter switches high, near the
+* level where conv rests when the second stage is balanced
+xminv1_n           inv1        conv   vss         vss         sky130_fd_pr__nfet_01v8     l=2    w=0.42  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xminv1_p           inv1        conv   vddd        vddd        sky130_fd_pr__pfet_01v8     l=0.15 w=4     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xminv2_n           inv2        inv1   vss         vss         sky130_fd_pr__nfet_01v8     l=0.15 w=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xminv2_p           inv2        inv1   vddd        vddd        sky130_fd_pr__pfet_01v8     l=0.15 w=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xminv3_n           hit         inv2   vss         vss         sky130_fd_pr__nfet_01v8     l=0.15 w=2     nf=2  ad=0.29   as=0.58   pd=2.58   ps=5.16

@@ -39,6 +39,10 @@ BENCH_TITLES = {
     "pulse": "Pulse response",
     "cdet_sweep": "Peak against detector capacitance",
     "stability": "Loop stability",
+    "disc_hits": "Discriminator hits, leading edge and ToT",
+    "disc_jitter": "Discriminator jitter and noise hits",
+    "disc_threshold": "Discriminator threshold",
+    "package_hits": "Discriminator hits in the package",
 }
 
 

@@ -761,3 +761,86 @@ extracted. Magic also keeps the body of each metal1 resistor as a net of its
 own, held to ground through 1e15 ohm, with 10 to 15 fF of wiring that the
 resistor's ends therefore do not carry. Both are small against the block
 totals (839 and 1081 fF).
+
+10 Discriminator
+================
+
+The figures of this section come from hand decks of tia_disc alone (``out``
+from a voltage source at the corner's baseline, vbd from an ideal 20 uA) and
+from ``signoff sim`` runs of the discriminator benches, tia_disc as schematic
+and the other blocks extracted.
+
+10.1 A loop that cancelled its own threshold
+--------------------------------------------
+
+The plan put the threshold resistor between the loop's driven node and the
+preamplifier's second input, and let the loop null the preamplifier's own
+output. In steady state the loop then nulls the threshold as well, and the
+comparator fires at the baseline. The loop now nulls the difference between
+the preamplifier's output and that of a static replica pair whose gates sit
+across the threshold resistor. The replica gives the threshold times the
+preamplifier's gain, so the loop cancels the baseline and the fast pair's
+offset and keeps the threshold. The replica is large (40/5 a side) because its
+own offset stays. Its load (300 um of res_high_po) sets its gain to that of
+the preamplifier within a few percent at each corner.
+
+10.2 Sensing the loop's difference
+----------------------------------
+
+A first sense amplifier had four inputs on one tail, two for the
+preamplifier and two for the replica. It sums currents only for a few tens
+of millivolts, but at rest each pair holds the threshold times the gain,
+60 mV at code 4 and 180 mV at code 15, and the loop settled with 2.5 to 4 mV
+between the two differences. Each sense node now averages one preamplifier
+output and the opposite replica output through 200 kohm, so one long pair in
+weak inversion sees a difference near zero at every code. Its first mirror,
+narrow pfet_01v8 at about 50 nA, needed 1.0 V of Vsg and left its pair
+without drain voltage. The mirror is pfet_01v8_lvt, 4/16.
+
+10.3 Threshold units
+--------------------
+
+Units of 0.5/8 mirrored from a 10/8 diode gave 0.77 uA instead of 1 uA,
+because the narrow unit has a higher threshold voltage than the wide diode.
+The diode is now twenty fingers of the unit's width, so the ratio holds at
+1:20 and code 4 puts 12.50 mV across the unit resistor at tt.
+
+10.4 Second stage
+-----------------
+
+The first second stage was a pair with diode and cross-coupled pfet loads and
+a one-sided output mirror. Its diodes needed 1.0 to 1.2 V of Vsg, which left
+its input pair in triode, and at rest the stage is fully switched by the
+threshold times the preamplifier's gain, so every hit began by turning a
+diode back on from near zero current. The hit came 1.2 to 1.9 ns after the
+preamplifier's output crossed zero, and a 24 mV pulse (3 fC) gave no hit at
+tt or ss_cold. Cross-coupled loads at 1.25 of the diodes added some 40 mV of
+hysteresis at the stage's input. The stage now has resistive loads (15 kohm,
+40 uA), which leave saturation within a few hundred picoseconds, followed by
+a pair with a pfet_01v8_lvt mirror whose output rests high and falls to about
+0.9 V, and a first inverter with its threshold set high (pfet 4/0.15, nfet
+0.42/2). A 24 mV pulse now gives one hit at every corner. With 10 kohm loads
+the conversion's low level stayed close to the first inverter's threshold at
+ff_hot, and a 60 mV ramp over 600 ns tripped 15.7 mV below the baseline
+against 11.2 mV across the threshold resistor. With 15 kohm loads and the
+inverter's threshold raised further (pfet 4/0.15, nfet 0.42/2), the same
+hand deck read 12.3 mV on a ramp over 200 ns, and 12.5 and 12.6 mV at tt and
+ss_cold. A current-comparing stage in place of the first inverter was tried
+and dropped: it moved the thresholds by as much and lengthened the ToT by
+0.6 ns.
+
+10.5 Hysteresis
+---------------
+
+The hysteresis is one 1 uA unit steered from ``pre_p`` to ``pre_n`` while
+``hit`` is high, which moves the preamplifier's output by twice the unit
+times its load. The loop cancels the part that flows at rest, so only the
+step between the two states is seen at ``out``. The model bench's block run
+of tia_disc reads 2.2 to 2.4 mV at the three corners.
+
+10.6 Bench time
+---------------
+
+Five channels side by side in one deck took 240 s for 30 ns at tt, against
+21 s for one channel. The hit, threshold and package benches therefore run
+one channel and step the charge with alterparam.

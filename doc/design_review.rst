@@ -360,11 +360,13 @@ a schematic, unless the entry names another run.
 The plan for the discriminator, the drawn channel and the array was reviewed
 before design by one reviewer with the specification, the plan and this
 record, by hand and with small numerical models on the channel's transistor
-pulses. Its findings on the supply and the package are listed in the table
-below. The findings on the discriminator (E2 to E9) come with that block.
-The figures of the fixes come from the sign-off run of
-signoff/caspar_tia.toml (``make signoff``) with every block extracted,
-unless the entry names another run.
+pulses. Its findings are listed in the table below, E1 and E10 on the supply
+and the package, E2 to E9 on the discriminator. E11 was found in the
+discriminator's design. The figures of E1 and E10 come from the sign-off run
+of signoff/caspar_tia.toml (``make signoff``) with every block extracted. The
+figures of E2 to E11 come from the recorded run of the discriminator's
+benches (``make disc-runs``), with tia_disc as its schematic and every other
+block extracted, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +406,86 @@ unless the entry names another run.
        peak within 0.43% at the three corners.
      - the package_overshoot, package_peak_change and package_self rows
        (benches/package.sp).
+
+   * - E2
+     - A comparator offset near 1 mV needs 22 to 58 um2 a device, which
+       puts 87 to 221 fF on ``out`` against the 100 fF that the
+       specification's rows model.
+     - serious
+     - An offset-cancelling loop around the preamplifier takes out the
+       baseline of ``out`` and the pair's offset together, so the pair is
+       24/0.15. The input capacitance is 29 to 30 fF, and the threshold's
+       sigma over 30 samples 0.068 to 0.117 fC.
+     - the disc_input_cap and threshold_spread rows.
+   * - E3
+     - A threshold current sunk through the baseline copy's large resistor
+       depends on that resistor and on the match of two mirrors, 0.65 fC for
+       1% of mismatch.
+     - serious
+     - (code + 1) units of 1 uA flow through one res_high_po unit between
+       the loop's driven node and the preamplifier's second input. A pfet
+       source driven by the loop supplies the current.
+     - the threshold_spread row, and the threshold at -30 and 85 C and at
+       the crossing corners in doc/crossings.rst (``make crossings``).
+   * - E4
+     - The model's timing is checked at 30% of the peak but a hit is taken
+       at 12.5 mV, where the model is 6 to 22 ps early, and the model has no
+       comparator.
+     - minor
+     - The model gains a comparator fitted from block runs of tia_disc (its
+       delay against overdrive and its hysteresis), and its ToT correction is
+       applied to the transistor hits.
+     - the walk_corrected and walk_transistor_corrected rows.
+   * - E5
+     - The slope of ``out`` at a 12.5 mV threshold is 78 to 84 mV/ns, so the
+       leading-edge jitter is 18 to 23 ps and the 20 ps stretch may be
+       missed.
+     - minor
+     - None needed. The slope is 84 mV/ns at tt and the discriminator's own
+       noise is small against the channel's, so the jitter estimate is 10 to
+       17 ps at the three corners.
+     - the disc_jitter and disc_jitter_stretch rows.
+   * - E6
+     - The macro's extracted rows will have the real discriminator as load,
+       not the modelled 100 fF.
+     - minor
+     - The specification's rows stay on tia_channel and its 100 fF. The
+       discriminator adds 29 to 30 fF, so they are conservative. The
+       datasheet states it (section 10.1).
+     - the disc_input_cap row; the macro's rows come with the macro and stay
+       on signoff/pending until then.
+   * - E7
+     - A sigma over ten samples has a standard error of 24%.
+     - minor
+     - The threshold spread is taken over 30 samples.
+     - the threshold_spread row (samples = 30).
+   * - E8
+     - 0.22 fF between ``hit`` and a neighbouring ``in`` carries 1% of a
+       40 fC hit.
+     - minor
+     - ``hit`` must run away from every ``in`` in the drawn channel and
+       array.
+     - nothing yet: tia_disc is not drawn, and the layout and the array
+       stay on signoff/pending.
+   * - E9
+     - "5 to 40 mV in 16 steps" put code 4 at 14.3 mV.
+     - minor
+     - The threshold is (code + 1) units of 2.5 mV, 12.50 mV across the
+       resistor at code 4 and tt.
+     - the threshold-code table of the datasheet (``make threshold-codes``).
+   * - E11
+     - With the threshold resistor between the loop's driven node and the
+       preamplifier's second input, a loop that nulls the preamplifier's own
+       output also nulls the threshold, and the comparator fires at the
+       baseline.
+     - serious
+     - The loop nulls the difference between the preamplifier's output and
+       that of a static replica pair across the threshold resistor (design
+       note 10.1).
+     - the disc_threshold bench, which reads the threshold itself at every
+       corner (the threshold-code table of the datasheet), and the planted
+       fault disc_loop_sense_crossed on the loop's sense, caught by the
+       single_hit row.
 
 7 Review of the package plan
 ============================

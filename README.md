@@ -35,7 +35,7 @@ The channel subcircuit `tia_channel` (cells/tia_channel.spice) has the ports bel
 
 At least one gain bit must be set, since code 000 leaves the loop with no DC path. The bits are static, and a change of code needs about 1.5 us to settle (doc/design_notes.rst, section 6.2).
 
-The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring. `tia_channel_open` also brings out `vbd`, the discriminator's 20 uA bias from tia_bias. tia_channel ends it in an nfet_01v8 diode (10/2 um) that stands for the discriminator's bias diode, so every row, power included, sees that leg in use.
+The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring. `tia_channel_open` also brings out `vbd`, the discriminator's 20 uA bias from tia_bias. tia_channel ends it in the discriminator's own bias diode (nfet_01v8, twenty 0.5/8 um fingers), so every row, power included, sees that leg in use.
 
 ## 3 Results
 
