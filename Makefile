@@ -172,7 +172,7 @@ DISC_RUN = signoff sim signoff/caspar_tia.toml $(DISC_BENCHES) --corner $(SIGNOF
 disc-runs: layout
 	$(call recorded_run,$(DISC_RUN),$(DISC_OUT))
 	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do for bench in $(DISC_BENCHES); do \
-	  grep -q "^$$bench $$corner: " $(DISC_OUT).log || { echo "disc-runs: $$bench printed nothing at $$corner"; exit 1; }; \
+	  grep -Eq "^$$bench $$corner( mismatch)?: " $(DISC_OUT).log || { echo "disc-runs: $$bench printed nothing at $$corner"; exit 1; }; \
 	done; done
 
 # threshold against the threshold code at the sign-off corners

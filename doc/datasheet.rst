@@ -79,12 +79,16 @@ The gain bits are static CMOS levels, and at least one of them must be set
 this datasheet are untrimmed.
 
 Besides the sign-off corners of section 4.1, the quiescent, pulse, cdet_sweep
-and stability benches were run at six crossings of process, supply,
-temperature and passives within these conditions (``make crossings``, recorded
-in doc/crossings.rst, with every block extracted from its layout). No row
-missed there. The lowest charge gain was 7.43 mV/fC and the largest peak change
-21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at
-ss, -30 C and 1.7 V with low passives.
+and stability benches and the discriminator's benches were run at six
+crossings of process, supply, temperature and passives within these
+conditions, and at typical process at -30 and 85 C (``make crossings``,
+recorded in doc/crossings.rst, with every block extracted from its layout and
+tia_disc as its schematic). No row of the specification missed there. The
+lowest charge gain was 7.43 mV/fC and the largest peak change 21.6%, both at
+ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and
+1.7 V with low passives. The discriminator's tot_rising missed at ss, -30 C and
+1.7 V (1.039) and there with low passives (1.012), where the gain stage's
+swing limits the 40 fC pulse (section 10.4).
 
 4 Electrical characteristics
 ============================
@@ -607,6 +611,11 @@ as section 10.2. The walk of the leading edge from 3 to 40 fC is given in the
 last line in ns.
 
 .. include:: hit_timing.rst
+
+The ToT rises from 20 to 40 fC by 5 to 8% at the sign-off corners. At ss,
+-30 C and 1.7 V it rises by 3.9%, and by 1.2% with low passives
+(doc/crossings.rst), because the gain stage's swing limits the 40 fC pulse,
+so a ToT correction there resolves charges above 20 fC poorly.
 
 10.5 Noise hits
 ---------------

@@ -2,6 +2,8 @@
 
 Caspar-TIA is the timing channel of a thin-LGAD pixel readout ASIC in SKY130 at 1.8 V. A shunt-feedback common-source TIA with a cascoded nfet_01v8 input converts the sensor current into a voltage, a native source follower buffers it, and an AC-coupled, resistor-loaded common-source stage with a gain of about two drives the 100 fF input of a later discriminator. Three res_high_po feedback legs of 5, 15 and 30 kohm are enabled by static gain bits, and one cap_mim_m3_1 capacitor across them holds the loop damping from 0.5 to 3.8 pF of detector capacitance. The 5 kohm setting is the timing setting. A cascode current-mirror bias derives every bias from a 20 uA reference.
 
+A leading-edge discriminator, tia_disc, turns `out` into a CMOS pulse `hit` whose leading edge is the time of arrival and whose width is the time over threshold (ToT). An offset-cancelling loop takes its threshold from the channel's own baseline, and the threshold is (code + 1) units of 1 uA through one res_high_po unit of the feedback legs, set by four static bits. The channel level tia_channel_le joins the channel's open level and the discriminator in one netlist.
+
 ## 1 Block diagram
 
 ```
@@ -33,6 +35,14 @@ The channel subcircuit `tia_channel` (cells/tia_channel.spice) has the ports bel
 | iref | input | 20 uA reference current, sunk by the channel |
 | vdd, vss | supply | 1.7 to 1.9 V, and ground |
 
+The channel with its discriminator, `tia_channel_le` (cells/tia_channel_le.spice), adds the ports below to those of tia_channel. Its `out` is the discriminator's input, brought out for observation.
+
+| Port | Direction | Function |
+|---|---|---|
+| hit | output | high while `out` is more than the threshold below its baseline, at vddd levels |
+| t0, t1, t2, t3 | input | static threshold bits at CMOS levels, code = t3 t2 t1 t0 |
+| vddd | supply | supply of the discriminator's output stage, 1.7 to 1.9 V |
+
 At least one gain bit must be set, since code 000 leaves the loop with no DC path. The bits are static, and a change of code needs about 1.5 us to settle (doc/design_notes.rst, section 6.2).
 
 The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring. `tia_channel_open` also brings out `vbd`, the discriminator's 20 uA bias from tia_bias. tia_channel ends it in the discriminator's own bias diode (nfet_01v8, twenty 0.5/8 um fingers), so every row, power included, sees that leg in use.
@@ -43,7 +53,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -30 C, res and cap high) a
 
 ### 3.1 Channel on five drawn blocks
 
-The figures below come from the sign-off run of signoff/caspar_tia.toml (`make signoff`), which simulates all five blocks (tia_bias, tia_core, tia_follower, tia_gain and tia_decap) extracted from their layouts with capacitance only. The rows charge gain, its mismatch samples, rise and jitter are also held in signoff/caspar_tia_core.toml, which is described in section 3.3.
+The figures below come from the sign-off run of signoff/caspar_tia.toml (`make signoff`), which simulates all five blocks (tia_bias, tia_core, tia_follower, tia_gain and tia_decap) extracted from their layouts with capacitance only. The rows charge gain, its mismatch samples, rise and jitter are also held in signoff/caspar_tia_core.toml, which is described in section 3.4.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
@@ -73,11 +83,32 @@ The figures below come from the sign-off run of signoff/caspar_tia.toml (`make s
 | Package: crosstalk, 3 nH (%) | 1.01 | 0.95 | 1.10 | | |
 | Baseline spread of `out`, sigma of 10 mismatch samples (mV) | 18.8 | 21.4 | 16.9 | at most 10 | open |
 
-The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists (section 3.4). The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own, as are the package rows and the baseline spread (section 3.6).
+The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists (section 3.5). The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own, as are the package rows and the baseline spread (section 3.7).
 
 The baseline spread misses its 10 mV and stands on signoff/pending. Three replicas at the same current density all missed, because the bias chain's current spread and the gain device and resistors leave more than 10 mV even with a perfect replica (doc/design_notes.rst, section 9.4). With it open, the sign-off of signoff/caspar_tia.toml ends in SIGNOFF OPEN. doc/datasheet.rst gives every figure of this section with its run.
 
-### 3.2 Design targets on the schematic
+### 3.2 Discriminator
+
+The discriminator's rows are the project's own, in signoff/caspar_tia.toml, at threshold code 4 and gain code 1 on 1.8 pF. The figures below come from `make disc-runs`, a recorded run of the discriminator's benches and the model at the three corners, in which tia_disc is its schematic and every other block is extracted from its layout. The sign-off run judges the same rows.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Status |
+|---|---|---|---|---|---|
+| Leading-edge jitter estimate, 10 fC (ps) | 13.0 | 10.4 | 16.6 | at most 30, stretch 20 | met |
+| Threshold, code 4 (mV) | 12.9 | 13.0 | 13.3 | | |
+| Threshold spread, sigma of 30 mismatch samples (fC) | 0.085 | 0.068 | 0.116 | at most 0.2 | met |
+| Lowest threshold at 100 Hz of noise hits, Rice's estimate (fC) | 0.75 | 0.59 | 0.97 | at most 2 | met |
+| Smallest ToT ratio of neighbouring charges, 3 to 40 fC | 1.062 | 1.077 | 1.053 | at least 1.05 | met |
+| Wrong hit counts at 0, 3 and 40 fC | 0 | 0 | 0 | 0 | met |
+| Wrong hit counts in the package at 0, 3, 40 and 200 fC | 0 | 0 | 0 | 0 | met |
+| Input capacitance at `out`, 300 MHz (fF) | 29.8 | 30.1 | 29.2 | at most 100 | met |
+| Supply power with the bias leg (mW) | 0.436 | 0.399 | 0.471 | at most 0.7 at tt | met |
+| Walk of the leading edge, 3 to 40 fC (ps) | 693 | 612 | 817 | | |
+| Walk after the model's ToT correction, Landau set (ps rms) | WALK_TT | WALK_SS | WALK_FF | at most 10 | WALK_STATUS |
+| Model's correction on the transistor hits at 3, 10, 20, 40 fC (ps) | WTC_TT | WTC_SS | WTC_FF | at most 20 | open |
+
+The model's correction is fitted on a Landau set that holds no charge below about 7.8 fC, so it is extrapolated to the 3 fC hit, and the model's ToT falls short of the transistors' by about a hundred picoseconds at 10 to 40 fC (doc/design_notes.rst, section 10.7). The row stands on signoff/pending. doc/datasheet.rst (section 10) gives the threshold against the code at every corner, the hit timing and ToT against charge, the noise-hit rate against threshold and an application note on the correction.
+
+### 3.3 Design targets on the schematic
 
 The schematic was closed with margin for the layout before the core was drawn. The targets below are design targets, tighter than the rows. The figures come from bench runs with `--schematic` made when the core was closed (doc/design_notes.rst, section 2.4), which simulate all four blocks as schematics.
 
@@ -91,7 +122,7 @@ The schematic was closed with margin for the layout before the core was drawn. T
 
 Every target is met. Against those schematic runs the channel with every block drawn (section 3.1), its gain stage on the local supply and its larger replica, has about 6% less charge gain on the lowest mismatch sample and 1.2 points more peak change at ff_hot.
 
-### 3.3 Drawn blocks
+### 3.4 Drawn blocks
 
 Every block is drawn by a Magic Tcl script in layout/, with the kit's device generators and the drawing procedures of layout/draw.tcl. Each has a configuration of kind analog of its own with zero DRC errors and an LVS match in the sign-off run. The table below gives each block's area and its row, from that run.
 
@@ -127,13 +158,13 @@ The plots are generated by doc/plot_layout.py (`make plot`).
 
 The wire loads in cells/tia_channel.spice stand only for the routes between blocks, which no layout draws yet, and for the input bump. They are the input bump and its route (25 fF), the bias lines from tia_bias to the core (20 fF each on `vbp` and `vcas`), to the follower and gain stage (10 fF each on `vbf` and `vbg`) and to the discriminator (10 fF on `vbd`), `tia_out` from the core's pin to the follower (5 fF), `fol_out` to the gain stage (10 fF) and `out` to the discriminator input (15 fF). Each block's own wiring comes from its extraction.
 
-### 3.4 Crossings, overload and gain-code change
+### 3.5 Crossings, overload and gain-code change
 
-The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, with every block extracted) and in section 6 of doc/design_notes.rst. No row misses at a crossing. The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles in at most 1.44 us. The supply power is 4.84 mW at ss_cold and 5.59 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.19 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
+The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, and typical process at -30 and 85 C, with every block extracted and tia_disc as its schematic) and in section 6 of doc/design_notes.rst. No row of the specification misses at a crossing. The discriminator's tot_rising misses at two: 1.039 at ss, -30 C and 1.7 V, and 1.012 there with low passives, where the gain stage's swing limits the 40 fC pulse, so the ToT hardly grows from 20 to 40 fC. At typical process the threshold at code 4 is 12.6 mV at -30 C and 13.0 mV at 85 C (1.47 and 1.69 fC, because the charge gain falls with temperature). The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles in at most 1.44 us. The supply power is 4.84 mW at ss_cold and 5.59 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.19 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
 
-### 3.5 Planted faults
+### 3.6 Planted faults
 
-Four planted faults stand in tests/faults/ as patches that signoff applies to a copy of the project. Each is caught in the sign-off run (`make signoff`), as listed below.
+Five planted faults stand in tests/faults/ as patches that signoff applies to a copy of the project. Each is caught in the sign-off run (`make signoff`), as listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -141,8 +172,9 @@ Four planted faults stand in tests/faults/ as patches that signoff applies to a 
 | gain_bias_leg_short | the gain stage's leg of the bias drawn with four units instead of six, in schematic and layout | linearity_sweep on the model, 5.96 to 8.20% at the three corners |
 | gain_load_on_vdd | the gain stage's load fed from vdd instead of its local node, in schematic and layout | crosstalk, 2.29 to 2.83% at the three corners |
 | switch_on_outer_unit | each switch drawn to the outer unit of its leg's left half instead of the inner one | LVS of tia_core (signoff/caspar_tia_core.toml) |
+| disc_loop_sense_crossed | the discriminator's loop senses the preamplifier's two outputs crossed, so it feeds back with the wrong sign | single_hit, FAULT_FIGURES |
 
-### 3.6 Package
+### 3.7 Package
 
 Two plain decks model the package outside the IP: benches/package.sp (one channel) and benches/package_pair.sp (two channels on one pair of bond wires). Each supply comes through 0.2 ohm and 1 nH (the parameter `bond_inductance`) for every two channels, with 100 nF off the chip, and every sensor and detector capacitance returns to the package ground outside the bond wires. Their rows are in section 3.1. During a 40 fC pulse the current in each bond wire changes by 90 to 96 uA at the three corners (sign-off run), against 300 to 340 uA before the gain stage had its local supply. doc/datasheet.rst (section 9) gives the bench, the crosstalk against the bond wire's inductance and an application note on bond wires and the sensor's return, and doc/design_notes.rst (section 9) the figures before the local supply and the sizing runs.
 
@@ -158,14 +190,16 @@ The project needs the sign-off command `signoff`, installed on the design machin
 | `make layout` | draws every block script in layout/ with Magic into build/gds/ |
 | `make current-paths` | holds the stated current paths of every drawn block to the kit's ratings |
 | `make plot` | draws the layout plots doc/BLOCK_layout.png from those layouts |
-| `make crossings` | runs the quiescent, pulse, cdet_sweep and stability benches at the six crossing corners and writes doc/crossings.rst from the run |
+| `make crossings` | runs the quiescent, pulse, cdet_sweep and stability benches and the discriminator's hit, jitter, threshold and package benches at the eight crossing corners and writes doc/crossings.rst from the run |
 | `make overload` | runs 200 fC on 1.8 pF at tt, ss_cold and ff_hot and prints the recovery time |
 | `make code-change` | steps the gain code through 1, 7, 4, 7, 2, 7 and 1 at tt, ss_cold and ff_hot and prints the settling after each change |
 | `make gain-map` | runs the pulse bench over detector capacitance and gain code at tt, ss_cold and ff_hot into build/gain_map |
 | `make power-corners` | runs the power bench at tt, ss_cold and ff_hot into build/power_corners |
 | `make code-ranges` | runs the charge sweep (3 to 40 fC) on codes 1, 2, 4 and 7 at tt, ss_cold and ff_hot into build/code_ranges, for each code's linear charge range |
 | `make package-sweep` | runs the two-channel package bench at 0.5, 1, 2 and 3 nH of bond wire at tt, ss_cold and ff_hot into build/package_sweep |
-| `make plots` | writes the datasheet's tables and plots in doc/ from the sign-off run in build/signoff, the gain map, the code ranges and the package sweep |
+| `make disc-runs` | runs the discriminator's benches and the model at tt, ss_cold and ff_hot, with the threshold spread's 30 samples, into build/disc |
+| `make threshold-codes` | runs the threshold bench on every threshold code at tt, ss_cold and ff_hot into build/threshold_codes |
+| `make plots` | writes the datasheet's tables and plots in doc/ from the sign-off run in build/signoff, the gain map, the code ranges, the package sweep, the discriminator runs and the threshold codes |
 
 The targets `crossings`, `overload` and `code-change` run outside CI on crossings/caspar_tia_crossings.toml, which includes the sign-off configuration and adds the crossing corners and the quiescent, overload and code_change benches. They take a few minutes at most with `JOBS=2`. `make gain-map` also runs outside CI, in about five minutes with `JOBS=2`.
 
@@ -175,8 +209,8 @@ The design files are listed below.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain, tia_decap) and the channel tia_channel |
-| benches/ | ngspice decks of the benches, the shared bench fixture, measure.py, which takes the figures from their waveforms, and model.py with the model's block-run decks |
+| cells/ | one SPICE subcircuit a block (tia_bias, tia_core, tia_follower, tia_gain, tia_decap, tia_disc), the channel tia_channel and the channel with its discriminator tia_channel_le |
+| benches/ | ngspice decks of the benches, the shared bench fixture, measure.py and disc_measure.py, which take the figures from their waveforms, and model.py with the model's block-run decks |
 | model/ | the real-number channel model and its Icarus run (SystemVerilog), and fit.py, which fits its parameters and its timing statistics |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | layout/ | the Magic Tcl scripts of tia_core, tia_bias, tia_follower, tia_gain and tia_decap, the drawing procedures they share (draw.tcl), and current_paths.py, which holds their current paths to the kit's ratings |
