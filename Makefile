@@ -13,7 +13,7 @@ LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse cdet_sweep jitter linearity power train stability startup
 
-.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges package-sweep power-corners disc-runs threshold-codes clean
+.PHONY: all pulse sim $(filter-out pulse,$(BENCHES)) test check signoff layout current-paths plot plots crossings overload code-change gain-map code-ranges package-sweep power-corners disc-runs disc-benches disc-model threshold-codes clean
 
 all: check
 
@@ -62,7 +62,7 @@ plots: plot
 	  --output doc || status=1; \
 	$(PYTHON) doc/plots.py --gain-map $(GAIN_MAP_OUT) --signoff $(SIGNOFF_OUT)/caspar_tia --output doc \
 	  --corners $(SIGNOFF_CORNERS) --cdet $(GAIN_MAP_CDET) --codes $(GAIN_MAP_CODES) || status=1; \
-	$(PYTHON) doc/disc_tables.py --disc-run $(DISC_OUT) --threshold-codes $(THRESHOLD_CODES_OUT) --output doc || status=1; \
+	$(PYTHON) doc/disc_tables.py --disc-run $(DISC_OUT) --model-run $(DISC_MODEL_OUT) --threshold-codes $(THRESHOLD_CODES_OUT) --output doc || status=1; \
 	exit $$status
 
 signoff: layout
@@ -165,15 +165,27 @@ power-corners: layout
 # threshold spread's 30 samples, for the datasheet's discriminator tables
 # disc_power is meant for tt alone and may miss elsewhere, so the status is
 # recorded, and the target fails only when a bench printed nothing.
-DISC_OUT      ?= build/disc
-DISC_BENCHES  := disc_hits disc_jitter disc_threshold disc_cap disc_power package_hits model
+# The model bench runs into a folder of its own, so either run can be
+# repeated alone.
+DISC_OUT       ?= build/disc
+DISC_MODEL_OUT ?= build/disc_model
+DISC_BENCHES   := disc_hits disc_jitter disc_threshold disc_cap disc_power package_hits
 DISC_RUN = signoff sim signoff/caspar_tia.toml $(DISC_BENCHES) --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(DISC_OUT)
+DISC_MODEL_RUN = signoff sim signoff/caspar_tia.toml model --corner $(SIGNOFF_CORNERS) -j $(JOBS) --out $(DISC_MODEL_OUT)
 
-disc-runs: layout
+disc-runs: disc-benches disc-model
+
+disc-benches: layout
 	$(call recorded_run,$(DISC_RUN),$(DISC_OUT))
 	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do for bench in $(DISC_BENCHES); do \
 	  grep -Eq "^$$bench $$corner( mismatch)?: " $(DISC_OUT).log || { echo "disc-runs: $$bench printed nothing at $$corner"; exit 1; }; \
 	done; done
+
+disc-model: layout
+	$(call recorded_run,$(DISC_MODEL_RUN),$(DISC_MODEL_OUT))
+	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do \
+	  grep -q "^model $$corner: " $(DISC_MODEL_OUT).log || { echo "disc-model: the model printed nothing at $$corner"; exit 1; }; \
+	done
 
 # threshold against the threshold code at the sign-off corners
 THRESHOLD_CODES_OUT ?= build/threshold_codes

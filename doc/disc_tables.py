@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 """Writes the discriminator's datasheet tables from recorded runs.
 
-Usage: python3 doc/disc_tables.py --disc-run build/disc --threshold-codes build/threshold_codes --output doc
+Usage: python3 doc/disc_tables.py --disc-run build/disc --model-run build/disc_model
+       --threshold-codes build/threshold_codes --output doc
 """
 
 import argparse
@@ -60,13 +61,19 @@ def printed(out, bench, corner, point=None, log="post.log"):
 # Tables
 # ------------------------------------------------------------------------------
 
-def write_rows(disc_run, output):
-    """The discriminator's rows at each corner, from the run's values.csv."""
+MODEL_ROWS = ("walk_corrected", "walk_transistor_corrected")
+
+
+def write_rows(disc_run, model_run, output):
+    """The discriminator's rows at each corner, from the runs' values.csv:
+    the model's rows from the model run, the others from the bench run."""
     path = Path(disc_run, "spec", "values.csv")
-    values = runs.read_values(path)
+    model_path = Path(model_run, "spec", "values.csv")
+    values = [entry for entry in runs.read_values(path) if entry["row"] not in MODEL_ROWS]
+    values += [entry for entry in runs.read_values(model_path) if entry["row"] in MODEL_ROWS]
     specs = config_rows()
     sources = set()
-    lines = banner("disc_rows.rst", "discriminator rows at each corner", COMMAND, [path])
+    lines = banner("disc_rows.rst", "discriminator rows at each corner", COMMAND, [path, model_path])
     rows, missing = [], []
     for name, (label, condition) in ROWS.items():
         spec = specs.get(name)
@@ -85,7 +92,7 @@ def write_rows(disc_run, output):
                 cells.append("")
         rows.append([label, condition] + cells + [spec.get("unit", ""), limit_text(spec)])
     if missing:
-        raise runs.RunError(f"{path}: no value for {', '.join(missing)}")
+        raise runs.RunError(f"{path} and {model_path}: no value for {', '.join(missing)}")
     lines += table(["Parameter", "Condition", "tt", "ss_cold", "ff_hot", "Unit", "Limit"], rows)
     lines.append(f"Netlists of the run: {', '.join(sorted(sources))}.")
     Path(output).write_text("\n".join(lines) + "\n")
@@ -153,12 +160,13 @@ def write_noise_hits(disc_run, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Discriminator tables from recorded runs.")
     parser.add_argument("--disc-run", default="build/disc")
+    parser.add_argument("--model-run", default="build/disc_model")
     parser.add_argument("--threshold-codes", default="build/threshold_codes")
     parser.add_argument("--output", default="doc")
     arguments = parser.parse_args(argv)
     output = Path(arguments.output)
     jobs = (
-        ("disc_rows.rst", lambda path: write_rows(arguments.disc_run, path)),
+        ("disc_rows.rst", lambda path: write_rows(arguments.disc_run, arguments.model_run, path)),
         ("threshold_codes.rst", lambda path: write_threshold_codes(arguments.threshold_codes, path)),
         ("hit_timing.rst", lambda path: write_hit_timing(arguments.disc_run, path)),
         ("noise_hits.rst", lambda path: write_noise_hits(arguments.disc_run, path)),
