@@ -599,6 +599,13 @@ doc/disc_tables.py from ``make threshold-codes``.
 
 .. include:: threshold_codes.rst
 
+Code 4 lies within 0.5 mV of its nominal 12.5 mV at the three corners. The
+step is about 2.0 mV a code rather than 2.5 mV, so code 15 reads 32 to 35 mV.
+The replica's load was set for code 4, and in runs of tia_disc alone the
+replica's gain is about 4.5 against the preamplifier's 5.5 at tt, which sets
+the step. Code 0 reads about 2 mV above its nominal 2.5 mV, from the
+comparator's delay on the ramp and the second stage's residual offset.
+
 The threshold against temperature at typical process (-30 and 85 C) and at
 the crossing corners is recorded in doc/crossings.rst (``make crossings``).
 
