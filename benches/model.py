@@ -27,6 +27,7 @@ import measure            # noqa: E402
 CDETS = (0.5e-12, 1.8e-12, 3.8e-12)
 MAIN = 1                     # index of 1.8 pF
 STAGE_TOP = 1e9              # Hz, top of the stage fits, above the loop's poles
+LOOP_TOP = 2e9               # Hz, top of the loop's full fit
 NOISE_BAND = (1e6, 5e9)      # Hz, the jitter row's band
 CURVATURE_CHARGES = (3, 10, 20, 40)   # fC, where the stages' curvatures are fitted
 CROSSING_FRACTION = 0.3      # share of the peak where the timing rows compare the edges
@@ -40,6 +41,7 @@ LANDAU_SEED = 7301
 
 # ToT correction, fitted on the timing run's set and judged on a second one
 JUDGE_SEED = 18119
+SCAN_CHARGES = 60            # noiseless model charges, spaced evenly in log over CHARGE_RANGE
 
 # discriminator block runs (model_disc.sp) and transistor hits (disc_hits.sp)
 SHAPE_START = 2e-9           # s, where the pulse shape begins in the block runs
@@ -111,23 +113,26 @@ def simulate(deck, folder, header, netlist, params=None):
 # ------------------------------------------------------------------------------
 
 def fit_blocks(folder):
-    loops, stages = [], None
+    loops, frequencies, responses, stages = [], [], [], None
     for index in range(len(CDETS)):
         path = Path(folder, f"model_ac{index}.dat")
         table = measure.read_table(path)
         frequency = measure.column(table, "frequency", path)
         tia, follower, out = (measure.phasor(table, node, path) for node in ("tia_out", "fol_out", "out"))
         loops.append(fit.two_pole(frequency, tia))
+        frequencies.append(frequency)
+        responses.append(tia)
         if index == MAIN:
             stages = (frequency, follower / tia, -out / follower)
 
+    # the pole pair gives the printed f0 and Q, the full form the model's loop
     dcs = [loop["dc"] for loop in loops]
     if (max(dcs) - min(dcs)) / min(dcs) > 0.01:
         raise BenchError(f"loop DC values differ with Cdet: {dcs}")
-    line = fit.pole_pair_line(CDETS, [loop["b1"] for loop in loops], [loop["b2"] for loop in loops])
+    line = fit.loop_transfer(CDETS, frequencies, responses, LOOP_TOP)
     frequency, follower, gain = stages
-    follower = fit.one_pole(frequency, follower, STAGE_TOP)
-    gain = fit.one_pole(frequency, gain, STAGE_TOP, coupled=True)
+    follower = fit.slow_pole(frequency, follower, STAGE_TOP)
+    gain = fit.slow_pole(frequency, gain, STAGE_TOP, coupled=True)
 
     path = Path(folder, "model_noise.dat")
     table = measure.read_table(path)
@@ -135,19 +140,23 @@ def fit_blocks(folder):
 
     path = Path(folder, "model_ac_loaded.dat")
     table = measure.read_table(path)
-    loaded = fit.one_pole(measure.column(table, "frequency", path),
-                          -measure.phasor(table, "out", path) / measure.phasor(table, "fol_out", path),
-                          STAGE_TOP, coupled=True)
+    loaded = fit.slow_pole(measure.column(table, "frequency", path),
+                           -measure.phasor(table, "out", path) / measure.phasor(table, "fol_out", path),
+                           STAGE_TOP, coupled=True)
 
-    params = {
-        "rf": float(np.mean(dcs)),
-        "b1_0": line["b1_0"], "b1_c": line["b1_c"], "b2_0": line["b2_0"], "b2_c": line["b2_c"],
+    params = {"rf": line["dc"], "loop_zero": line["zero"]}
+    for power in range(1, fit.LOOP_ORDER + 1):
+        params[f"b{power}_0"] = line["b_0"][power - 1]
+        params[f"b{power}_c"] = line["b_c"][power - 1]
+    params.update({
         "fol_gain": follower["gain"], "fol_tau": follower["tau"], "fol_curvature": 0.0,
+        "fol_share": follower["share"], "fol_slow_tau": follower["slow_tau"],
         "gain": gain["gain"], "gain_tau": gain["tau"], "coupling_tau": gain["coupling_tau"],
-        "curvature": 0.0,
+        "curvature": 0.0, "gain_share": gain["share"], "gain_slow_tau": gain["slow_tau"],
         "noise_rms": noise["rms"], "noise_tau": noise["tau"],
         "loaded_gain": loaded["gain"], "loaded_gain_tau": loaded["tau"], "loaded_coupling_tau": loaded["coupling_tau"],
-    }
+        "loaded_gain_share": loaded["share"], "loaded_gain_slow_tau": loaded["slow_tau"],
+    })
     quality = {"loops": loops, "line": line, "follower": follower, "gain": gain, "noise": noise, "loaded": loaded}
     return params, quality
 
@@ -352,6 +361,13 @@ def walk_run(folder, charges, name):
     return rows["peak_mv"] * 1e-3, rows["leading_ps"] * 1e-12, rows["tot_ps"] * 1e-12
 
 
+def check_reach(name, peak, threshold, overdrive):
+    reach = peak - threshold
+    if reach.min() < overdrive.min() or reach.max() > overdrive.max():
+        raise BenchError(f"{name} reaches {reach.min() * 1e3:.3g} to {reach.max() * 1e3:.3g} mV of overdrive, "
+                         f"outside the delay curves' {overdrive.min() * 1e3:.3g} to {overdrive.max() * 1e3:.3g} mV")
+
+
 def discriminator(folder, header, netlist, out_level):
     """The comparator's fits, the ToT correction and its use on the transistor hits."""
     model(folder, "shape", ["shape_peak_mv"])
@@ -363,29 +379,37 @@ def discriminator(folder, header, netlist, out_level):
     trailing = fit.delay_curve(overdrive * 1e3, trail_delay)
     write_comparator(folder, levels, leading, trailing)
 
+    # the model's own noiseless scan, which gives the correction its shape
+    scan_charges = np.geomspace(*CHARGE_RANGE, SCAN_CHARGES)
+    peak, scan_lead, scan_tot = walk_run(folder, scan_charges, "walk_scan")
+    check_reach("the scan", peak, levels["threshold"], overdrive)
+
     # correction fitted on one seed, judged on the other
     sets = {}
     for seed, name in ((LANDAU_SEED, "walk_fit"), (JUDGE_SEED, "walk_judge")):
         charges = fit.charge_set(EVENTS, MOST_PROBABLE, LANDAU_WIDTH, *CHARGE_RANGE, seed)
         peak, lead, tot = walk_run(folder, charges, name)
-        reach = peak - levels["threshold"]
-        if reach.min() < overdrive.min() or reach.max() > overdrive.max():
-            raise BenchError(f"seed {seed} reaches {reach.min() * 1e3:.3g} to {reach.max() * 1e3:.3g} mV of overdrive, "
-                             f"outside the delay curves' {overdrive.min() * 1e3:.3g} to {overdrive.max() * 1e3:.3g} mV")
+        check_reach(f"seed {seed}", peak, levels["threshold"], overdrive)
         sets[name] = (lead, tot)
     fit_lead, fit_tot = sets["walk_fit"]
-    coefficients = fit.walk_correction(fit_tot * 1e9, fit_lead * 1e12)
+    correction = fit.scan_correction(scan_tot * 1e9, scan_lead * 1e12, fit_tot * 1e9, fit_lead * 1e12)
     judge_lead, judge_tot = sets["walk_judge"]
-    residual = fit.corrected(coefficients, judge_tot * 1e9, judge_lead * 1e12)
+    residual = fit.scan_corrected(correction, judge_tot * 1e9, judge_lead * 1e12)
+
+    # The logarithmic polynomial of the first correction is kept for
+    # comparison. Fitted on the Landau set alone, it bends away below it.
+    coefficients = fit.walk_correction(fit_tot * 1e9, fit_lead * 1e12)
+    log_residual = fit.corrected(coefficients, judge_tot * 1e9, judge_lead * 1e12)
 
     # the model's own hits at the transistor charges, for the record
     _, model_lead, model_tot = walk_run(folder, [charge * 1e-15 for charge in HIT_CHARGES], "walk_hits")
-    model_corrected = fit.corrected(coefficients, model_tot * 1e9, model_lead * 1e12)
+    model_corrected = fit.scan_corrected(correction, model_tot * 1e9, model_lead * 1e12)
 
     # transistor hits
     simulate("disc_hits.sp", folder, header, netlist)
     hit_lead, hit_tot = (np.array(values) for values in zip(*transistor_hits(folder)))
-    hit_corrected = fit.corrected(coefficients, hit_tot * 1e9, hit_lead * 1e12)
+    hit_corrected = fit.scan_corrected(correction, hit_tot * 1e9, hit_lead * 1e12)
+    hit_log_corrected = fit.corrected(coefficients, hit_tot * 1e9, hit_lead * 1e12)
 
     figures = {
         "disc_threshold_mv": levels["threshold"] * 1e3,
@@ -402,9 +426,14 @@ def discriminator(folder, header, netlist, out_level):
     figures["walk_raw_ps"] = float(np.std(judge_lead)) * 1e12
     figures["walk_raw_span_ps"] = float(np.ptp(judge_lead)) * 1e12
     figures["walk_corrected_ps"] = float(np.std(residual))
-    figures.update({f"correction_c{power}_ps": value for power, value in enumerate(coefficients)})
+    figures["correction_offset_ps"] = correction["offset"]
+    figures["correction_scale"] = correction["scale"]
+    figures["correction_scan_tot_min_ns"] = float(scan_tot.min()) * 1e9
+    figures["correction_scan_tot_max_ns"] = float(scan_tot.max()) * 1e9
     figures["correction_tot_min_ns"] = float(fit_tot.min()) * 1e9
     figures["correction_tot_max_ns"] = float(fit_tot.max()) * 1e9
+    figures["walk_corrected_log_ps"] = float(np.std(log_residual))
+    figures.update({f"correction_log_c{power}_ps": value for power, value in enumerate(coefficients)})
     for index, charge in enumerate(HIT_CHARGES):
         figures[f"transistor_leading{charge}fc_ps"] = hit_lead[index] * 1e12
         figures[f"transistor_tot{charge}fc_ps"] = hit_tot[index] * 1e12
@@ -413,6 +442,7 @@ def discriminator(folder, header, netlist, out_level):
         figures[f"model_tot{charge}fc_ps"] = model_tot[index] * 1e12
         figures[f"model_corrected{charge}fc_ps"] = float(model_corrected[index])
     figures["walk_transistor_corrected_ps"] = fit.largest_deviation(hit_corrected)
+    figures["walk_transistor_corrected_log_ps"] = fit.largest_deviation(hit_log_corrected)
     return figures
 
 
@@ -524,15 +554,23 @@ def bench(folder, header, netlist):
         "loop_f0_mhz": 1e-6 / (2 * np.pi * np.sqrt(main["b2"])),
         "loop_q": np.sqrt(main["b2"]) / main["b1"],
         "loop_misfit_pct": 100 * max(loop["misfit"] for loop in quality["loops"]),
+        "loop_full_misfit_pct": 100 * quality["line"]["misfit"],
+        "loop_zero_mhz": 1e-6 / (2 * np.pi * params["loop_zero"]),
         "follower_gain": params["fol_gain"],
         "follower_misfit_pct": 100 * quality["follower"]["misfit"],
         "follower_pole_mhz": 1e-6 / (2 * np.pi * params["fol_tau"]),
+        "follower_slow_share_pct": 100 * params["fol_share"],
+        "follower_slow_pole_mhz": 1e-6 / (2 * np.pi * params["fol_slow_tau"]),
         "gain_stage_gain": params["gain"],
         "gain_stage_pole_mhz": 1e-6 / (2 * np.pi * params["gain_tau"]),
         "gain_stage_misfit_pct": 100 * quality["gain"]["misfit"],
+        "gain_stage_slow_share_pct": 100 * params["gain_share"],
+        "gain_stage_slow_pole_mhz": 1e-6 / (2 * np.pi * params["gain_slow_tau"]),
         "loaded_gain_stage_gain": params["loaded_gain"],
         "loaded_gain_stage_pole_mhz": 1e-6 / (2 * np.pi * params["loaded_gain_tau"]),
         "loaded_gain_stage_misfit_pct": 100 * quality["loaded"]["misfit"],
+        "loaded_gain_stage_slow_share_pct": 100 * params["loaded_gain_share"],
+        "loaded_gain_stage_slow_pole_mhz": 1e-6 / (2 * np.pi * params["loaded_gain_slow_tau"]),
         "gain_stage_curvature_per_v": params["curvature"],
         "gain_stage_curvature_misfit_pct": 100 * stage["misfit"],
         "follower_curvature_per_v": params["fol_curvature"],

@@ -109,22 +109,77 @@ def pole_pair_line(cdets, b1s, b2s):
     return result
 
 
+LOOP_ORDER = 4               # poles of the loop's full form
+LOOP_TOLERANCE = 0.02        # largest misfit of the full form, share of the DC value
+LOOP_ITERATIONS = 8          # reweighted solves of the full form
+
+
+def loop_transfer(cdets, frequencies, responses, top):
+    """DC value, zero and poles of H = dc (1 + a s) / (1 + b1 s + ... + b4 s^4)
+    over several detector capacitances, with each b_k = b_k0 + b_kc Cdet.
+
+    The detector sits across the input where the current is injected, so it
+    adds sC times the input impedance to the denominator and leaves the
+    numerator alone. One zero and four poles up to `top` hold the tail that
+    the pole pair of two_pole leaves out. The fit is linear on
+    H (1 + sum b_k s^k) = dc + (dc a) s, each equation divided by the last
+    solve's denominator (Sanathanan-Koerner), so the error weighs like H's own.
+    """
+    cdets = np.asarray(cdets, float)
+    if len(cdets) < 2 or len(frequencies) != len(cdets) or len(responses) != len(cdets):
+        raise FitError("loop fit: needs two or more capacitances, each with a response")
+    if len(set(cdets.tolist())) != len(cdets):
+        raise FitError("loop fit: a capacitance stands twice")
+    bands = []
+    for frequency, response in zip(frequencies, responses):
+        frequency, response = _band(frequency, response, "loop fit")
+        inside = frequency <= top
+        if np.count_nonzero(inside) < 2 * LOOP_ORDER + 1:
+            raise FitError(f"loop fit: fewer than {2 * LOOP_ORDER + 1} points below the top frequency")
+        bands.append((2j * math.pi * frequency[inside], response[inside]))
+    weights = [np.ones(len(s)) for s, _ in bands]
+    for _ in range(LOOP_ITERATIONS):
+        columns, target = [[] for _ in range(2 + 2 * LOOP_ORDER)], []
+        for (s, band), cdet, weight in zip(bands, cdets, weights):
+            terms = [np.ones_like(s), s] + [-band * s ** k for k in range(1, LOOP_ORDER + 1)]
+            terms += [-cdet * band * s ** k for k in range(1, LOOP_ORDER + 1)]
+            for column, term in zip(columns, terms):
+                column.append(term / weight)
+            target.append(band / weight)
+        columns = [np.concatenate(column) for column in columns]
+        target = np.concatenate(target)
+        solution = _solve([np.concatenate([c.real, c.imag]) for c in columns],
+                          np.concatenate([target.real, target.imag]))
+        dc, offsets, slopes = solution[0], solution[2:2 + LOOP_ORDER], solution[2 + LOOP_ORDER:]
+        if dc <= 0:
+            raise FitError("loop fit: the DC value is not positive")
+        zero = solution[1] / dc
+        weights = [np.abs(_loop_denominator(s, offsets + slopes * cdet)) for (s, _), cdet in zip(bands, cdets)]
+
+    misfits = []
+    for (s, band), cdet in zip(bands, cdets):
+        coefficients = offsets + slopes * cdet
+        poles = np.roots(np.concatenate([coefficients[::-1], [1.0]]))
+        if np.any(poles.real >= 0):
+            raise FitError(f"loop fit: a pole in the right half plane at {cdet:.3g} F")
+        fitted = dc * (1 + zero * s) / _loop_denominator(s, coefficients)
+        misfits.append(float(np.max(np.abs(fitted - band)) / dc))
+    if max(misfits) > LOOP_TOLERANCE:
+        raise FitError(f"loop fit: misfit {max(misfits):.1%} of the DC value below {top:g} Hz")
+    return {"dc": float(dc), "zero": float(zero), "b_0": [float(value) for value in offsets],
+            "b_c": [float(value) for value in slopes], "misfit": max(misfits)}
+
+
+def _loop_denominator(s, coefficients):
+    return 1 + sum(value * s ** (power + 1) for power, value in enumerate(coefficients))
+
+
 # ------------------------------------------------------------------------------
 # Stages
 # ------------------------------------------------------------------------------
 
-def one_pole(frequency, response, top, coupled=False):
-    """Gain and pole of H = gain / (1 + s tau), up to `top` Hz.
-
-    A coupled stage also has the high-pass s tc / (1 + s tc) of its coupling
-    capacitor, and 1/H = (1 + tau/tc + s tau + 1/(s tc)) / gain is linear in
-    three unknowns.
-    """
-    frequency, response = _band(frequency, response, "one-pole fit")
-    inside = frequency <= top
-    if np.count_nonzero(inside) < 5:
-        raise FitError("one-pole fit: fewer than five points below the top frequency")
-    s, band = 2j * math.pi * frequency[inside], response[inside]
+def _one_pole_solve(s, band, coupled):
+    """Gain, pole, coupling and fitted response of the one-pole form."""
     inverse = 1 / band
 
     columns = [np.ones_like(s), s] + ([1 / s] if coupled else [])
@@ -148,11 +203,84 @@ def one_pole(frequency, response, top, coupled=False):
         fitted = gain / (1 + s * tau)
     if tau <= 0 or (coupled and coupling <= 0):
         raise FitError("one-pole fit: a time constant is not positive")
+    return gain, tau, coupling, fitted
+
+
+def _stage_band(frequency, response, top, name):
+    frequency, response = _band(frequency, response, name)
+    inside = frequency <= top
+    if np.count_nonzero(inside) < 5:
+        raise FitError(f"{name}: fewer than five points below the top frequency")
+    return 2j * math.pi * frequency[inside], response[inside]
+
+
+def one_pole(frequency, response, top, coupled=False):
+    """Gain and pole of H = gain / (1 + s tau), up to `top` Hz.
+
+    A coupled stage also has the high-pass s tc / (1 + s tc) of its coupling
+    capacitor, and 1/H = (1 + tau/tc + s tau + 1/(s tc)) / gain is linear in
+    three unknowns.
+    """
+    s, band = _stage_band(frequency, response, top, "one-pole fit")
+    gain, tau, coupling, fitted = _one_pole_solve(s, band, coupled)
 
     misfit = float(np.max(np.abs(fitted - band)) / gain)
     if misfit > STAGE_TOLERANCE:
         raise FitError(f"one-pole fit: misfit {misfit:.1%} of the gain below {top:g} Hz")
     result = {"gain": float(gain), "tau": float(tau), "misfit": misfit}
+    if coupled:
+        result["coupling_tau"] = float(coupling)
+    return result
+
+
+SLOW_TAU_RANGE = (0.1e-9, 30e-9)    # s, searched time constants of a stage's slow part
+SLOW_TAU_STEPS = 61
+SLOW_SHARE_TOP = 0.15               # largest searched share of the slow part
+SLOW_SHARE_STEPS = 61
+SLOW_REFINEMENTS = 3                # finer grids about the best point
+
+
+def _slow_cost(s, band, coupled, share, slow_tau):
+    slow = (1 - share) + share / (1 + s * slow_tau)
+    try:
+        gain, tau, coupling, fitted = _one_pole_solve(s, band / slow, coupled)
+    except FitError:
+        return math.inf, None
+    return float(np.sum(np.abs(fitted * slow - band) ** 2) / gain ** 2), (gain, tau, coupling, fitted * slow)
+
+
+def slow_pole(frequency, response, top, coupled=False):
+    """Gain, pole and slow part of H = gain ((1 - share) + share / (1 + s ts)) / (1 + s tau).
+
+    The slow part is a pole-zero pair that takes `share` of the gain away
+    above 1/ts. It holds the pulse's tail at a few percent of the peak, which
+    a single pole leaves out. For a given share and ts the rest is the
+    one-pole form, linear as in one_pole, so the pair is taken from a grid
+    and refined on finer grids about the best point.
+    """
+    s, band = _stage_band(frequency, response, top, "slow-pole fit")
+    logs = np.linspace(*np.log(SLOW_TAU_RANGE), SLOW_TAU_STEPS)
+    shares = np.linspace(0.0, SLOW_SHARE_TOP, SLOW_SHARE_STEPS)
+    best = (math.inf, None, None, None)
+    for _ in range(SLOW_REFINEMENTS + 1):
+        for share in shares:
+            for logarithm in logs:
+                cost, found = _slow_cost(s, band, coupled, share, math.exp(logarithm))
+                if cost < best[0]:
+                    best = (cost, share, logarithm, found)
+        _, share, logarithm, _ = best
+        if share is None:
+            raise FitError("slow-pole fit: no share and time constant give a stage")
+        log_step, share_step = logs[1] - logs[0], shares[1] - shares[0]
+        logs = np.linspace(logarithm - log_step, logarithm + log_step, 11)
+        shares = np.clip(np.linspace(share - share_step, share + share_step, 11), 0.0, SLOW_SHARE_TOP)
+
+    _, share, logarithm, (gain, tau, coupling, fitted) = best
+    misfit = float(np.max(np.abs(fitted - band)) / gain)
+    if misfit > STAGE_TOLERANCE:
+        raise FitError(f"slow-pole fit: misfit {misfit:.1%} of the gain below {top:g} Hz")
+    result = {"gain": float(gain), "tau": float(tau), "share": float(share), "slow_tau": math.exp(logarithm),
+              "misfit": misfit}
     if coupled:
         result["coupling_tau"] = float(coupling)
     return result
@@ -422,3 +550,59 @@ def largest_deviation(values):
     if len(values) < 2 or not np.all(np.isfinite(values)):
         raise FitError("deviation: needs two or more finite values")
     return float(np.max(np.abs(values - np.mean(values))))
+
+
+# ------------------------------------------------------------------------------
+# Correction on the model's own pulse shape
+# ------------------------------------------------------------------------------
+
+def scan_correction(scan_tot, scan_leading, tot, leading):
+    """Offset a and scale b of leading = a + b g(tot).
+
+    g is the leading edge against ToT of the model's own noiseless charge
+    scan, interpolated linearly, so the correction bends as the crossing of
+    a scaled pulse does and holds below the charges of a Landau set. Past
+    the scan's ends g goes on along the slope of its last interval. a and b
+    are fitted on `tot` and `leading` by least squares. The units are the
+    caller's.
+    """
+    scan_tot, scan_leading, tot, leading = (np.asarray(values, float)
+                                            for values in (scan_tot, scan_leading, tot, leading))
+    if scan_tot.ndim != 1 or scan_tot.shape != scan_leading.shape or len(scan_tot) < 3:
+        raise FitError("scan correction: the scan needs three or more charges, each with ToT and leading edge")
+    if not (np.all(np.isfinite(scan_tot)) and np.all(np.isfinite(scan_leading))):
+        raise FitError("scan correction: a scan value is not finite")
+    if np.any(np.diff(scan_tot) <= 0) or np.any(np.diff(scan_leading) >= 0):
+        raise FitError("scan correction: the scan's ToT must rise and its leading edge fall")
+    if tot.ndim != 1 or tot.shape != leading.shape or len(tot) < 4:
+        raise FitError("scan correction: needs four or more events, each with ToT and leading edge")
+    if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(leading))):
+        raise FitError("scan correction: a value is not finite")
+    shape = {"scan_tot": scan_tot, "scan_leading": scan_leading}
+    g = scan_shape(shape, tot)
+    if np.ptp(g) == 0:
+        raise FitError("scan correction: every event has the same ToT")
+    offset, scale = _solve([np.ones_like(g), g], leading)
+    if scale <= 0:
+        raise FitError(f"scan correction: the scale {scale:.3g} is not positive")
+    return {"offset": float(offset), "scale": float(scale), "scan_tot": scan_tot, "scan_leading": scan_leading}
+
+
+def scan_shape(correction, tot):
+    """g(tot), the scan's leading edge at a ToT."""
+    tot = np.asarray(tot, float)
+    scan_tot, scan_leading = correction["scan_tot"], correction["scan_leading"]
+    inside = np.interp(tot, scan_tot, scan_leading)
+    low = scan_leading[0] + (tot - scan_tot[0]) * (scan_leading[1] - scan_leading[0]) / (scan_tot[1] - scan_tot[0])
+    high = scan_leading[-1] + (tot - scan_tot[-1]) * (scan_leading[-1] - scan_leading[-2]) / (scan_tot[-1] - scan_tot[-2])
+    return np.where(tot < scan_tot[0], low, np.where(tot > scan_tot[-1], high, inside))
+
+
+def scan_corrected(correction, tot, leading):
+    """Leading edges less a + b g(tot)."""
+    tot, leading = (np.asarray(values, float) for values in (tot, leading))
+    if tot.shape != leading.shape or len(tot) == 0:
+        raise FitError("scan correction: needs a ToT for each leading edge")
+    if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(leading))):
+        raise FitError("scan correction: a value is not finite")
+    return leading - (correction["offset"] + correction["scale"] * scan_shape(correction, tot))

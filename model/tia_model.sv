@@ -13,24 +13,28 @@ module tia_model;
   localparam real T_RISE  = 0.5e-9;    // s, sensor triangle
   localparam real T_WIDTH = 1.3e-9;
   localparam real PI      = 3.14159265358979;
+  localparam int  ORDER   = 4;         // poles of the loop
 
-  // loop: rf / (1 + b1 s + b2 s^2), b1 and b2 linear in cdet
+  // loop: rf (1 + loop_zero s) / (1 + b1 s + ... + b4 s^4), each b_k linear in cdet
   real rf;                // ohm, enabled legs at DC
-  real b1_0, b1_c;        // s,   s/F
-  real b2_0, b2_c;        // s^2, s^2/F
+  real loop_zero;         // s
+  real b_0[1:ORDER];      // s^k
+  real b_c[1:ORDER];      // s^k/F
 
-  // follower: fol_gain (x + fol_curvature x^2) / (1 + s fol_tau)
-  real fol_gain, fol_tau, fol_curvature;
+  // slow part of a stage: (1 - share) x + share x / (1 + s slow_tau)
+  // follower: fol_gain (x + fol_curvature x^2) / (1 + s fol_tau), with its slow part
+  real fol_gain, fol_tau, fol_curvature, fol_share, fol_slow_tau;
 
-  // gain stage: -gain (x + curvature x^2) / (1 + s gain_tau), x behind the
-  // coupling high-pass of coupling_tau
-  real gain, gain_tau, coupling_tau, curvature;
+  // gain stage: -gain (x + curvature x^2) / (1 + s gain_tau), with its slow
+  // part, x behind the coupling high-pass of coupling_tau
+  real gain, gain_tau, coupling_tau, curvature, gain_share, gain_slow_tau;
 
   // output noise: one-pole Gaussian process
   real noise_rms, noise_tau;
 
-  // state
-  real v_tia, dv_tia, v_fol, v_gate, v_out, noise, noise_decay;
+  // state, w[k] the k-th derivative of the loop's denominator state
+  real w[0:ORDER-1];
+  real v_tia, v_fol, v_gate, v_out, fol_slow, gain_slow, noise, noise_decay;
   integer seed;
 
   // ----------------------------------------------------------------------------
@@ -73,22 +77,40 @@ module tia_model;
   // Time step
   // ----------------------------------------------------------------------------
   task automatic clear();
-    v_tia = 0.0; dv_tia = 0.0; v_fol = 0.0; v_gate = 0.0; v_out = 0.0;
+    for (int k = 0; k < ORDER; k++) w[k] = 0.0;
+    v_tia = 0.0; v_fol = 0.0; v_gate = 0.0; v_out = 0.0; fol_slow = 0.0; gain_slow = 0.0;
     noise_decay = $exp(-DT / noise_tau);
     noise = gauss();
   endtask
 
-  task automatic step(input real i_in, input real cdet);
-    real b1, b2, v_fol_next, x;
+  // Highest loop coefficient that is not zero at this cdet
+  function automatic int loop_order(input real cdet);
+    for (int k = ORDER; k >= 2; k--)
+      if (b_0[k] + b_c[k] * cdet != 0.0) return k;
+    return 0;
+  endfunction
 
-    // loop, b2 v'' + b1 v' + v = rf i
-    b1 = b1_0 + b1_c * cdet;
-    b2 = b2_0 + b2_c * cdet;
-    dv_tia = dv_tia + DT * (rf * i_in - v_tia - b1 * dv_tia) / b2;
-    v_tia  = v_tia + DT * dv_tia;
+  task automatic step(input real i_in, input real cdet);
+    real b[1:ORDER];
+    real v_fol_next, x, drive;
+    int order;
+
+    // loop, sum b_k w^(k) + w = rf i and v = w + loop_zero w'. The highest
+    // derivative is updated first and each lower one from the new value above
+    // it, as semi-implicit Euler, which keeps the lightly damped pair stable.
+    order = loop_order(cdet);
+    if (order == 0) $fatal(1, "model: the loop has no second-order term at %g F", cdet);
+    for (int k = 1; k <= ORDER; k++) b[k] = b_0[k] + b_c[k] * cdet;
+    drive = rf * i_in - w[0];
+    for (int k = 1; k < order; k++) drive = drive - b[k] * w[k];
+    w[order - 1] = w[order - 1] + DT * drive / b[order];
+    for (int k = order - 2; k >= 0; k--) w[k] = w[k] + DT * w[k + 1];
+    v_tia = w[0] + loop_zero * w[1];
 
     // follower
     x = v_tia + fol_curvature * v_tia * v_tia;
+    fol_slow = fol_slow + DT * (x - fol_slow) / fol_slow_tau;
+    x = (1.0 - fol_share) * x + fol_share * fol_slow;
     v_fol_next = v_fol + DT * (fol_gain * x - v_fol) / fol_tau;
 
     // coupling capacitor and gate bias
@@ -97,6 +119,8 @@ module tia_model;
 
     // gain stage
     x = v_gate + curvature * v_gate * v_gate;
+    gain_slow = gain_slow + DT * (x - gain_slow) / gain_slow_tau;
+    x = (1.0 - gain_share) * x + gain_share * gain_slow;
     v_out = v_out + DT * (-gain * x - v_out) / gain_tau;
 
     // noise of unit variance, correlation exp(-t / noise_tau)

@@ -26,7 +26,7 @@ module tia_model_run;
   leading_edge discriminator();
 
   // gain stage with the discriminator's input as its load
-  real loaded_gain, loaded_gain_tau, loaded_coupling_tau;
+  real loaded_gain, loaded_gain_tau, loaded_coupling_tau, loaded_gain_share, loaded_gain_slow_tau;
 
   real cdets[0:2] = '{0.5e-12, 1.8e-12, 3.8e-12};
   real pulses[0:2][0:PULSE_SAMPLES-1];
@@ -41,7 +41,7 @@ module tia_model_run;
   // in a case statement.
   task automatic load(input string path);
     integer fd;
-    logic [16:0] seen;
+    logic [27:0] seen;
     logic [8*24-1:0] name;
     real value;
     int lines;
@@ -53,10 +53,21 @@ module tia_model_run;
       lines = lines + 1;
       case (name)
         "rf":           begin channel.rf = value;           seen[0] = 1; end
-        "b1_0":         begin channel.b1_0 = value;         seen[1] = 1; end
-        "b1_c":         begin channel.b1_c = value;         seen[2] = 1; end
-        "b2_0":         begin channel.b2_0 = value;         seen[3] = 1; end
-        "b2_c":         begin channel.b2_c = value;         seen[4] = 1; end
+        "b1_0":         begin channel.b_0[1] = value;       seen[1] = 1; end
+        "b1_c":         begin channel.b_c[1] = value;       seen[2] = 1; end
+        "b2_0":         begin channel.b_0[2] = value;       seen[3] = 1; end
+        "b2_c":         begin channel.b_c[2] = value;       seen[4] = 1; end
+        "b3_0":         begin channel.b_0[3] = value;       seen[17] = 1; end
+        "b3_c":         begin channel.b_c[3] = value;       seen[18] = 1; end
+        "b4_0":         begin channel.b_0[4] = value;       seen[19] = 1; end
+        "b4_c":         begin channel.b_c[4] = value;       seen[20] = 1; end
+        "loop_zero":    begin channel.loop_zero = value;    seen[21] = 1; end
+        "fol_share":    begin channel.fol_share = value;    seen[22] = 1; end
+        "fol_slow_tau": begin channel.fol_slow_tau = value; seen[23] = 1; end
+        "gain_share":   begin channel.gain_share = value;   seen[24] = 1; end
+        "gain_slow_tau": begin channel.gain_slow_tau = value; seen[25] = 1; end
+        "loaded_gain_share": begin loaded_gain_share = value; seen[26] = 1; end
+        "loaded_gain_slow_tau": begin loaded_gain_slow_tau = value; seen[27] = 1; end
         "fol_gain":     begin channel.fol_gain = value;     seen[5] = 1; end
         "fol_tau":      begin channel.fol_tau = value;      seen[6] = 1; end
         "gain":         begin channel.gain = value;         seen[7] = 1; end
@@ -76,6 +87,8 @@ module tia_model_run;
     $fclose(fd);
     if (seen !== '1) $fatal(1, "model: parameters missing in %s (found %b)", path, seen);
     if (lines != $bits(seen)) $fatal(1, "model: a parameter stands twice in %s", path);
+    if (channel.fol_slow_tau <= 0.0 || channel.gain_slow_tau <= 0.0 || loaded_gain_slow_tau <= 0.0)
+      $fatal(1, "model: a slow time constant is not positive in %s", path);
   endtask
 
   task automatic load_comparator(input string path);
@@ -120,6 +133,8 @@ module tia_model_run;
     channel.gain = loaded_gain;
     channel.gain_tau = loaded_gain_tau;
     channel.coupling_tau = loaded_coupling_tau;
+    channel.gain_share = loaded_gain_share;
+    channel.gain_slow_tau = loaded_gain_slow_tau;
   endtask
 
   // ----------------------------------------------------------------------------

@@ -92,6 +92,52 @@ def test_pole_pair_line_rejects_a_repeated_capacitance():
         fit.pole_pair_line([1e-12, 1e-12, 2e-12], [1e-10, 1e-10, 2e-10], [1e-19, 1e-19, 2e-19])
 
 
+LOOP_CDETS = (0.5e-12, 1.8e-12, 3.8e-12)
+LOOP_ZERO = 3.6e-10
+LOOP_OFFSETS = np.array([8.0e-10, 2.1e-19, 1.8e-29, 5.0e-40])
+LOOP_SLOPES = np.array([68.0, 7.7e-8, 1.7e-17, 6.2e-28])
+
+
+def loop_responses(zero=LOOP_ZERO, offsets=LOOP_OFFSETS):
+    responses = []
+    for cdet in LOOP_CDETS:
+        coefficients = offsets + LOOP_SLOPES * cdet
+        denominator = 1 + sum(value * S ** (power + 1) for power, value in enumerate(coefficients))
+        responses.append(4953.0 * (1 + zero * S) / denominator)
+    return [FREQUENCY] * len(LOOP_CDETS), responses
+
+
+def test_loop_transfer_recovers_zero_and_poles():
+    result = fit.loop_transfer(LOOP_CDETS, *loop_responses(), 2e9)
+    assert result["dc"] == pytest.approx(4953.0, rel=1e-6)
+    assert result["zero"] == pytest.approx(LOOP_ZERO, rel=0.01)
+    assert result["b_0"] == pytest.approx(LOOP_OFFSETS, rel=0.01)
+    assert result["b_c"] == pytest.approx(LOOP_SLOPES, rel=0.01)
+    assert result["misfit"] < 1e-4
+
+
+def test_loop_transfer_rejects_a_loop_whose_numerator_moves_with_cdet():
+    frequencies, responses = loop_responses()
+    # a second zero near the band at 3.8 pF alone, which no shared numerator follows
+    responses[2] = responses[2] * (1 + S / (2 * math.pi * 300e6))
+    with pytest.raises(fit.FitError):
+        fit.loop_transfer(LOOP_CDETS, frequencies, responses, 2e9)
+
+
+@pytest.mark.parametrize("damage", ["twice", "short", "unpaired"])
+def test_loop_transfer_rejects_bad_sets(damage):
+    cdets, (frequencies, responses) = list(LOOP_CDETS), loop_responses()
+    if damage == "twice":
+        cdets[1] = cdets[0]
+    elif damage == "short":
+        frequencies = [frequency[:6] for frequency in frequencies]
+        responses = [response[:6] for response in responses]
+    else:
+        responses = responses[:2]
+    with pytest.raises(fit.FitError):
+        fit.loop_transfer(cdets, frequencies, responses, 2e9)
+
+
 # ------------------------------------------------------------------------------
 # Stage fits
 # ------------------------------------------------------------------------------
@@ -110,6 +156,37 @@ def test_one_pole_recovers_a_coupled_stage():
     assert result["gain"] == pytest.approx(2.15, rel=0.01)
     assert result["tau"] == pytest.approx(tau, rel=0.01)
     assert result["coupling_tau"] == pytest.approx(coupling, rel=0.01)
+
+
+def slow_response(share, slow_tau, tau, gain=2.17, coupling=None):
+    response = gain * ((1 - share) + share / (1 + S * slow_tau)) / (1 + S * tau)
+    if coupling is not None:
+        response = response * S * coupling / (1 + S * coupling)
+    return response
+
+
+def test_slow_pole_recovers_the_slow_part_of_a_coupled_stage():
+    tau, slow_tau, coupling = 7e-11, 2e-9, 4.4e-7
+    result = fit.slow_pole(FREQUENCY, slow_response(0.036, slow_tau, tau, coupling=coupling), 1e9, coupled=True)
+    assert result["gain"] == pytest.approx(2.17, rel=1e-3)
+    assert result["tau"] == pytest.approx(tau, rel=0.02)
+    assert result["share"] == pytest.approx(0.036, rel=0.02)
+    assert result["slow_tau"] == pytest.approx(slow_tau, rel=0.02)
+    assert result["coupling_tau"] == pytest.approx(coupling, rel=0.01)
+
+
+def test_slow_pole_finds_no_slow_part_in_a_one_pole_stage():
+    tau = 1 / (2 * math.pi * 4e9)
+    result = fit.slow_pole(FREQUENCY, 0.86 / (1 + S * tau), 1e9)
+    assert result["share"] < 1e-3
+    assert result["tau"] == pytest.approx(tau, rel=0.01)
+
+
+def test_slow_pole_rejects_a_stage_of_another_form():
+    # a lightly damped pair, which neither a pole nor a slow part follows
+    omega = 2 * math.pi * 500e6
+    with pytest.raises(fit.FitError):
+        fit.slow_pole(FREQUENCY, 0.86 / (1 + S / (5 * omega) + (S / omega) ** 2), 1e9)
 
 
 def test_one_pole_rejects_an_inverting_stage_left_unsigned():
@@ -452,10 +529,13 @@ def test_constant_fraction_crossing(icarus, tmp_path):
 
 
 PARAMS = {
-    "rf": 4953.4, "b1_0": 4.3e-10, "b1_c": 73.0, "b2_0": 5.7e-20, "b2_c": 4.6e-8,
-    "fol_gain": 0.856, "fol_tau": 4.0e-11, "fol_curvature": 0.0, "gain": 2.148, "gain_tau": 1.26e-10,
-    "coupling_tau": 4.2e-7, "curvature": 0.0, "noise_rms": 1.6e-3, "noise_tau": 3.1e-10,
+    "rf": 4953.4, "loop_zero": 0.0, "b1_0": 4.3e-10, "b1_c": 73.0, "b2_0": 5.7e-20, "b2_c": 4.6e-8,
+    "b3_0": 0.0, "b3_c": 0.0, "b4_0": 0.0, "b4_c": 0.0,
+    "fol_gain": 0.856, "fol_tau": 4.0e-11, "fol_curvature": 0.0, "fol_share": 0.0, "fol_slow_tau": 1e-9,
+    "gain": 2.148, "gain_tau": 1.26e-10, "coupling_tau": 4.2e-7, "curvature": 0.0, "gain_share": 0.0,
+    "gain_slow_tau": 1e-9, "noise_rms": 1.6e-3, "noise_tau": 3.1e-10,
     "loaded_gain": 2.144, "loaded_gain_tau": 7.3e-11, "loaded_coupling_tau": 4.5e-7,
+    "loaded_gain_share": 0.0, "loaded_gain_slow_tau": 1e-9,
 }
 
 
@@ -469,13 +549,16 @@ def run_model(folder, params, job="all", charges=(10e-15, 12e-15, 30e-15)):
 # Model parameters and transistor edges at tt, typed from the model bench of a
 # sign-off run on the extracted core (crossing and rise at 0.5, 1.8, 3.8 pF).
 FITTED_TT = {
-    "rf": 4953.41, "b1_0": 4.37111e-10, "b1_c": 69.7809, "b2_0": 4.92873e-20, "b2_c": 4.97587e-08,
-    "fol_gain": 0.856369, "fol_tau": 4.01067e-11, "fol_curvature": -0.0191105, "gain": 2.14810,
-    "gain_tau": 1.25819e-10, "coupling_tau": 4.17140e-07, "curvature": 0.0740786,
-    "noise_rms": 0.00157829, "noise_tau": 2.76352e-10,
-    "loaded_gain": 2.14416, "loaded_gain_tau": 7.33578e-11, "loaded_coupling_tau": 4.47631e-07,
+    "rf": 4953.19, "loop_zero": 3.64273e-10, "b1_0": 7.99273e-10, "b1_c": 68.0724, "b2_0": 2.14122e-19,
+    "b2_c": 7.73522e-08, "b3_0": 1.82820e-29, "b3_c": 1.73864e-17, "b4_0": 5.05638e-40, "b4_c": 6.16145e-28,
+    "fol_gain": 0.861794, "fol_tau": 3.50784e-11, "fol_curvature": -0.0190924, "fol_share": 0.0477,
+    "fol_slow_tau": 5.04094e-10, "gain": 2.17697, "gain_tau": 1.42093e-10, "coupling_tau": 4.36054e-07,
+    "curvature": 0.0643597, "gain_share": 0.0185, "gain_slow_tau": 4.34713e-09,
+    "noise_rms": 0.00149507, "noise_tau": 2.87526e-10,
+    "loaded_gain": 2.17217, "loaded_gain_tau": 6.94450e-11, "loaded_coupling_tau": 4.37665e-07,
+    "loaded_gain_share": 0.03602, "loaded_gain_slow_tau": 1.97260e-09,
 }
-TRANSISTOR_EDGES_TT = [(580.00e-12, 534.22e-12), (643.19e-12, 591.84e-12), (700.37e-12, 656.79e-12)]
+TRANSISTOR_EDGES_TT = [(592.459e-12, 542.683e-12), (656.638e-12, 601.036e-12), (714.804e-12, 666.619e-12)]
 CROSSING_BOUND = 20e-12   # s, the model_crossing row
 RISE_BOUND = 5.0          # %, the model_rise row
 

@@ -130,6 +130,59 @@ def test_largest_deviation_is_from_the_mean():
         fit.largest_deviation([10.0])
 
 
+def scan_walk(tot):
+    """A leading edge that falls as 1/ToT, steeper than a log polynomial
+    follows from 2.0 to 2.5 ns down to 1.1 ns."""
+    return 1200.0 + 800.0 / tot
+
+
+def test_scan_correction_recovers_offset_and_scale():
+    scan = np.linspace(1.1, 2.8, 40)
+    tot = np.linspace(2.0, 2.5, 500)
+    correction = fit.scan_correction(scan, scan_walk(scan), tot, 35.0 + 0.97 * scan_walk(tot))
+    assert correction["offset"] == pytest.approx(35.0, abs=0.5)
+    assert correction["scale"] == pytest.approx(0.97, rel=1e-3)
+    low = np.array([1.1, 1.3])
+    residual = fit.scan_corrected(correction, low, 35.0 + 0.97 * scan_walk(low))
+    assert np.max(np.abs(residual)) < 1.0
+
+
+def test_scan_correction_holds_below_the_set_where_the_log_polynomial_does_not():
+    scan = np.linspace(1.1, 2.8, 40)
+    tot = np.linspace(2.0, 2.5, 500)
+    low = np.array([1.1])
+    correction = fit.scan_correction(scan, scan_walk(scan), tot, scan_walk(tot))
+    coefficients = fit.walk_correction(tot, scan_walk(tot))
+    assert abs(fit.scan_corrected(correction, low, scan_walk(low))[0]) < 1.0
+    assert abs(fit.corrected(coefficients, low, scan_walk(low))[0]) > 20.0
+
+
+def test_scan_shape_goes_on_along_the_end_slopes():
+    scan = np.array([1.0, 2.0, 3.0])
+    correction = {"offset": 0.0, "scale": 1.0, "scan_tot": scan, "scan_leading": np.array([2000.0, 1500.0, 1400.0])}
+    assert fit.scan_shape(correction, [0.8, 1.5, 3.5]) == pytest.approx([2100.0, 1750.0, 1350.0])
+
+
+@pytest.mark.parametrize("damage", ["scan_folds", "scan_rises", "short", "nan", "flat"])
+def test_scan_correction_rejects_bad_sets(damage):
+    scan = np.linspace(1.1, 2.8, 40)
+    scan_leading = scan_walk(scan)
+    tot = np.linspace(2.0, 2.5, 100)
+    leading = scan_walk(tot)
+    if damage == "scan_folds":
+        scan[20] = scan[19]
+    elif damage == "scan_rises":
+        scan_leading[-1] = scan_leading[-2] + 1.0
+    elif damage == "short":
+        tot, leading = tot[:3], leading[:3]
+    elif damage == "nan":
+        leading[5] = np.nan
+    else:
+        tot = np.full_like(tot, 2.2)
+    with pytest.raises(fit.FitError):
+        fit.scan_correction(scan, scan_leading, tot, leading)
+
+
 # ------------------------------------------------------------------------------
 # Block-run tables
 # ------------------------------------------------------------------------------
