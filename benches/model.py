@@ -46,7 +46,7 @@ SCAN_CHARGES = 60            # noiseless model charges, spaced evenly in log ove
 # discriminator block runs (model_disc.sp) and transistor hits (disc_hits.sp)
 SHAPE_START = 2e-9           # s, where the pulse shape begins in the block runs
 DISC_QUIET = 1.5e-9          # s, rest before the triangle or the pulse
-FEWEST_DELAYS = 6            # pulses with a hit that the delay curves need
+FEWEST_DELAYS = 6            # pulses with a hit that the delay tables need
 HIT_CHARGES = (3, 10, 20, 40)   # fC, the transistor hits that the correction is applied to
 HIT_START = 5e-9             # s, sensor pulse time in disc_hits.sp
 
@@ -288,11 +288,15 @@ def disc_levels(folder):
 
 
 def disc_delays(folder, threshold, release):
-    """Overdrive (V), leading delay and trailing delay (s) of each pulse.
+    """Overdrive (V), leading delay and trailing delay (s) of each pulse
+    with a hit, and the overdrives of the pulses without one.
 
     The leading delay runs from out's crossing of the threshold to hit's
     rise, the trailing one from out's return through the release level to
-    hit's fall. Only the smallest pulses may pass without a hit.
+    hit's fall. A short pulse needs more overdrive than the slow triangles'
+    threshold, so the smallest pulses may pass without a hit. They are left
+    out of the tables and counted. A missed pulse above the smallest one
+    with a hit fails the run.
     """
     runs = numbered_runs(folder, "model_disc_pulse")
     found, missed = [], []
@@ -317,7 +321,7 @@ def disc_delays(folder, threshold, release):
     found.sort()
     if missed and max(missed) > found[0][0]:
         raise BenchError(f"a pulse {max(missed) * 1e3:.3g} mV past the threshold gave no hit")
-    return tuple(np.array(values) for values in zip(*found))
+    return (*(np.array(values) for values in zip(*found)), np.array(missed))
 
 
 def transistor_hits(folder):
@@ -338,13 +342,14 @@ def transistor_hits(folder):
 
 
 def write_comparator(folder, levels, leading, trailing):
-    values = {
-        "threshold": levels["threshold"], "hysteresis": levels["threshold"] - levels["release"],
-        "lead_t0": leading["t0"], "lead_k": leading["k"], "lead_power": leading["power"], "lead_slope": leading["slope"],
-        "trail_t0": trailing["t0"], "trail_k": trailing["k"], "trail_power": trailing["power"],
-        "trail_slope": trailing["slope"],
-    }
-    Path(folder, "model_comparator.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+    """Levels as `name value` lines, then one `delay overdrive leading
+    trailing` line a point of the tables, all in V and s."""
+    if not np.array_equal(leading["overdrive"], trailing["overdrive"]):
+        raise BenchError("the leading and trailing tables differ in their overdrives")
+    lines = [f"threshold {levels['threshold']:.9g}", f"hysteresis {levels['threshold'] - levels['release']:.9g}"]
+    lines += [f"delay {overdrive:.9g} {lead:.9g} {trail:.9g}"
+              for overdrive, lead, trail in zip(leading["overdrive"], leading["delay"], trailing["delay"])]
+    Path(folder, "model_comparator.txt").write_text("\n".join(lines) + "\n")
 
 
 def walk_run(folder, charges, name):
@@ -365,24 +370,24 @@ def check_reach(name, peak, threshold, overdrive):
     reach = peak - threshold
     if reach.min() < overdrive.min() or reach.max() > overdrive.max():
         raise BenchError(f"{name} reaches {reach.min() * 1e3:.3g} to {reach.max() * 1e3:.3g} mV of overdrive, "
-                         f"outside the delay curves' {overdrive.min() * 1e3:.3g} to {overdrive.max() * 1e3:.3g} mV")
+                         f"outside the delay tables' {overdrive.min() * 1e3:.3g} to {overdrive.max() * 1e3:.3g} mV")
 
 
 def discriminator(folder, header, netlist, out_level):
-    """The comparator's fits, the ToT correction and its use on the transistor hits."""
+    """The comparator's tables, the ToT correction and its use on the transistor hits."""
     model(folder, "shape", ["shape_peak_mv"])
     write_shape(folder)
     simulate("model_disc.sp", folder, header, netlist, {"out_level": out_level})
     levels = disc_levels(folder)
-    overdrive, lead_delay, trail_delay = disc_delays(folder, levels["threshold"], levels["release"])
-    leading = fit.delay_curve(overdrive * 1e3, lead_delay)
-    trailing = fit.delay_curve(overdrive * 1e3, trail_delay)
+    overdrive, lead_delay, trail_delay, missed = disc_delays(folder, levels["threshold"], levels["release"])
+    leading = fit.delay_table(overdrive, lead_delay)
+    trailing = fit.delay_table(overdrive, trail_delay)
     write_comparator(folder, levels, leading, trailing)
 
     # the model's own noiseless scan, which gives the correction its shape
     scan_charges = np.geomspace(*CHARGE_RANGE, SCAN_CHARGES)
-    peak, scan_lead, scan_tot = walk_run(folder, scan_charges, "walk_scan")
-    check_reach("the scan", peak, levels["threshold"], overdrive)
+    scan_peak, scan_lead, scan_tot = walk_run(folder, scan_charges, "walk_scan")
+    check_reach("the scan", scan_peak, levels["threshold"], overdrive)
 
     # correction fitted on one seed, judged on the other
     sets = {}
@@ -415,14 +420,16 @@ def discriminator(folder, header, netlist, out_level):
         "disc_threshold_mv": levels["threshold"] * 1e3,
         "disc_hysteresis_mv": (levels["threshold"] - levels["release"]) * 1e3,
     }
-    for edge, curve in (("lead", leading), ("trail", trailing)):
-        figures[f"disc_{edge}_t0_ps"] = curve["t0"] * 1e12
-        figures[f"disc_{edge}_k_ps"] = curve["k"] * 1e12
-        figures[f"disc_{edge}_power"] = curve["power"]
-        figures[f"disc_{edge}_slope_ps"] = curve["slope"] * 1e12
-        figures[f"disc_{edge}_misfit_ps"] = curve["misfit"] * 1e12
+    for edge, table in (("lead", leading), ("trail", trailing)):
+        figures[f"disc_{edge}_min_overdrive_ps"] = table["delay"][0] * 1e12
+        figures[f"disc_{edge}_max_overdrive_ps"] = table["delay"][-1] * 1e12
+        figures[f"disc_{edge}_spread_ps"] = float(np.ptp(table["delay"])) * 1e12
     figures["disc_overdrive_min_mv"] = overdrive.min() * 1e3
     figures["disc_overdrive_max_mv"] = overdrive.max() * 1e3
+    figures["disc_delay_points"] = len(overdrive)
+    figures["disc_missed_pulses"] = len(missed)
+    figures["disc_missed_max_mv"] = float(missed.max()) * 1e3 if len(missed) else 0.0
+    figures["scan_overdrive_min_mv"] = float(scan_peak.min() - levels["threshold"]) * 1e3
     figures["walk_raw_ps"] = float(np.std(judge_lead)) * 1e12
     figures["walk_raw_span_ps"] = float(np.ptp(judge_lead)) * 1e12
     figures["walk_corrected_ps"] = float(np.std(residual))

@@ -53,9 +53,10 @@ foreach slope 5e4 1e5
   destroy all
 end
 
-* Pulses of the model's shape past the threshold, overdrives in mV
+* Pulses of the model's shape past the threshold, overdrives in mV. The
+* smallest can pass without a hit, and the bench leaves them out.
 alterparam triangle = 0
-foreach overdrive 12 16 20 24 32 48 64 96 128 192 256 320 400
+foreach overdrive 8 9 10 12 16 20 24 32 48 64 96 128 192 256 320 400
   alterparam depth = {$threshold_guess + $overdrive*1e-3}
   reset
   tran 5p 12n

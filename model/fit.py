@@ -425,62 +425,32 @@ def walk_and_jitter(clean, noisy):
 # Discriminator
 # ------------------------------------------------------------------------------
 
-POWER_RANGE = (0.2, 3.0)     # searched exponents of the delay curve
-POWER_STEPS = 281
-DELAY_TOLERANCE = 10e-12     # s, largest misfit of a delay curve
+FEWEST_POINTS = 5            # overdrives a delay table needs
 
 
-def _delay_terms(overdrive, power):
-    return [np.ones_like(overdrive), overdrive ** -power, np.log(overdrive)]
-
-
-def _delay_fit(overdrive, delay, power):
-    coefficients = _solve(_delay_terms(overdrive, power), delay)
-    residual = np.vstack(_delay_terms(overdrive, power)).T @ coefficients - delay
-    return float(np.sum(residual ** 2)), coefficients, residual
-
-
-def delay_curve(overdrive, delay):
-    """t0, k, power and slope of delay = t0 + k od^-power + slope ln(od).
-
-    For a given power the form is linear in t0, k and slope. The power is
-    taken from a grid and then refined by golden section between the grid
-    points beside the best one. Delays are in seconds. The overdrive's unit
-    is the caller's (mV in the bench), and k and the logarithm carry it.
-    """
+def delay_table(overdrive, delay):
+    """The measured delays as a table for the model, after checking that the
+    overdrives are positive and rise and that every delay is finite and
+    positive. The units are the caller's."""
     overdrive, delay = (np.asarray(values, float) for values in (overdrive, delay))
-    if overdrive.ndim != 1 or overdrive.shape != delay.shape or len(overdrive) < 5:
-        raise FitError("delay curve: needs five or more overdrives, each with a delay")
+    if overdrive.ndim != 1 or overdrive.shape != delay.shape or len(overdrive) < FEWEST_POINTS:
+        raise FitError(f"delay table: needs {FEWEST_POINTS} or more overdrives, each with a delay")
     if not (np.all(np.isfinite(overdrive)) and np.all(np.isfinite(delay))):
-        raise FitError("delay curve: a value is not finite")
+        raise FitError("delay table: a value is not finite")
     if np.any(overdrive <= 0):
-        raise FitError("delay curve: an overdrive is not positive")
-    if len(set(overdrive.tolist())) != len(overdrive):
-        raise FitError("delay curve: an overdrive stands twice")
-
-    grid = np.linspace(*POWER_RANGE, POWER_STEPS)
-    costs = [_delay_fit(overdrive, delay, power)[0] for power in grid]
-    best = int(np.argmin(costs))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if _delay_fit(overdrive, delay, left)[0] < _delay_fit(overdrive, delay, right)[0]:
-            high = right
-        else:
-            low = left
-    power = (low + high) / 2
-    _, (t0, k, slope), residual = _delay_fit(overdrive, delay, power)
-    misfit = float(np.max(np.abs(residual)))
-    if misfit > DELAY_TOLERANCE:
-        raise FitError(f"delay curve: misfit {misfit:.3g} s at power {power:.3f}")
-    return {"t0": float(t0), "k": float(k), "power": float(power), "slope": float(slope),
-            "misfit": misfit}
+        raise FitError("delay table: an overdrive is not positive")
+    if np.any(np.diff(overdrive) <= 0):
+        raise FitError("delay table: the overdrives do not rise")
+    if np.any(delay <= 0):
+        raise FitError("delay table: a delay is not positive")
+    return {"overdrive": overdrive, "delay": delay}
 
 
-def delay_at(curve, overdrive):
-    overdrive = np.asarray(overdrive, float)
-    return curve["t0"] + curve["k"] * overdrive ** -curve["power"] + curve["slope"] * np.log(overdrive)
+def delay_at(table, overdrive):
+    """Delay at an overdrive, linear in ln(overdrive) between the table's
+    points and held at the end values outside them, as in the model."""
+    logarithm = np.log(np.asarray(overdrive, float))
+    return np.interp(logarithm, np.log(table["overdrive"]), table["delay"])
 
 
 def zero_rate(rates, levels):

@@ -169,23 +169,33 @@ endmodule
 // a delay after out falls through the threshold, and falls a delay after out
 // rises back through the release level. Both delays follow the pulse's
 // overdrive, its peak beyond the threshold, so the edges are only known once
-// the pulse has passed its peak.
+// the pulse has passed its peak. The delays come from a table of the block
+// run, one row an overdrive.
 module leading_edge;
 
-  localparam real MV = 1e-3;
+  localparam int TABLE_SIZE = 64;
+  localparam int LEAD       = 0;
+  localparam int TRAIL      = 1;
 
-  real threshold, hysteresis;                             // V
-  real lead_t0, lead_k, lead_power, lead_slope;           // s, s mV^power, -, s
-  real trail_t0, trail_k, trail_power, trail_slope;
+  real threshold, hysteresis;                 // V
+  real table_overdrive[0:TABLE_SIZE-1];       // V, rising
+  real table_delay[0:1][0:TABLE_SIZE-1];      // s, LEAD and TRAIL rows
+  int  points;
 
   // state
   real trip_time, release_time, peak, last_time, last_level;
   bit  started, over, done;
 
-  // delay = t0 + k od^-power + slope ln(od), od in mV
-  function automatic real delay(input real t0, input real k, input real power, input real slope,
-                                input real overdrive);
-    return t0 + k * $pow(overdrive / MV, -power) + slope * $ln(overdrive / MV);
+  // delay linear in ln(od) between points, held at the end values outside
+  function automatic real delay(input int side, input real overdrive);
+    real share;
+    if (overdrive <= table_overdrive[0]) return table_delay[side][0];
+    for (int k = 1; k < points; k++)
+      if (overdrive <= table_overdrive[k]) begin
+        share = $ln(overdrive / table_overdrive[k - 1]) / $ln(table_overdrive[k] / table_overdrive[k - 1]);
+        return table_delay[side][k - 1] + share * (table_delay[side][k] - table_delay[side][k - 1]);
+      end
+    return table_delay[side][points - 1];
   endfunction
 
   task automatic clear();
@@ -218,11 +228,11 @@ module leading_edge;
   endfunction
 
   function automatic real leading();
-    return trip_time + delay(lead_t0, lead_k, lead_power, lead_slope, overdrive());
+    return trip_time + delay(LEAD, overdrive());
   endfunction
 
   function automatic real trailing();
-    return release_time + delay(trail_t0, trail_k, trail_power, trail_slope, overdrive());
+    return release_time + delay(TRAIL, overdrive());
   endfunction
 
 endmodule

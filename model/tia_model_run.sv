@@ -2,7 +2,7 @@
 // tia_model_run.sv  pulses, charge sweep and timing run of the model
 // ------------------------------------------------------------------------------
 // +params=FILE      `name value` lines of one corner
-// +comparator=FILE  `name value` lines of the discriminator
+// +comparator=FILE  levels and delay table of the discriminator
 // +charges=FILE     one charge (C) a line, the timing run's events
 // +walk=FILE        leading edge and ToT of each event
 // +job=swing        gate swing at 40 fC on 1.8 pF, for the curvature fit
@@ -19,6 +19,7 @@ module tia_model_run;
   localparam int  PULSE_DECIMATE = 5;       // 10 ps rows in model_pulses.dat
   localparam int  NOISE_SEED     = 20261;
   localparam int  WALK_SAMPLES   = 5000;    // 10 ns, longest wait for the release
+  localparam int  FEWEST_DELAYS  = 5;       // points of the comparator's delay table
 
   tia_model channel();
   constant_fraction #(.SIZE(PULSE_SAMPLES)) clean();
@@ -91,40 +92,62 @@ module tia_model_run;
       $fatal(1, "model: a slow time constant is not positive in %s", path);
   endtask
 
+  // `threshold` and `hysteresis` lines, then `delay overdrive leading trailing`
+  // lines, one a point of the tables
   task automatic load_comparator(input string path);
     integer fd;
-    logic [9:0] seen;
+    logic [1:0] seen;
     logic [8*24-1:0] name;
-    real value;
-    int lines;
+    real value, overdrive, lead, trail;
+    int n;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: no comparator file %s", path);
     seen = '0;
-    lines = 0;
-    while ($fscanf(fd, "%s %f", name, value) == 2) begin
-      lines = lines + 1;
+    n = 0;
+    while ($fscanf(fd, "%s", name) == 1) begin
       case (name)
-        "threshold":   begin discriminator.threshold = value;   seen[0] = 1; end
-        "hysteresis":  begin discriminator.hysteresis = value;  seen[1] = 1; end
-        "lead_t0":     begin discriminator.lead_t0 = value;     seen[2] = 1; end
-        "lead_k":      begin discriminator.lead_k = value;      seen[3] = 1; end
-        "lead_power":  begin discriminator.lead_power = value;  seen[4] = 1; end
-        "lead_slope":  begin discriminator.lead_slope = value;  seen[5] = 1; end
-        "trail_t0":    begin discriminator.trail_t0 = value;    seen[6] = 1; end
-        "trail_k":     begin discriminator.trail_k = value;     seen[7] = 1; end
-        "trail_power": begin discriminator.trail_power = value; seen[8] = 1; end
-        "trail_slope": begin discriminator.trail_slope = value; seen[9] = 1; end
-        default: $fatal(1, "model: unknown comparator parameter %s in %s", name, path);
+        "threshold": begin
+          if ($fscanf(fd, "%f", value) != 1 || seen[0]) $fatal(1, "model: bad or second threshold in %s", path);
+          discriminator.threshold = value;
+          seen[0] = 1;
+        end
+        "hysteresis": begin
+          if ($fscanf(fd, "%f", value) != 1 || seen[1]) $fatal(1, "model: bad or second hysteresis in %s", path);
+          discriminator.hysteresis = value;
+          seen[1] = 1;
+        end
+        "delay": begin
+          if ($fscanf(fd, "%f %f %f", overdrive, lead, trail) != 3)
+            $fatal(1, "model: delay line %0d in %s is not three numbers", n + 1, path);
+          if (n == discriminator.TABLE_SIZE) $fatal(1, "model: more than %0d delays in %s", n, path);
+          discriminator.table_overdrive[n] = overdrive;
+          discriminator.table_delay[discriminator.LEAD][n] = lead;
+          discriminator.table_delay[discriminator.TRAIL][n] = trail;
+          n = n + 1;
+        end
+        default: $fatal(1, "model: unknown comparator entry %0s in %s", name, path);
       endcase
     end
     if (!$feof(fd)) $fatal(1, "model: unparsed line in %s", path);
     $fclose(fd);
-    if (seen !== '1) $fatal(1, "model: comparator parameters missing in %s (found %b)", path, seen);
-    if (lines != $bits(seen)) $fatal(1, "model: a comparator parameter stands twice in %s", path);
+    if (seen !== '1) $fatal(1, "model: threshold or hysteresis missing in %s", path);
     if (discriminator.threshold <= 0.0 || discriminator.hysteresis < 0.0 ||
         discriminator.hysteresis >= discriminator.threshold)
       $fatal(1, "model: threshold %g V and hysteresis %g V in %s", discriminator.threshold,
              discriminator.hysteresis, path);
+
+    // delay table
+    if (n < FEWEST_DELAYS) $fatal(1, "model: %0d delays in %s, fewer than %0d", n, path, FEWEST_DELAYS);
+    for (int k = 0; k < n; k++) begin
+      overdrive = discriminator.table_overdrive[k];
+      lead = discriminator.table_delay[discriminator.LEAD][k];
+      trail = discriminator.table_delay[discriminator.TRAIL][k];
+      if (!(overdrive > 0.0) || (k > 0 && !(overdrive > discriminator.table_overdrive[k - 1])))
+        $fatal(1, "model: overdrives in %s must be positive and rise (%g V at line %0d)", path, overdrive, k + 1);
+      if (!(lead > 0.0 && lead - lead == 0.0 && trail > 0.0 && trail - trail == 0.0))
+        $fatal(1, "model: delays at %g V in %s are not finite and positive", overdrive, path);
+    end
+    discriminator.points = n;
   endtask
 
   // The discriminator's input pair loads out far less than the modelled

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_model_disc.py  discriminator fits, model comparator and ToT correction
 # ------------------------------------------------------------------------------
-import math
 import shutil
 import subprocess
 import sys
@@ -19,38 +18,41 @@ import model    # noqa: E402
 from test_model import PARAMS   # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-OVERDRIVES = np.array([12, 16, 20, 24, 32, 48, 64, 96, 128, 192, 256, 320, 400], float)   # mV
+OVERDRIVES = np.array([8, 9, 10, 12, 16, 20, 24, 32, 48, 64, 96, 128, 192, 256, 320, 400], float)   # mV
 
 
 # ------------------------------------------------------------------------------
-# Delay curves and levels
+# Delay tables and levels
 # ------------------------------------------------------------------------------
 
-def test_delay_curve_recovers_a_power_law():
-    delay = 0.95e-9 + 5.8e-9 * OVERDRIVES ** -1.39
-    curve = fit.delay_curve(OVERDRIVES, delay)
-    assert curve["t0"] == pytest.approx(0.95e-9, rel=0.01)
-    assert curve["k"] == pytest.approx(5.8e-9, rel=0.01)
-    assert curve["power"] == pytest.approx(1.39, rel=0.01)
-    assert abs(curve["slope"]) < 1e-14
-    assert curve["misfit"] < 1e-13
+def lead_curve(overdrive):
+    return 0.95e-9 + 5.8e-9 * overdrive ** -1.39
 
 
-def test_delay_curve_recovers_a_trailing_delay_with_its_logarithm():
-    delay = 2.3e-9 - 3.5e-9 * OVERDRIVES ** -0.6 - 0.17e-9 * np.log(OVERDRIVES)
-    curve = fit.delay_curve(OVERDRIVES, delay)
-    assert curve["t0"] == pytest.approx(2.3e-9, rel=0.01)
-    assert curve["k"] == pytest.approx(-3.5e-9, rel=0.01)
-    assert curve["power"] == pytest.approx(0.6, rel=0.01)
-    assert curve["slope"] == pytest.approx(-0.17e-9, rel=0.01)
-    assert fit.delay_at(curve, 50.0) == pytest.approx(2.3e-9 - 3.5e-9 * 50 ** -0.6 - 0.17e-9 * math.log(50), rel=1e-4)
+def trail_curve(overdrive):
+    return 2.3e-9 - 3.5e-9 * overdrive ** -0.6 - 0.17e-9 * np.log(overdrive)
 
 
-@pytest.mark.parametrize("damage", ["short", "nan", "zero", "twice", "step"])
-def test_delay_curve_rejects_bad_tables(damage):
+@pytest.mark.parametrize("curve", [lead_curve, trail_curve])
+def test_delay_table_follows_a_curve_between_its_points(curve):
+    table = fit.delay_table(OVERDRIVES, curve(OVERDRIVES))
+    assert fit.delay_at(table, OVERDRIVES) == pytest.approx(curve(OVERDRIVES), rel=1e-12)
+    between = np.sqrt(OVERDRIVES[1:] * OVERDRIVES[:-1])
+    assert fit.delay_at(table, between) == pytest.approx(curve(between), rel=0.01)
+
+
+def test_delay_table_holds_its_end_values():
+    table = fit.delay_table(OVERDRIVES, lead_curve(OVERDRIVES))
+    assert fit.delay_at(table, [4.0, 800.0]) == pytest.approx(lead_curve(OVERDRIVES[[0, -1]]))
+
+
+@pytest.mark.parametrize("damage", ["empty", "short", "nan", "zero", "twice", "falling", "negative", "ragged"])
+def test_delay_table_rejects_missing_or_garbled_tables(damage):
     overdrive = OVERDRIVES.copy()
-    delay = 0.95e-9 + 5.8e-9 * overdrive ** -1.39
-    if damage == "short":
+    delay = lead_curve(overdrive)
+    if damage == "empty":
+        overdrive, delay = [], []
+    elif damage == "short":
         overdrive, delay = overdrive[:4], delay[:4]
     elif damage == "nan":
         delay[3] = np.nan
@@ -58,11 +60,14 @@ def test_delay_curve_rejects_bad_tables(damage):
         overdrive[0] = 0.0
     elif damage == "twice":
         overdrive[1] = overdrive[0]
+    elif damage == "falling":
+        overdrive = overdrive[::-1]
+    elif damage == "negative":
+        delay[5] = -1e-9
     else:
-        # a delay that jumps by 100 ps, which no curve of the form follows
-        delay = np.where(overdrive < 60, 1.1e-9, 1.0e-9)
+        delay = delay[:-1]
     with pytest.raises(fit.FitError):
-        fit.delay_curve(overdrive, delay)
+        fit.delay_table(overdrive, delay)
 
 
 def test_zero_rate_removes_the_ramp_term():
@@ -250,17 +255,26 @@ def test_levels_need_two_triangles(tmp_path):
 def test_delays_of_known_pulses(tmp_path):
     for overdrive in OVERDRIVES[:8]:
         write_pulse(tmp_path, overdrive)
-    overdrive, lead, trail = model.disc_delays(tmp_path, 0.012, 0.0098)
+    overdrive, lead, trail, missed = model.disc_delays(tmp_path, 0.012, 0.0098)
     assert overdrive * 1e3 == pytest.approx(OVERDRIVES[:8], abs=1e-3)
     assert lead == pytest.approx(np.full(8, 1.0e-9), abs=2e-12)
     assert trail == pytest.approx(np.full(8, 1.2e-9), abs=2e-12)
+    assert len(missed) == 0
+
+
+def test_smallest_pulses_without_a_hit_are_left_out(tmp_path):
+    for overdrive in OVERDRIVES[:9]:
+        write_pulse(tmp_path, overdrive, hits=0 if overdrive < 10 else 1)
+    overdrive, lead, trail, missed = model.disc_delays(tmp_path, 0.012, 0.0098)
+    assert overdrive * 1e3 == pytest.approx(OVERDRIVES[2:9], abs=1e-3)
+    assert missed * 1e3 == pytest.approx([8.0, 9.0], abs=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["none", "garbled", "double", "missed"])
 def test_delays_fail_on_missing_or_bad_runs(tmp_path, damage):
     if damage != "none":
         for overdrive in OVERDRIVES[:8]:
-            write_pulse(tmp_path, overdrive, hits=0 if (damage == "missed" and overdrive == 24) else 1)
+            write_pulse(tmp_path, overdrive, hits=0 if (damage == "missed" and overdrive == 16) else 1)
     if damage == "garbled":
         path = Path(tmp_path, "model_disc_pulse_32.dat")
         path.write_text(path.read_text().replace("e-09", "e-0x", 1))
@@ -351,11 +365,20 @@ def expected_edges(size, lead, trail):
     return crossing * 1e12 + lead, (back - crossing) * 1e12 + trail - lead
 
 
+def check_lead(overdrive):
+    return 1e-9 + 2e-9 * overdrive ** -0.5 - 10e-12 * np.log(overdrive)
+
+
+def check_trail(overdrive):
+    return 1.2e-9 - 1e-9 * overdrive ** -0.8 + 20e-12 * np.log(overdrive)
+
+
 def curve_delays(size):
+    """Delays (ps) of the check's table, sampled from check_lead and
+    check_trail at OVERDRIVES, for a triangle of depth size."""
     overdrive = (size - 0.010) * 1e3
-    lead = 1e-9 + 2e-9 * overdrive ** -0.5 - 10e-12 * math.log(overdrive)
-    trail = 1.2e-9 - 1e-9 * overdrive ** -0.8 + 20e-12 * math.log(overdrive)
-    return lead * 1e12, trail * 1e12
+    return tuple(fit.delay_at(fit.delay_table(OVERDRIVES, curve(OVERDRIVES)), overdrive) * 1e12
+                 for curve in (check_lead, check_trail))
 
 
 def test_comparator_edges_with_fixed_delays(comparator):
@@ -375,6 +398,24 @@ def test_comparator_delays_follow_the_overdrive(comparator):
         assert comparator[f"{name}_tot"] == pytest.approx(tot, abs=0.01)
 
 
+def test_comparator_table_is_within_one_percent_of_its_curve(comparator):
+    for size in (20e-3, 40e-3, 80e-3, 320e-3):
+        name = f"curve{size * 1e3:.0f}"
+        overdrive = (size - 0.010) * 1e3
+        lead, trail = check_lead(overdrive) * 1e12, check_trail(overdrive) * 1e12
+        leading, tot = expected_edges(size, lead, trail)
+        assert comparator[f"{name}_leading"] == pytest.approx(leading, abs=0.01 * lead)
+        assert comparator[f"{name}_tot"] == pytest.approx(tot, abs=0.01 * (lead + trail))
+
+
+def test_comparator_holds_the_end_values(comparator):
+    for name, size, overdrive in (("low14", 14e-3, OVERDRIVES[0]), ("high600", 600e-3, OVERDRIVES[-1])):
+        lead, trail = check_lead(overdrive) * 1e12, check_trail(overdrive) * 1e12
+        leading, tot = expected_edges(size, lead, trail)
+        assert comparator[f"{name}_leading"] == pytest.approx(leading, abs=0.01)
+        assert comparator[f"{name}_tot"] == pytest.approx(tot, abs=0.01)
+
+
 def test_comparator_tot_rises_with_the_pulse(comparator):
     tots = [comparator[f"curve{size}_tot"] for size in (20, 40, 80, 320)]
     assert all(later > earlier for earlier, later in zip(tots, tots[1:]))
@@ -386,17 +427,24 @@ def test_comparator_misses_a_pulse_below_the_threshold(comparator):
     assert comparator["small_done"] == 0
 
 
-COMPARATOR = {
-    "threshold": 0.0119, "hysteresis": 0.0022,
-    "lead_t0": 1.12e-9, "lead_k": 5.76e-9, "lead_power": 1.39, "lead_slope": -3.09e-11,
-    "trail_t0": 2.30e-9, "trail_k": -3.50e-9, "trail_power": 0.603, "trail_slope": -1.71e-10,
-}
+LEVELS = {"threshold": 0.0119, "hysteresis": 0.0022}
 
 
-def walk(folder, comparator_values, extra_text=""):
+def comparator_table():
+    """Rows of overdrive (V), leading and trailing delay (s) near a
+    transistor block run's."""
+    return [[overdrive * 1e-3, lead_curve(overdrive), trail_curve(overdrive)] for overdrive in OVERDRIVES]
+
+
+def comparator_text(levels, table):
+    lines = [f"{name} {float(value)!r}" for name, value in levels.items()]
+    lines += [f"delay {float(overdrive)!r} {float(lead)!r} {float(trail)!r}" for overdrive, lead, trail in table]
+    return "\n".join(lines) + "\n"
+
+
+def walk(folder, text):
     Path(folder, "params.txt").write_text("".join(f"{name} {value!r}\n" for name, value in PARAMS.items()))
-    Path(folder, "comparator.txt").write_text(
-        "".join(f"{name} {value!r}\n" for name, value in comparator_values.items()) + extra_text)
+    Path(folder, "comparator.txt").write_text(text)
     Path(folder, "charges.txt").write_text("".join(f"{charge!r}\n" for charge in (5e-15, 10e-15, 20e-15, 40e-15)))
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "run.vvp"), str(ROOT / "model" / "tia_model.sv"),
                     str(ROOT / "model" / "tia_model_run.sv")], check=True)
@@ -406,7 +454,7 @@ def walk(folder, comparator_values, extra_text=""):
 
 
 def test_model_walk_gives_falling_leading_edges_and_rising_tot(icarus, tmp_path):
-    result = walk(tmp_path, COMPARATOR)
+    result = walk(tmp_path, comparator_text(LEVELS, comparator_table()))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures(result.stdout)["walk_events"] == 4
     rows = np.loadtxt(tmp_path / "walk.dat", skiprows=1)
@@ -414,18 +462,39 @@ def test_model_walk_gives_falling_leading_edges_and_rising_tot(icarus, tmp_path)
     assert np.all(np.diff(rows[:, 3]) > 0)
 
 
-@pytest.mark.parametrize("damage", ["missing", "unknown", "twice", "garbled", "inverted"])
+def test_bench_writes_a_comparator_file_that_the_model_reads(icarus, tmp_path):
+    table = np.array(comparator_table())
+    leading = fit.delay_table(table[:, 0], table[:, 1])
+    trailing = fit.delay_table(table[:, 0], table[:, 2])
+    levels = {"threshold": LEVELS["threshold"], "release": LEVELS["threshold"] - LEVELS["hysteresis"]}
+    model.write_comparator(tmp_path, levels, leading, trailing)
+    result = walk(tmp_path, Path(tmp_path, "model_comparator.txt").read_text())
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("damage", ["empty", "missing", "unknown", "twice", "garbled", "inverted",
+                                    "short", "falling", "nan", "negative"])
 def test_model_walk_rejects_a_bad_comparator_file(icarus, tmp_path, damage):
-    values, extra = dict(COMPARATOR), ""
-    if damage == "missing":
-        del values["trail_power"]
+    levels, table, extra = dict(LEVELS), comparator_table(), ""
+    if damage == "empty":
+        levels, table = {}, []
+    elif damage == "missing":
+        del levels["hysteresis"]
     elif damage == "unknown":
-        values["lead_delay"] = 1e-9
+        extra = "lead_t0 1e-9\n"
     elif damage == "twice":
         extra = "threshold 0.02\n"
     elif damage == "garbled":
-        extra = "lead_t0 fast\n"
+        extra = "delay 0.5 fast 1e-9\n"
+    elif damage == "inverted":
+        levels["hysteresis"] = 0.02
+    elif damage == "short":
+        table = table[:4]
+    elif damage == "falling":
+        table[3][0], table[4][0] = table[4][0], table[3][0]
+    elif damage == "nan":
+        table[6][2] = float("nan")
     else:
-        values["hysteresis"] = 0.02
-    result = walk(tmp_path, values, extra)
+        table[2][1] = -1e-9
+    result = walk(tmp_path, comparator_text(levels, table) + extra)
     assert result.returncode != 0, result.stdout
