@@ -2,7 +2,7 @@
 // tia_model_run.sv  pulses, charge sweep and timing run of the model
 // ------------------------------------------------------------------------------
 // +params=FILE      `name value` lines of one corner
-// +comparator=FILE  `name value` lines of the discriminator
+// +comparator=FILE  levels and delay table of the discriminator
 // +charges=FILE     one charge (C) a line, the timing run's events
 // +walk=FILE        leading edge and ToT of each event
 // +job=swing        gate swing at 40 fC on 1.8 pF, for the curvature fit
@@ -19,6 +19,7 @@ module tia_model_run;
   localparam int  PULSE_DECIMATE = 5;       // 10 ps rows in model_pulses.dat
   localparam int  NOISE_SEED     = 20261;
   localparam int  WALK_SAMPLES   = 5000;    // 10 ns, longest wait for the release
+  localparam int  FEWEST_DELAYS  = 5;       // points of the comparator's delay table
 
   tia_model channel();
   constant_fraction #(.SIZE(PULSE_SAMPLES)) clean();
@@ -26,7 +27,7 @@ module tia_model_run;
   leading_edge discriminator();
 
   // gain stage with the discriminator's input as its load
-  real loaded_gain, loaded_gain_tau, loaded_coupling_tau;
+  real loaded_gain, loaded_gain_tau, loaded_coupling_tau, loaded_gain_share, loaded_gain_slow_tau;
 
   real cdets[0:2] = '{0.5e-12, 1.8e-12, 3.8e-12};
   real pulses[0:2][0:PULSE_SAMPLES-1];
@@ -41,7 +42,7 @@ module tia_model_run;
   // in a case statement.
   task automatic load(input string path);
     integer fd;
-    logic [16:0] seen;
+    logic [27:0] seen;
     logic [8*24-1:0] name;
     real value;
     int lines;
@@ -53,10 +54,21 @@ module tia_model_run;
       lines = lines + 1;
       case (name)
         "rf":           begin channel.rf = value;           seen[0] = 1; end
-        "b1_0":         begin channel.b1_0 = value;         seen[1] = 1; end
-        "b1_c":         begin channel.b1_c = value;         seen[2] = 1; end
-        "b2_0":         begin channel.b2_0 = value;         seen[3] = 1; end
-        "b2_c":         begin channel.b2_c = value;         seen[4] = 1; end
+        "b1_0":         begin channel.b_0[1] = value;       seen[1] = 1; end
+        "b1_c":         begin channel.b_c[1] = value;       seen[2] = 1; end
+        "b2_0":         begin channel.b_0[2] = value;       seen[3] = 1; end
+        "b2_c":         begin channel.b_c[2] = value;       seen[4] = 1; end
+        "b3_0":         begin channel.b_0[3] = value;       seen[17] = 1; end
+        "b3_c":         begin channel.b_c[3] = value;       seen[18] = 1; end
+        "b4_0":         begin channel.b_0[4] = value;       seen[19] = 1; end
+        "b4_c":         begin channel.b_c[4] = value;       seen[20] = 1; end
+        "loop_zero":    begin channel.loop_zero = value;    seen[21] = 1; end
+        "fol_share":    begin channel.fol_share = value;    seen[22] = 1; end
+        "fol_slow_tau": begin channel.fol_slow_tau = value; seen[23] = 1; end
+        "gain_share":   begin channel.gain_share = value;   seen[24] = 1; end
+        "gain_slow_tau": begin channel.gain_slow_tau = value; seen[25] = 1; end
+        "loaded_gain_share": begin loaded_gain_share = value; seen[26] = 1; end
+        "loaded_gain_slow_tau": begin loaded_gain_slow_tau = value; seen[27] = 1; end
         "fol_gain":     begin channel.fol_gain = value;     seen[5] = 1; end
         "fol_tau":      begin channel.fol_tau = value;      seen[6] = 1; end
         "gain":         begin channel.gain = value;         seen[7] = 1; end
@@ -76,42 +88,66 @@ module tia_model_run;
     $fclose(fd);
     if (seen !== '1) $fatal(1, "model: parameters missing in %s (found %b)", path, seen);
     if (lines != $bits(seen)) $fatal(1, "model: a parameter stands twice in %s", path);
+    if (channel.fol_slow_tau <= 0.0 || channel.gain_slow_tau <= 0.0 || loaded_gain_slow_tau <= 0.0)
+      $fatal(1, "model: a slow time constant is not positive in %s", path);
   endtask
 
+  // `threshold` and `hysteresis` lines, then `delay overdrive leading trailing`
+  // lines, one a point of the tables
   task automatic load_comparator(input string path);
     integer fd;
-    logic [9:0] seen;
+    logic [1:0] seen;
     logic [8*24-1:0] name;
-    real value;
-    int lines;
+    real value, overdrive, lead, trail;
+    int n;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: no comparator file %s", path);
     seen = '0;
-    lines = 0;
-    while ($fscanf(fd, "%s %f", name, value) == 2) begin
-      lines = lines + 1;
+    n = 0;
+    while ($fscanf(fd, "%s", name) == 1) begin
       case (name)
-        "threshold":   begin discriminator.threshold = value;   seen[0] = 1; end
-        "hysteresis":  begin discriminator.hysteresis = value;  seen[1] = 1; end
-        "lead_t0":     begin discriminator.lead_t0 = value;     seen[2] = 1; end
-        "lead_k":      begin discriminator.lead_k = value;      seen[3] = 1; end
-        "lead_power":  begin discriminator.lead_power = value;  seen[4] = 1; end
-        "lead_slope":  begin discriminator.lead_slope = value;  seen[5] = 1; end
-        "trail_t0":    begin discriminator.trail_t0 = value;    seen[6] = 1; end
-        "trail_k":     begin discriminator.trail_k = value;     seen[7] = 1; end
-        "trail_power": begin discriminator.trail_power = value; seen[8] = 1; end
-        "trail_slope": begin discriminator.trail_slope = value; seen[9] = 1; end
-        default: $fatal(1, "model: unknown comparator parameter %s in %s", name, path);
+        "threshold": begin
+          if ($fscanf(fd, "%f", value) != 1 || seen[0]) $fatal(1, "model: bad or second threshold in %s", path);
+          discriminator.threshold = value;
+          seen[0] = 1;
+        end
+        "hysteresis": begin
+          if ($fscanf(fd, "%f", value) != 1 || seen[1]) $fatal(1, "model: bad or second hysteresis in %s", path);
+          discriminator.hysteresis = value;
+          seen[1] = 1;
+        end
+        "delay": begin
+          if ($fscanf(fd, "%f %f %f", overdrive, lead, trail) != 3)
+            $fatal(1, "model: delay line %0d in %s is not three numbers", n + 1, path);
+          if (n == discriminator.TABLE_SIZE) $fatal(1, "model: more than %0d delays in %s", n, path);
+          discriminator.table_overdrive[n] = overdrive;
+          discriminator.table_delay[discriminator.LEAD][n] = lead;
+          discriminator.table_delay[discriminator.TRAIL][n] = trail;
+          n = n + 1;
+        end
+        default: $fatal(1, "model: unknown comparator entry %0s in %s", name, path);
       endcase
     end
     if (!$feof(fd)) $fatal(1, "model: unparsed line in %s", path);
     $fclose(fd);
-    if (seen !== '1) $fatal(1, "model: comparator parameters missing in %s (found %b)", path, seen);
-    if (lines != $bits(seen)) $fatal(1, "model: a comparator parameter stands twice in %s", path);
+    if (seen !== '1) $fatal(1, "model: threshold or hysteresis missing in %s", path);
     if (discriminator.threshold <= 0.0 || discriminator.hysteresis < 0.0 ||
         discriminator.hysteresis >= discriminator.threshold)
       $fatal(1, "model: threshold %g V and hysteresis %g V in %s", discriminator.threshold,
              discriminator.hysteresis, path);
+
+    // delay table
+    if (n < FEWEST_DELAYS) $fatal(1, "model: %0d delays in %s, fewer than %0d", n, path, FEWEST_DELAYS);
+    for (int k = 0; k < n; k++) begin
+      overdrive = discriminator.table_overdrive[k];
+      lead = discriminator.table_delay[discriminator.LEAD][k];
+      trail = discriminator.table_delay[discriminator.TRAIL][k];
+      if (!(overdrive > 0.0) || (k > 0 && !(overdrive > discriminator.table_overdrive[k - 1])))
+        $fatal(1, "model: overdrives in %s must be positive and rise (%g V at line %0d)", path, overdrive, k + 1);
+      if (!(lead > 0.0 && lead - lead == 0.0 && trail > 0.0 && trail - trail == 0.0))
+        $fatal(1, "model: delays at %g V in %s are not finite and positive", overdrive, path);
+    end
+    discriminator.points = n;
   endtask
 
   // The discriminator's input pair loads out far less than the modelled
@@ -120,6 +156,8 @@ module tia_model_run;
     channel.gain = loaded_gain;
     channel.gain_tau = loaded_gain_tau;
     channel.coupling_tau = loaded_coupling_tau;
+    channel.gain_share = loaded_gain_share;
+    channel.gain_slow_tau = loaded_gain_slow_tau;
   endtask
 
   // ----------------------------------------------------------------------------
