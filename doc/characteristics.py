@@ -378,7 +378,7 @@ def write_model_figures(channel_run, output):
     header = ["Figure", "Unit"] + corners
     for introduction, rows in (
             (f"The model's agreement with the transistors and its timing run are given below, from the model "
-             f"bench of the sign-off run in {channel_run}, with "
+             f"bench of the run in {channel_run}, with "
              f"{runs.netlist_words(runs.netlist_sources(channel_run))}.", MODEL_AGREEMENT),
             ("The parameters that the same runs fitted from the block runs are given below.", MODEL_PARAMETERS)):
         out.append(paragraph(introduction))

@@ -254,17 +254,25 @@ listed below (s is the Laplace variable and Cdet the detector capacitance).
 Block        Equation                                                         Parameters
 ===========  ===============================================================  ============================
 Sensor       triangle of 0.5 ns rise and 1.3 ns width, peak 2 Q / 1.3 ns       charge Q, Cdet
-Loop         v_tia = rf i / (1 + b1 s + b2 s^2), b1 and b2 linear in Cdet     rf, b1_0, b1_c, b2_0, b2_c
-Follower     v_fol = fol_gain (v_tia + kf v_tia^2) / (1 + s tau_f)            fol_gain, kf, tau_f
+Loop         v_tia = rf i (1 + s z) / (1 + b1 s + ... + b4 s^4), each b_k     rf, z, b_k0, b_kc
+             linear in Cdet
+Slow part    S(x) = (1 - a) x + a x / (1 + s tau_s), for each stage below     a, tau_s of each stage
+Follower     v_fol = fol_gain S(v_tia + kf v_tia^2) / (1 + s tau_f)           fol_gain, kf, tau_f
 Coupling     x = v_fol s tau_c / (1 + s tau_c)                                tau_c
-Gain stage   out = -gain (x + k x^2) / (1 + s tau_g)                          gain, k, tau_g
+Gain stage   out = -gain S(x + k x^2) / (1 + s tau_g)                         gain, k, tau_g
 Noise        out + sigma n(t), n Gaussian of unit variance with               sigma, tau_n
              correlation exp(-t / tau_n), seeded
+Comparator   hit rises a delay d_lead(od) after out falls through the         threshold, hysteresis,
+             threshold, and falls a delay d_trail(od) after out rises         delay tables
+             through the release level (threshold less the hysteresis);
+             od is the pulse's largest overdrive, and each delay is
+             interpolated in ln(od) in the block run's table
 ===========  ===============================================================  ============================
 
 A 30% constant-fraction discriminator takes each pulse's peak and times the
 last rise through 30% of it before the peak, with linear interpolation between
-samples.
+samples. For the comparator the gain stage takes the parameters that it has
+with tia_disc as its load, about 30 fF in place of the modelled 100 fF.
 
 7.2 Parameters from block runs
 ------------------------------
@@ -280,7 +288,9 @@ own. The runs are these:
   the band within 3 dB of DC, and b1 and b2 are fitted as lines in Cdet. The
   follower's and gain stage's transfers are the ratios of their output to
   input node voltages in the same runs, so each stage sees its own source and
-  load, and each is fitted with one pole up to 1 GHz. ``.noise`` at ``out`` on
+  load, and each is fitted with one pole and a slow pole-zero part up to
+  1 GHz. The loop's zero and four poles are fitted jointly over the three
+  capacitances up to 2 GHz, with the zero shared. ``.noise`` at ``out`` on
   1.8 pF gives the RMS from 1 MHz to 5 GHz, and the corner tau_n = 1 / (2 pi
   fc) is the one whose one-pole spectrum halves its power in that band where
   the output's does. sigma is set so that the source's power in the band
@@ -291,6 +301,17 @@ own. The runs are these:
   give in the model without curvature, and each quadratic must meet its
   transfer within 5% over the whole swing from 3 to 40 fC without turning
   back inside it.
+* benches/model_loaded.sp runs the same small-signal transfer on
+  tia_channel_le at 1.8 pF, for the gain stage with tia_disc as its load.
+* benches/model_disc.sp runs tia_disc alone, with ``out`` driven at the
+  channel's baseline. Pulses of the model's own 10 fC shape, scaled from
+  about 9 to 400 mV of overdrive, give the leading and trailing delays of the
+  comparator's tables, and two slow triangles give the threshold and the
+  hysteresis, taken from ``out`` less ``ina`` and extrapolated to zero ramp
+  rate. A pulse below the smallest one that gives a hit is left out of the
+  table and counted.
+* benches/disc_hits.sp runs the transistor hits at 3, 10, 20 and 40 fC on
+  1.8 pF. They are only compared with the model's correction, never fitted.
 * benches/model_reference.sp runs the channel's transient at 10 fC on 0.5, 1.8
   and 3.8 pF. These transistor pulses are only compared with the model's, in
   peak, in 30% crossing time from the sensor's start and in 10-90% rise, and
@@ -324,15 +345,33 @@ noise gives each crossing. The plot's charge bins use the same definition.
 
 .. include:: model_figures.rst
 
-In the sign-off run the model's peaks are within 0.51% of the transistors' at
-every corner and detector capacitance, its 30% crossing is 11.1 to 13.9 ps
-early and its rise 2.8 to 3.0% longer. The model holds the static curvatures of
-the follower and gain stage but not the core's compression during a fast
-pulse, so its full sweep reads 1.15, 1.22 and 2.76% at tt, ss_cold and ff_hot,
-against 0.59, 1.23 and 2.01% on the transistors at the four charges of the
-linearity row in the same run (section 4.3). The CFD jitter over the charge
-set (9.8 to 14.2 ps) lies close to the estimate at 10 fC (10.6 to 15.2 ps),
-because most charges of the set lie near 10 fC.
+In the model run of ``make disc-model`` the model's peaks are within 0.76% of
+the transistors' at every corner and detector capacitance, its 30% crossing is
+9.7 to 11.1 ps early and its rise within 0.62%. The model holds the static
+curvatures of the follower and gain stage but not the core's compression
+during a fast pulse, so its full sweep reads 1.15, 1.20 and 2.75% at tt,
+ss_cold and ff_hot, against 0.59, 1.23 and 2.01% on the transistors at the
+four charges of the linearity row in the sign-off run (section 4.3). The CFD
+jitter over the charge set (9.6 to 14.0 ps) lies close to the estimate at
+10 fC in the sign-off run (10.6 to 15.2 ps), because most charges of the set
+lie near 10 fC.
+
+7.5 Time-over-threshold correction
+----------------------------------
+
+The correction gives the leading edge against the ToT as lead = a + b g(ToT),
+where g is the leading edge against the ToT of the model's own noiseless scan
+of 60 charges from 3 to 40 fC, interpolated linearly and continued along its
+end slopes. a and b are fitted on the clean leading edges of the Landau set
+with seed 7301 and judged on a second set with seed 18119, and the rms of the
+residual is the walk_corrected row. Because g is the model's own curve, that
+residual is close to zero and mostly checks the fit. The row that tests the
+correction is walk_transistor_corrected, which applies it to the transistor
+hits of benches/disc_hits.sp and takes the largest departure of a corrected
+time from their mean. Earlier forms are recorded in doc/design_notes.rst,
+section 10.7.
+
+.. include:: disc_model.rst
 
 8 Layout
 ========

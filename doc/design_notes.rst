@@ -844,3 +844,37 @@ of tia_disc reads 2.2 to 2.4 mV at the three corners.
 Five channels side by side in one deck took 240 s for 30 ns at tt, against
 21 s for one channel. The hit, threshold and package benches therefore run
 one channel and step the charge with alterparam.
+
+10.7 The model's ToT correction on the transistor hits
+------------------------------------------------------
+
+The row walk_transistor_corrected applies the model's correction to the
+transistor hits at 3, 10, 20 and 40 fC on 1.8 pF. It took three forms of the
+model to meet it. The figures are from the model bench at tt, ss_cold and
+ff_hot.
+
+=======================================================  =====  =======  ======
+Model and correction                                     tt     ss_cold  ff_hot
+=======================================================  =====  =======  ======
+Two-pole loop, one-pole stages, quadratic in ln ToT      585    185      1797
+Zero and four poles, slow parts, scan-shaped correction  6.0    1.1      no run
+Same, with the comparator's delays as tables             7.7    2.3      10.9
+=======================================================  =====  =======  ======
+
+The first model's ToT was 68 to 178 ps short of the transistors' at 10 to
+40 fC, because the release crosses at 3 to 12% of the peak, in the tail, where
+the one-pole stage fits leave out slow droops (the loaded gain stage falls from
+2.17 at 10 MHz to 2.09 at 250 MHz). The correction, a quadratic in ln ToT, was
+fitted on a Landau set that holds no charge below about 7.8 fC and did not
+extrapolate to the 3 fC hit (ToT 1.08 ns against 2.00 to 2.46 ns in the set).
+Forms in 1/ToT and an exponential did no better. The second model fits the
+loop with one zero and four poles over 0.5 to 3.8 pF up to 2 GHz and gives
+each stage a slow pole-zero part, which brings its ToT within 30 ps of the
+transistors'. Its correction takes the shape of the model's own noiseless
+charge scan from 3 to 40 fC, with an offset and a scale fitted on the Landau
+seed. Its comparator delays were a fitted curve, t0 + k od^-p + s ln od,
+which could not follow the trailing delay at ff_hot: that delay is not
+monotonic near the threshold (1161 ps at 12 mV of overdrive, 1298 ps at
+16 mV), and the bench stopped there. The third takes both delays as tables
+from the block run, interpolated in ln od, with block pulses down to 8 mV so
+that the 3 fC pulse lies inside the table at every corner.

@@ -415,7 +415,7 @@ block extracted, unless the entry names another run.
      - An offset-cancelling loop around the preamplifier takes out the
        baseline of ``out`` and the pair's offset together, so the pair is
        24/0.15. The input capacitance is 29 to 30 fF, and the threshold's
-       sigma over 30 samples 0.068 to 0.117 fC.
+       sigma over 30 samples 0.068 to 0.116 fC.
      - the disc_input_cap and threshold_spread rows.
    * - E3
      - A threshold current sunk through the baseline copy's large resistor
@@ -432,9 +432,11 @@ block extracted, unless the entry names another run.
        at 12.5 mV, where the model is 6 to 22 ps early, and the model has no
        comparator.
      - minor
-     - The model gains a comparator fitted from block runs of tia_disc (its
-       delay against overdrive and its hysteresis), and its ToT correction is
-       applied to the transistor hits.
+     - The model gains a comparator from block runs of tia_disc (its delays
+       against overdrive as tables, its threshold and its hysteresis), and
+       its ToT correction is applied to the transistor hits, where it leaves
+       2.3 to 10.9 ps (``make disc-model``). Its 30% crossing is now 9.7 to
+       11.1 ps early.
      - the walk_corrected and walk_transistor_corrected rows.
    * - E5
      - The slope of ``out`` at a 12.5 mV threshold is 78 to 84 mV/ns, so the

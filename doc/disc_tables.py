@@ -52,6 +52,11 @@ def table(header, rows):
     return lines + [rule, ""]
 
 
+def figure_text(value):
+    """Whole numbers from 100 up, else three significant digits."""
+    return f"{value:.0f}" if abs(value) >= 100 else number(value)
+
+
 def printed(out, bench, corner, point=None, log="post.log"):
     folder = runs.run_folder(out, bench, corner, point or {})
     return runs.read_printed(folder, [], log)
@@ -72,7 +77,6 @@ def write_rows(disc_run, model_run, output):
     values = [entry for entry in runs.read_values(path) if entry["row"] not in MODEL_ROWS]
     values += [entry for entry in runs.read_values(model_path) if entry["row"] in MODEL_ROWS]
     specs = config_rows()
-    sources = set()
     lines = banner("disc_rows.rst", "discriminator rows at each corner", COMMAND, [path, model_path])
     rows, missing = [], []
     for name, (label, condition) in ROWS.items():
@@ -83,18 +87,21 @@ def write_rows(disc_run, model_run, output):
         for corner in CORNERS:
             found = [entry for entry in values if entry["row"] == name and entry["corner"] == corner]
             if found:
-                cells.append(number(found[0]["value"]))
-                sources.add(found[0]["netlist"])
+                value = found[0]["value"]
+                cells.append(f"{value:.0f}" if value == int(value) else f"{value:.4g}")
             elif corner in spec.get("corners", CORNERS):
                 missing.append(f"{name} at {corner}")
                 cells.append("not run")
             else:
                 cells.append("")
-        rows.append([label, condition] + cells + [spec.get("unit", ""), limit_text(spec)])
+        limit = limit_text(spec)
+        if len(spec.get("corners", CORNERS)) == 1:
+            limit += f" at {spec['corners'][0]}"
+        rows.append([label, condition] + cells + [spec.get("unit", ""), limit])
     if missing:
         raise runs.RunError(f"{path} and {model_path}: no value for {', '.join(missing)}")
     lines += table(["Parameter", "Condition", "tt", "ss_cold", "ff_hot", "Unit", "Limit"], rows)
-    lines.append(f"Netlists of the run: {', '.join(sorted(sources))}.")
+    lines.append(f"The bench run simulates {runs.netlist_words(runs.netlist_sources(disc_run))}.")
     Path(output).write_text("\n".join(lines) + "\n")
 
 
@@ -157,6 +164,42 @@ def write_noise_hits(disc_run, output):
     Path(output).write_text("\n".join(lines) + "\n")
 
 
+# printed figures of the model bench: label, unit, name
+MODEL_FIGURES = (
+    ("Comparator threshold, block run", "mV", "disc_threshold_mv"),
+    ("Comparator hysteresis, block run", "mV", "disc_hysteresis_mv"),
+    ("Walk of the leading edge, Landau set, rms", "ps", "walk_raw_ps"),
+    ("Walk after the correction, judging seed, rms", "ps", "walk_corrected_ps"),
+    ("Correction offset a", "ps", "correction_offset_ps"),
+    ("Correction scale b", "", "correction_scale"),
+    ("Correction on the transistor hits, largest departure", "ps", "walk_transistor_corrected_ps"),
+    ("Same with a quadratic in ln ToT, for comparison", "ps", "walk_transistor_corrected_log_ps"),
+)
+
+
+def write_disc_model(model_run, output):
+    """The model's comparator, its correction and the transistor hits corrected."""
+    lines = banner("disc_model.rst", "model comparator and ToT correction", COMMAND,
+                   [Path(model_run, "spec", "model")])
+    figures = {corner: printed(model_run, "model", corner, log="command.log") for corner in CORNERS}
+    rows = []
+    for label, unit, name in MODEL_FIGURES:
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                raise runs.RunError(f"{model_run}: the model printed no {name} at {corner}")
+        rows.append([label, unit] + [figure_text(figures[corner][name]) for corner in CORNERS])
+    for charge in HIT_CHARGES:
+        for kind, text in (("transistor_leading", "Transistor leading edge"), ("transistor_tot", "Transistor ToT"),
+                           ("model_tot", "Model ToT"), ("transistor_corrected", "Transistor, corrected")):
+            name = f"{kind}{charge}fc_ps"
+            for corner in CORNERS:
+                if name not in figures[corner]:
+                    raise runs.RunError(f"{model_run}: the model printed no {name} at {corner}")
+            rows.append([f"{text}, {charge} fC", "ps"] + [figure_text(figures[corner][name]) for corner in CORNERS])
+    lines += table(["Figure", "Unit"] + list(CORNERS), rows)
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Discriminator tables from recorded runs.")
     parser.add_argument("--disc-run", default="build/disc")
@@ -170,6 +213,7 @@ def main(argv=None):
         ("threshold_codes.rst", lambda path: write_threshold_codes(arguments.threshold_codes, path)),
         ("hit_timing.rst", lambda path: write_hit_timing(arguments.disc_run, path)),
         ("noise_hits.rst", lambda path: write_noise_hits(arguments.disc_run, path)),
+        ("disc_model.rst", lambda path: write_disc_model(arguments.model_run, path)),
     )
     return runs.write_all(jobs, output, "disc_tables")
 

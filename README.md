@@ -70,12 +70,12 @@ The figures below come from the sign-off run of signoff/caspar_tia.toml (`make s
 | Pulse train repeat error (%) | 1.32 | 1.18 | 1.51 | 3 at tt, 5 | met |
 | Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 62.8 | 65.1 | 60.6 | at least 45 | met |
 | Start-up settling (us) | 2.41 | 3.38 | 1.34 | at most 5 | met |
-| Model peak error against the transistors, 0.5, 1.8 and 3.8 pF (%) | 0.50 | 0.51 | 0.51 | at most 10 | met |
-| Model 30% crossing against the transistors, worst of 0.5, 1.8 and 3.8 pF (ps) | 13.1 | 11.1 | 13.9 | at most 20 | met |
-| Model 10-90% rise against the transistors, worst of the three (%) | 2.98 | 2.85 | 3.05 | at most 5 | met |
-| Model linearity, full 3 to 40 fC sweep (%) | 1.15 | 1.22 | 2.76 | at most 5 | met |
-| Model time walk, 30% CFD over the Landau charge set (ps) | 0.67 | 0.73 | 1.57 | | |
-| Model jitter, 30% CFD over the Landau charge set (ps) | 12.0 | 9.77 | 14.2 | | |
+| Model peak error against the transistors, 0.5, 1.8 and 3.8 pF (%) | 0.67 | 0.74 | 0.76 | at most 10 | met |
+| Model 30% crossing against the transistors, worst of 0.5, 1.8 and 3.8 pF (ps) | 10.4 | 11.1 | 9.7 | at most 20 | met |
+| Model 10-90% rise against the transistors, worst of the three (%) | 0.55 | 0.62 | 0.45 | at most 5 | met |
+| Model linearity, full 3 to 40 fC sweep (%) | 1.15 | 1.20 | 2.75 | at most 5 | met |
+| Model time walk, 30% CFD over the Landau charge set (ps) | 0.65 | 0.69 | 1.52 | | |
+| Model jitter, 30% CFD over the Landau charge set (ps) | 11.8 | 9.56 | 14.0 | | |
 | Package: overshoot, 0.5 and 3.8 pF, codes 1 and 4 (%) | 4.09 | 2.89 | 5.53 | at most 15 | met |
 | Package: peak change, 0.5 to 3.8 pF (%) | 18.2 | 16.7 | 20.8 | at most 30 | met |
 | Package: 10 fC peak against an ideal supply (%) | 0.39 | 0.43 | 0.39 | at most 3 | met |
@@ -83,13 +83,13 @@ The figures below come from the sign-off run of signoff/caspar_tia.toml (`make s
 | Package: crosstalk, 3 nH (%) | 1.01 | 0.95 | 1.10 | | |
 | Baseline spread of `out`, sigma of 10 mismatch samples (mV) | 18.8 | 21.4 | 16.9 | at most 10 | open |
 
-The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists (section 3.5). The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own, as are the package rows and the baseline spread (section 3.7).
+The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists (section 3.5). The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. They are from `make disc-model`, a run of the model bench alone at the three corners on the same netlists, made after the model gained its comparator and its four-pole loop. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own, as are the package rows and the baseline spread (section 3.7).
 
 The baseline spread misses its 10 mV and stands on signoff/pending. Three replicas at the same current density all missed, because the bias chain's current spread and the gain device and resistors leave more than 10 mV even with a perfect replica (doc/design_notes.rst, section 9.4). With it open, the sign-off of signoff/caspar_tia.toml ends in SIGNOFF OPEN. doc/datasheet.rst gives every figure of this section with its run.
 
 ### 3.2 Discriminator
 
-The discriminator's rows are the project's own, in signoff/caspar_tia.toml, at threshold code 4 and gain code 1 on 1.8 pF. The figures below come from `make disc-runs`, a recorded run of the discriminator's benches and the model at the three corners, in which tia_disc is its schematic and every other block is extracted from its layout. The sign-off run judges the same rows.
+The discriminator's rows are the project's own, in signoff/caspar_tia.toml, at threshold code 4 and gain code 1 on 1.8 pF. The figures below come from `make disc-runs`, recorded runs of the discriminator's benches and of the model at the three corners, in which tia_disc is its schematic and every other block is extracted from its layout. The sign-off run judges the same rows.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
@@ -103,10 +103,10 @@ The discriminator's rows are the project's own, in signoff/caspar_tia.toml, at t
 | Input capacitance at `out`, 300 MHz (fF) | 29.8 | 30.1 | 29.2 | at most 100 | met |
 | Supply power with the bias leg (mW) | 0.436 | 0.399 | 0.471 | at most 0.7 at tt | met |
 | Walk of the leading edge, 3 to 40 fC (ps) | 693 | 612 | 817 | | |
-| Walk after the model's ToT correction, Landau set (ps rms) | WALK_TT | WALK_SS | WALK_FF | at most 10 | WALK_STATUS |
-| Model's correction on the transistor hits at 3, 10, 20, 40 fC (ps) | WTC_TT | WTC_SS | WTC_FF | at most 20 | open |
+| Walk after the model's ToT correction, Landau set (ps rms) | 0.008 | 0.004 | 0.017 | at most 10 | met |
+| Model's correction on the transistor hits at 3, 10, 20, 40 fC (ps) | 7.7 | 2.3 | 10.9 | at most 20 | met |
 
-The model's correction is fitted on a Landau set that holds no charge below about 7.8 fC, so it is extrapolated to the 3 fC hit, and the model's ToT falls short of the transistors' by about a hundred picoseconds at 10 to 40 fC (doc/design_notes.rst, section 10.7). The row stands on signoff/pending. doc/datasheet.rst (section 10) gives the threshold against the code at every corner, the hit timing and ToT against charge, the noise-hit rate against threshold and an application note on the correction.
+The walk rows come from `make disc-model`. The model's correction has the shape of the model's own noiseless charge scan, with an offset and a scale fitted on one Landau seed and judged on another, so its residual on the Landau set is close to zero. The row that tests it applies it to the transistor hits, where it leaves 2 to 11 ps (doc/design_notes.rst, section 10.7). doc/datasheet.rst (section 10) gives the threshold against the code at every corner, the hit timing and ToT against charge, the noise-hit rate against threshold and an application note on the correction.
 
 ### 3.3 Design targets on the schematic
 
@@ -172,7 +172,7 @@ Five planted faults stand in tests/faults/ as patches that signoff applies to a 
 | gain_bias_leg_short | the gain stage's leg of the bias drawn with four units instead of six, in schematic and layout | linearity_sweep on the model, 5.96 to 8.20% at the three corners |
 | gain_load_on_vdd | the gain stage's load fed from vdd instead of its local node, in schematic and layout | crosstalk, 2.29 to 2.83% at the three corners |
 | switch_on_outer_unit | each switch drawn to the outer unit of its leg's left half instead of the inner one | LVS of tia_core (signoff/caspar_tia_core.toml) |
-| disc_loop_sense_crossed | the discriminator's loop senses the preamplifier's two outputs crossed, so it feeds back with the wrong sign | single_hit, FAULT_FIGURES |
+| disc_loop_sense_crossed | the discriminator's loop senses the preamplifier's two outputs crossed, so it feeds back with the wrong sign | single_hit, 2 at the three corners (no hit at 3 or 40 fC), in a `signoff sim` run of the patched copy |
 
 ### 3.7 Package
 
