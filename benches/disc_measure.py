@@ -6,9 +6,7 @@
 Usage: python3 benches/disc_measure.py BENCH [--dir RUN_FOLDER]
 """
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -247,17 +245,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print a discriminator bench's figures from its run folder.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    arguments = parser.parse_args(argv)
-    try:
-        figures = BENCHES[arguments.bench](arguments.dir)
-    except MeasureError as error:
-        print(f"disc_measure {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    measure.print_figures(figures)
-    return 0
+    return measure.run_bench(BENCHES, "disc_measure", argv)
 
 
 if __name__ == "__main__":

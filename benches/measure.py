@@ -721,18 +721,23 @@ def parse_figures(text, source):
     return figures
 
 
-def main(argv=None):
+def run_bench(benches, program, argv=None):
+    """Print the figures of the bench named on the command line; 1 if it fails."""
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
-        figures = BENCHES[arguments.bench](arguments.dir)
+        figures = benches[arguments.bench](arguments.dir)
     except MeasureError as error:
-        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        print(f"{program} {arguments.bench}: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
+
+
+def main(argv=None):
+    return run_bench(BENCHES, "measure", argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_model_disc.py  discriminator fits, model comparator and ToT correction
 # ------------------------------------------------------------------------------
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fit      # noqa: E402
 import model    # noqa: E402
-from test_model import PARAMS   # noqa: E402
+from test_model import PARAMS, figures, icarus   # noqa: E402,F401
 
 CASES = ROOT / "tests" / "cases"
 OVERDRIVES = np.array([8, 9, 10, 12, 16, 20, 24, 32, 48, 64, 96, 128, 192, 256, 320, 400], float)   # mV
@@ -330,23 +329,6 @@ def test_shape_file_fails_on_a_flat_pulse(tmp_path):
 # ------------------------------------------------------------------------------
 # Model comparator
 # ------------------------------------------------------------------------------
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        words = line.split(" = ")
-        if len(words) == 2:
-            values[words[0].strip()] = float(words[1])
-    return values
-
-
-@pytest.fixture(scope="module")
-def icarus():
-    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
-    if missing:
-        pytest.fail(f"{', '.join(missing)} not found")
-    return True
-
 
 @pytest.fixture(scope="module")
 def comparator(icarus, tmp_path_factory):
