@@ -593,8 +593,9 @@ l = 9.65 um) between the loop's driven node ``vl`` and ``ina``. The loop
 supplies that current, so it never flows through a large resistance. The
 charge gain scales with Rf and the threshold with its resistor, both
 res_high_po. A 1 uA unit steered between the preamplifier's loads while
-``hit`` is high gives a few millivolts of hysteresis. The output stage runs on
-vddd, with about 1 pF of MOS decoupling to vss beside it.
+``hit`` is high gives 2.2 to 2.5 mV of hysteresis at ``out`` (section 7.5).
+The output stage runs on vddd, with about 1 pF of MOS decoupling to vss
+beside it.
 
 The pins of tia_disc are listed below.
 
@@ -667,7 +668,7 @@ so a ToT correction there resolves charges above 20 fC poorly.
 ---------------
 
 The noise-hit rate below is Rice's estimate, nu0 exp(-Vth^2 / 2 sigma^2),
-with sigma and nu0 taken from the `.noise` spectrum at the preamplifier's
+with sigma and nu0 taken from the ``.noise`` spectrum at the preamplifier's
 output (1 MHz to 5 GHz), referred to ``out`` by the preamplifier's gain at
 50 MHz and to charge by the run's own charge gain. It is an estimate, not a
 count of hits.
@@ -681,7 +682,11 @@ The leading edge walks by about 0.7 ns from 3 to 40 fC at tt (section 10.4).
 A TDC that records both edges of ``hit`` can remove most of it, because the
 ToT rises with charge at every corner. The behavioural model fits the
 correction, the leading-edge time against ToT, on one seeded Landau set and
-judges it on another (section 7). Fit the correction per corner and per
-threshold code, and do not extrapolate it beyond the ToT range of the fit:
-above about 40 fC the gain stage limits the swing and the ToT rises slowly
-(2.6 ns at 40 fC and 2.9 ns at 200 fC at tt in the package bench).
+judges it on another (section 7.5). Applied to the transistor hits at 3, 10,
+20 and 40 fC it leaves 2.3 to 10.9 ps. A Landau set with its most probable
+value at 10 fC holds no charge below about 8 fC, so a correction fitted on
+data alone must be calibrated down to the lowest charge of interest, or take
+its shape from a charge scan as the model's does. Fit the correction per
+corner and per threshold code, and do not extrapolate it beyond the ToT range
+of the fit: above about 40 fC the gain stage limits the swing and the ToT rises
+slowly (2.9 ns at 40 fC and 3.1 ns at 200 fC at tt in the package bench).
