@@ -57,6 +57,10 @@ class BenchError(Exception):
     """A run that failed or left no result."""
 
 
+class MissedHit(BenchError):
+    """A transistor pulse that gave no hit at all."""
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -239,6 +243,8 @@ def hit_edges(time, hit, supply):
 def single_hit(path, time, hit, supply):
     """Leading and trailing edge of the one hit of a run."""
     rising, falling = hit_edges(time, hit, supply)
+    if not rising and not falling and hit[0] < 0.5 * supply[0]:
+        raise MissedHit(f"{path}: no hit")
     if len(rising) != 1 or len(falling) != 1:
         raise BenchError(f"{path}: {len(rising)} rising and {len(falling)} falling edges of hit, not one hit")
     return rising[0], falling[0]
@@ -366,11 +372,15 @@ def walk_run(folder, charges, name):
     return rows["peak_mv"] * 1e-3, rows["leading_ps"] * 1e-12, rows["tot_ps"] * 1e-12
 
 
-def check_reach(name, peak, threshold, overdrive):
-    reach = peak - threshold
-    if reach.min() < overdrive.min() or reach.max() > overdrive.max():
-        raise BenchError(f"{name} reaches {reach.min() * 1e3:.3g} to {reach.max() * 1e3:.3g} mV of overdrive, "
-                         f"outside the delay tables' {overdrive.min() * 1e3:.3g} to {overdrive.max() * 1e3:.3g} mV")
+SMALLEST_SCAN = 10           # scan charges that must give a hit
+
+
+def hits(peak, threshold, overdrive):
+    """Events that give a hit: those that reach the smallest overdrive of the
+    delay tables. The block run gave no hit below it, so a smaller pulse is
+    taken as none. Above the largest overdrive the delays hold their end
+    values, since the comparator is then fully driven."""
+    return (peak - threshold) >= overdrive.min()
 
 
 def discriminator(folder, header, netlist, out_level):
@@ -379,7 +389,7 @@ def discriminator(folder, header, netlist, out_level):
     write_shape(folder)
     simulate("model_disc.sp", folder, header, netlist, {"out_level": out_level})
     levels = disc_levels(folder)
-    overdrive, lead_delay, trail_delay, missed = disc_delays(folder, levels["threshold"], levels["release"])
+    overdrive, lead_delay, trail_delay, missed_pulses = disc_delays(folder, levels["threshold"], levels["release"])
     leading = fit.delay_table(overdrive, lead_delay)
     trailing = fit.delay_table(overdrive, trail_delay)
     write_comparator(folder, levels, leading, trailing)
@@ -387,15 +397,20 @@ def discriminator(folder, header, netlist, out_level):
     # the model's own noiseless scan, which gives the correction its shape
     scan_charges = np.geomspace(*CHARGE_RANGE, SCAN_CHARGES)
     scan_peak, scan_lead, scan_tot = walk_run(folder, scan_charges, "walk_scan")
-    check_reach("the scan", scan_peak, levels["threshold"], overdrive)
+    scan_hit = hits(scan_peak, levels["threshold"], overdrive)
+    if np.count_nonzero(scan_hit) < SMALLEST_SCAN:
+        raise BenchError(f"only {np.count_nonzero(scan_hit)} of the scan's charges give a hit")
+    scan_missed = len(scan_charges) - int(np.count_nonzero(scan_hit))
+    scan_lead, scan_tot = scan_lead[scan_hit], scan_tot[scan_hit]
 
     # correction fitted on one seed, judged on the other
-    sets = {}
+    sets, missed = {}, {}
     for seed, name in ((LANDAU_SEED, "walk_fit"), (JUDGE_SEED, "walk_judge")):
         charges = fit.charge_set(EVENTS, MOST_PROBABLE, LANDAU_WIDTH, *CHARGE_RANGE, seed)
         peak, lead, tot = walk_run(folder, charges, name)
-        check_reach(f"seed {seed}", peak, levels["threshold"], overdrive)
-        sets[name] = (lead, tot)
+        hit = hits(peak, levels["threshold"], overdrive)
+        sets[name] = (lead[hit], tot[hit])
+        missed[name] = len(charges) - int(np.count_nonzero(hit))
     fit_lead, fit_tot = sets["walk_fit"]
     correction = fit.scan_correction(scan_tot * 1e9, scan_lead * 1e12, fit_tot * 1e9, fit_lead * 1e12)
     judge_lead, judge_tot = sets["walk_judge"]
@@ -411,10 +426,18 @@ def discriminator(folder, header, netlist, out_level):
     model_corrected = fit.scan_corrected(correction, model_tot * 1e9, model_lead * 1e12)
 
     # transistor hits
+    # A charge with no hit cannot be corrected. The row's figure is then not
+    # printed, so the row fails as not measured while the channel's own rows
+    # of this bench still stand.
     simulate("disc_hits.sp", folder, header, netlist)
-    hit_lead, hit_tot = (np.array(values) for values in zip(*transistor_hits(folder)))
-    hit_corrected = fit.scan_corrected(correction, hit_tot * 1e9, hit_lead * 1e12)
-    hit_log_corrected = fit.corrected(coefficients, hit_tot * 1e9, hit_lead * 1e12)
+    try:
+        hit_lead, hit_tot = (np.array(values) for values in zip(*transistor_hits(folder)))
+    except MissedHit as error:
+        print(f"model: {error}, so walk_transistor_corrected is not given", file=sys.stderr)
+        hit_lead = hit_tot = None
+    if hit_lead is not None:
+        hit_corrected = fit.scan_corrected(correction, hit_tot * 1e9, hit_lead * 1e12)
+        hit_log_corrected = fit.corrected(coefficients, hit_tot * 1e9, hit_lead * 1e12)
 
     figures = {
         "disc_threshold_mv": levels["threshold"] * 1e3,
@@ -427,9 +450,12 @@ def discriminator(folder, header, netlist, out_level):
     figures["disc_overdrive_min_mv"] = overdrive.min() * 1e3
     figures["disc_overdrive_max_mv"] = overdrive.max() * 1e3
     figures["disc_delay_points"] = len(overdrive)
-    figures["disc_missed_pulses"] = len(missed)
-    figures["disc_missed_max_mv"] = float(missed.max()) * 1e3 if len(missed) else 0.0
+    figures["disc_missed_pulses"] = len(missed_pulses)
+    figures["disc_missed_max_mv"] = float(missed_pulses.max()) * 1e3 if len(missed_pulses) else 0.0
     figures["scan_overdrive_min_mv"] = float(scan_peak.min() - levels["threshold"]) * 1e3
+    figures["scan_no_hit"] = scan_missed
+    figures["walk_fit_no_hit"] = missed["walk_fit"]
+    figures["walk_judge_no_hit"] = missed["walk_judge"]
     figures["walk_raw_ps"] = float(np.std(judge_lead)) * 1e12
     figures["walk_raw_span_ps"] = float(np.ptp(judge_lead)) * 1e12
     figures["walk_corrected_ps"] = float(np.std(residual))
@@ -442,14 +468,16 @@ def discriminator(folder, header, netlist, out_level):
     figures["walk_corrected_log_ps"] = float(np.std(log_residual))
     figures.update({f"correction_log_c{power}_ps": value for power, value in enumerate(coefficients)})
     for index, charge in enumerate(HIT_CHARGES):
-        figures[f"transistor_leading{charge}fc_ps"] = hit_lead[index] * 1e12
-        figures[f"transistor_tot{charge}fc_ps"] = hit_tot[index] * 1e12
-        figures[f"transistor_corrected{charge}fc_ps"] = float(hit_corrected[index])
+        if hit_lead is not None:
+            figures[f"transistor_leading{charge}fc_ps"] = hit_lead[index] * 1e12
+            figures[f"transistor_tot{charge}fc_ps"] = hit_tot[index] * 1e12
+            figures[f"transistor_corrected{charge}fc_ps"] = float(hit_corrected[index])
         figures[f"model_leading{charge}fc_ps"] = model_lead[index] * 1e12
         figures[f"model_tot{charge}fc_ps"] = model_tot[index] * 1e12
         figures[f"model_corrected{charge}fc_ps"] = float(model_corrected[index])
-    figures["walk_transistor_corrected_ps"] = fit.largest_deviation(hit_corrected)
-    figures["walk_transistor_corrected_log_ps"] = fit.largest_deviation(hit_log_corrected)
+    if hit_lead is not None:
+        figures["walk_transistor_corrected_ps"] = fit.largest_deviation(hit_corrected)
+        figures["walk_transistor_corrected_log_ps"] = fit.largest_deviation(hit_log_corrected)
     return figures
 
 

@@ -309,7 +309,9 @@ own. The runs are these:
   comparator's tables, and two slow triangles give the threshold and the
   hysteresis, taken from ``out`` less ``ina`` and extrapolated to zero ramp
   rate. A pulse below the smallest one that gives a hit is left out of the
-  table and counted.
+  table and counted, and an event of the model's scan or Landau sets that
+  does not reach the table's smallest overdrive is taken as giving no hit and
+  is counted.
 * benches/disc_hits.sp runs the transistor hits at 3, 10, 20 and 40 fC on
   1.8 pF. They are only compared with the model's correction, never fitted.
 * benches/model_reference.sp runs the channel's transient at 10 fC on 0.5, 1.8
@@ -368,8 +370,9 @@ residual is the walk_corrected row. Because g is the model's own curve, that
 residual is close to zero and mostly checks the fit. The row that tests the
 correction is walk_transistor_corrected, which applies it to the transistor
 hits of benches/disc_hits.sp and takes the largest departure of a corrected
-time from their mean. Earlier forms are recorded in doc/design_notes.rst,
-section 10.7.
+time from their mean. A transistor charge that gives no hit cannot be
+corrected, and the bench then leaves that figure out, so the row fails as not
+measured. Earlier forms are recorded in doc/design_notes.rst, section 10.7.
 
 .. include:: disc_model.rst
 

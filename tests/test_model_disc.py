@@ -480,3 +480,20 @@ def test_model_walk_rejects_a_bad_comparator_file(icarus, tmp_path, damage):
         table[2][1] = -1e-9
     result = walk(tmp_path, comparator_text(levels, table) + extra)
     assert result.returncode != 0, result.stdout
+
+
+def test_pulses_below_the_tables_give_no_hit():
+    overdrive = np.array([0.009, 0.05, 0.4])
+    peak = np.array([0.020, 0.0211, 0.5])
+    assert model.hits(peak, 0.012, overdrive).tolist() == [False, True, True]
+
+
+def test_no_hit_differs_from_a_double_hit():
+    time = np.linspace(0.0, 30e-9, 3001)
+    supply = np.full_like(time, 1.8)
+    with pytest.raises(model.MissedHit):
+        model.single_hit("none", time, np.zeros_like(time), supply)
+    double = np.where(((time > 5e-9) & (time < 6e-9)) | ((time > 8e-9) & (time < 9e-9)), 1.8, 0.0)
+    with pytest.raises(model.BenchError) as error:
+        model.single_hit("double", time, double, supply)
+    assert not isinstance(error.value, model.MissedHit)
