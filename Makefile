@@ -178,7 +178,7 @@ disc-runs: disc-benches disc-model
 disc-benches: layout
 	$(call recorded_run,$(DISC_RUN),$(DISC_OUT))
 	@for corner in $(subst $(comma), ,$(SIGNOFF_CORNERS)); do for bench in $(DISC_BENCHES); do \
-	  grep -Eq "^$$bench $$corner( mismatch)?: " $(DISC_OUT).log || { echo "disc-runs: $$bench printed nothing at $$corner"; exit 1; }; \
+	  grep -Eq "^$$bench $$corner( mismatch)?: " $(DISC_OUT).log || { echo "disc-benches: $$bench printed nothing at $$corner"; exit 1; }; \
 	done; done
 
 disc-model: layout

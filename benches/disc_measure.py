@@ -19,6 +19,7 @@ SENSOR_START = 5e-9                  # s, t0 of bench_sensor in the discriminato
 HIT_CHARGES = (0, 3, 10, 20, 40)     # fC, disc_hits.sp
 TOT_CHARGES = (3, 10, 20, 40)        # fC, where ToT must rise
 EXPECTED_HITS = {0: 0, 3: 1, 40: 1}  # fC: hits for one pulse
+PULSE_CHARGE = 10.0                  # fC, qin of the jitter deck and the threshold's pulse run
 
 
 # ------------------------------------------------------------------------------
@@ -114,7 +115,7 @@ def bench_disc_jitter(folder):
     frequency = measure.column(table, "frequency", path)
     out = measure.phasor(table, "v(out)", path)
     preamp = measure.phasor(table, "v(xdut.xdisc.pre_n)", path) - measure.phasor(table, "v(xdut.xdisc.pre_p)", path)
-    gain = np.abs(np.interp(GAIN_FREQUENCY, frequency, np.abs(preamp / out)))
+    gain = float(np.interp(GAIN_FREQUENCY, frequency, np.abs(preamp / out)))
 
     path = Path(folder, "disc_jitter_noise.dat")
     table = measure.read_table(path)
@@ -131,15 +132,12 @@ def bench_disc_jitter(folder):
 
     time, out = measure.waveform(folder, "disc_jitter_tran")
     base, size, peak_time = measure.pulse(time, out, SENSOR_START, measure.QUIET, measure.NEGATIVE)
-    level = base - threshold
-    inside = (time >= SENSOR_START) & (time <= peak_time)
-    crossing = measure.crossing(time, out, level, SENSOR_START, peak_time, rising=False)
+    crossing = measure.crossing(time, out, base - threshold, SENSOR_START, peak_time, rising=False)
     slope = abs(np.interp(crossing + 5e-12, time, out) - np.interp(crossing - 5e-12, time, out)) / 10e-12
-    if not np.any(inside) or slope <= 0:
+    if slope <= 0:
         raise MeasureError("disc_jitter_tran: no slope at the threshold")
 
-    charge = 10.0   # fC, qin of the deck
-    gain_mv_per_fc = size * 1e3 / charge
+    gain_mv_per_fc = size * 1e3 / PULSE_CHARGE
     lowest = sigma * math.sqrt(2 * math.log(rate0 / HIT_RATE))
     return {
         "threshold_mv": threshold * 1e3,
@@ -159,7 +157,6 @@ def bench_disc_jitter(folder):
 # ------------------------------------------------------------------------------
 
 RAMP_START = 10e-9           # s, disc_threshold.sp
-PULSE_CHARGE = 10.0          # fC, qin of the pulse run
 
 
 def bench_disc_threshold(folder):

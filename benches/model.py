@@ -243,7 +243,7 @@ def hit_edges(time, hit, supply):
 def single_hit(path, time, hit, supply):
     """Leading and trailing edge of the one hit of a run."""
     rising, falling = hit_edges(time, hit, supply)
-    if not rising and not falling and hit[0] < 0.5 * supply[0]:
+    if not rising and not falling:
         raise MissedHit(f"{path}: no hit")
     if len(rising) != 1 or len(falling) != 1:
         raise BenchError(f"{path}: {len(rising)} rising and {len(falling)} falling edges of hit, not one hit")
