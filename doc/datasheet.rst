@@ -216,8 +216,11 @@ ff_hot   1.12         0.88         0.53         0.51         under 0.01
 
 A change that turns the 5 kohm leg off or on moves ``out`` by 0.57 to 0.86 V,
 because the switch charge lands on ``in`` while the loop runs on the 15 or
-30 kohm leg. Hits must not be used for 1.5 us after a change of
-code. Changes that keep the 5 kohm leg on settle within 10 ns.
+30 kohm leg. Changes that keep the 5 kohm leg on settle within 10 ns.
+``out`` settles within 1.5 us, but the discriminator's threshold does not: 1.5 us
+after a change from 7 to 4 or from 7 to 2 it is still more than 1 mV from its
+final value at tt, ss_cold and ff_hot, so hits may be used only once it has
+settled.
 
 6.3 Overload recovery
 ---------------------
@@ -600,6 +603,12 @@ res_high_po. A 1 uA unit steered between the preamplifier's loads while
 The output stage runs on vddd, with about 1 pF of MOS decoupling to vss
 beside it.
 
+The start-up row of section 4 holds ``out`` on tia_channel. On
+tia_channel_le, ``hit`` can be high for microseconds after power-up, or after
+the supply or the reference returns, while the offset loop settles. At ss_cold
+with a 1 us ramp it is still not quiet 5 us after the ramp, so hits are valid
+only once the loop has settled.
+
 The pins of tia_disc are listed below.
 
 =================  =========  ================================================================
@@ -630,6 +639,12 @@ tia_disc is its schematic and every other block is extracted from its layout.
 
 .. include:: disc_rows.rst
 
+The wrong hit counts hold on 1.8 pF with vddd equal to vdd. The jitter
+estimate refers the band-limited noise of the preamplifier's output to ``out``
+by the preamplifier's gain at 50 MHz, but divides it by the unfiltered slope
+of ``out``, so it reads low. With noise and slope taken at one node, the
+stretch goal of 20 ps is missed at ff_hot.
+
 10.3 Threshold codes
 --------------------
 
@@ -641,6 +656,10 @@ above a ramp three times slower (tia_disc alone at tt, hand deck). The table is 
 doc/disc_tables.py from ``make threshold-codes``.
 
 .. include:: threshold_codes.rst
+
+The fC columns hold for the slow ramp. A sensor pulse needs more charge to give
+a hit. At code 4 a 3 fC pulse gives no hit on 3.8 pF at 1.7 V and 85 C, nor
+on 1.8 pF at ff and 85 C with vdd at 1.9 V and vddd at 1.7 V.
 
 Code 4 lies within 0.5 mV of its nominal 12.5 mV at the three corners. The
 step is about 2.0 mV a code rather than 2.5 mV, so code 15 reads 32 to 35 mV.

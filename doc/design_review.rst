@@ -362,8 +362,9 @@ before design by one reviewer with the specification, the plan and this
 record, by hand and with small numerical models on the channel's transistor
 pulses. Its findings are listed in the table below, E1 and E10 on the supply
 and the package, E2 to E9 on the discriminator. E11 was found in the
-discriminator's design. The figures of E1 and E10 come from the sign-off run
-of signoff/caspar_tia.toml (``make signoff``) with every block extracted. The
+discriminator's design, and E12 in a later review of its documents. The
+figures of E1 and E10 come from the sign-off run of signoff/caspar_tia.toml
+(``make signoff``) with every block extracted. The
 figures of E2 to E11 come from the recorded run of the discriminator's
 benches (``make disc-runs``), with tia_disc as its schematic and every other
 block extracted, unless the entry names another run.
@@ -488,6 +489,13 @@ block extracted, unless the entry names another run.
        corner (the threshold-code table of the datasheet), and the planted
        fault disc_loop_sense_crossed on the loop's sense, caught by the
        single_hit row.
+   * - E12
+     - Four statements on tia_disc held only in the benches' cases: 3 fC
+       hits, the jitter stretch goal, hits after power-up and after a code
+       change.
+     - minor
+     - Datasheet sections 6.2 and 10.1 to 10.3 and README state their limits.
+     - documents alone.
 
 7 Review of the package plan
 ============================

@@ -43,7 +43,7 @@ The channel with its discriminator, `tia_channel_le` (cells/tia_channel_le.spice
 | t0, t1, t2, t3 | input | static threshold bits at CMOS levels, code = t3 t2 t1 t0 |
 | vddd | supply | supply of the discriminator's output stage, 1.7 to 1.9 V |
 
-At least one gain bit must be set, since code 000 leaves the loop with no DC path. The bits are static, and a change of code needs about 1.5 us to settle (doc/design_notes.rst, section 6.2).
+At least one gain bit must be set, since code 000 leaves the loop with no DC path. The bits are static. After a change of code `out` settles in about 1.5 us, but the discriminator's threshold does not, so hits may be used only once it has settled (doc/datasheet.rst, section 6.2).
 
 The same file holds `tia_channel_open`, which contains every block and wire load with `in` and `gate` as separate ports. tia_channel joins the two on top of it, and the stability bench opens the loop there, so every bench sees the same wiring. `tia_channel_open` also brings out `vbd`, the discriminator's 20 uA bias from tia_bias. tia_channel ends it in the discriminator's own bias diode (nfet_01v8, twenty 0.5/8 um fingers), so every row, power included, sees that leg in use.
 
@@ -69,7 +69,7 @@ The figures below come from the sign-off run of signoff/caspar_tia.toml (`make s
 | Supply power (mW) | 5.19 | | | at most 5.5 at tt | met |
 | Pulse train repeat error (%) | 1.32 | 1.18 | 1.51 | 3 at tt, 5 | met |
 | Phase margin, worst of 0.5 and 3.8 pF on codes 1, 4 and 7 (deg) | 62.8 | 65.1 | 60.6 | at least 45 | met |
-| Start-up settling (us) | 2.41 | 3.38 | 1.34 | at most 5 | met |
+| Start-up settling of `out` on tia_channel (us) | 2.41 | 3.38 | 1.34 | at most 5 | met |
 | Model peak error against the transistors, 0.5, 1.8 and 3.8 pF (%) | 0.67 | 0.74 | 0.76 | at most 10 | met |
 | Model 30% crossing against the transistors, worst of 0.5, 1.8 and 3.8 pF (ps) | 10.4 | 11.1 | 9.7 | at most 20 | met |
 | Model 10-90% rise against the transistors, worst of the three (%) | 0.55 | 0.62 | 0.45 | at most 5 | met |
@@ -83,6 +83,8 @@ The figures below come from the sign-off run of signoff/caspar_tia.toml (`make s
 | Package: crosstalk, 3 nH (%) | 1.01 | 0.95 | 1.10 | | |
 | Baseline spread of `out`, sigma of 10 mismatch samples (mV) | 18.8 | 21.4 | 16.9 | at most 10 | open |
 
+The start-up row holds `out` on tia_channel. On tia_channel_le, `hit` can be high for microseconds after power-up, or after the supply or the reference returns, while the offset loop settles. At ss_cold with a 1 us ramp it is still not quiet 5 us after the ramp, so hits are valid only once the loop has settled.
+
 The sign-off run measures power at tt alone, as its row asks. The power at ss_cold and ff_hot comes from `make power-corners`, a bench run of the power bench at the three corners on the same netlists (section 3.5). The model lines come from the behavioural model (model/tia_model.sv), whose parameters the model bench fits at each corner from block runs in the same configuration, at the corner's own supply. They are from `make disc-model`, a run of the model bench alone at the three corners on the same netlists, made after the model gained its comparator and its four-pole loop. Its pulses are compared with transistor pulses that it never fits, and the model_crossing and model_rise rows are the project's own, as are the package rows and the baseline spread (section 3.7).
 
 The baseline spread misses its 10 mV and stands on signoff/pending. Three replicas at the same current density all missed, because the bias chain's current spread and the gain device and resistors leave more than 10 mV even with a perfect replica (doc/design_notes.rst, section 9.4). With it open, the sign-off of signoff/caspar_tia.toml ends in SIGNOFF OPEN. doc/datasheet.rst gives every figure of this section with its run.
@@ -93,7 +95,7 @@ The discriminator's rows are the project's own, in signoff/caspar_tia.toml, at t
 
 | Figure | tt | ss_cold | ff_hot | Limit | Status |
 |---|---|---|---|---|---|
-| Leading-edge jitter estimate, 10 fC (ps) | 13.0 | 10.4 | 16.6 | at most 30, stretch 20 | met |
+| Leading-edge jitter estimate, 10 fC (ps) | 13.0 | 10.4 | 16.6 | at most 30, stretch 20 | met, stretch missed at ff_hot |
 | Threshold, code 4 (mV) | 12.9 | 13.0 | 13.3 | | |
 | Threshold spread, sigma of 30 mismatch samples (fC) | 0.085 | 0.068 | 0.116 | at most 0.2 | met |
 | Lowest threshold at 100 Hz of noise hits, Rice's estimate (fC) | 0.75 | 0.59 | 0.97 | at most 2 | met |
@@ -105,6 +107,8 @@ The discriminator's rows are the project's own, in signoff/caspar_tia.toml, at t
 | Walk of the leading edge, 3 to 40 fC (ps) | 693 | 612 | 817 | | |
 | Walk after the model's ToT correction, Landau set (ps rms) | 0.008 | 0.004 | 0.017 | at most 10 | met |
 | Model's correction on the transistor hits at 3, 10, 20, 40 fC (ps) | 7.7 | 2.3 | 10.9 | at most 20 | met |
+
+The jitter estimate reads low: with its noise and slope taken at one node, the stretch goal is missed at ff_hot (doc/datasheet.rst, section 10.2). The wrong hit counts hold on 1.8 pF with vddd equal to vdd, and a sensor pulse needs more charge to give a hit than the slow ramp that measures the threshold (section 10.3 there).
 
 The walk rows come from `make disc-model`. The model's correction has the shape of the model's own noiseless charge scan, with an offset and a scale fitted on one Landau seed and judged on another, so its residual on the Landau set is close to zero. The row that tests it applies it to the transistor hits, where it leaves 2 to 11 ps (doc/design_notes.rst, section 10.7). doc/datasheet.rst (section 10) gives the threshold against the code at every corner, the hit timing and ToT against charge, the noise-hit rate against threshold and an application note on the correction.
 
@@ -160,7 +164,7 @@ The wire loads in cells/tia_channel.spice stand only for the routes between bloc
 
 ### 3.5 Crossings, overload and gain-code change
 
-The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, and typical process at -30 and 85 C, with every block extracted and tia_disc as its schematic) and in section 6 of doc/design_notes.rst. No row of the specification misses at a crossing. The discriminator's tot_rising misses at two: 1.039 at ss, -30 C and 1.7 V, and 1.012 there with low passives, where the gain stage's swing limits the 40 fC pulse, so the ToT hardly grows from 20 to 40 fC. At typical process the threshold at code 4 is 12.6 mV at -30 C and 13.0 mV at 85 C (1.47 and 1.69 fC, because the charge gain falls with temperature). The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles in at most 1.44 us. The supply power is 4.84 mW at ss_cold and 5.59 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.19 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
+The runs outside CI are recorded in doc/crossings.rst (six crossings of process, supply, temperature and passives, and typical process at -30 and 85 C, with every block extracted and tia_disc as its schematic) and in section 6 of doc/design_notes.rst. No row of the specification misses at a crossing. The discriminator's tot_rising misses at two: 1.039 at ss, -30 C and 1.7 V, and 1.012 there with low passives, where the gain stage's swing limits the 40 fC pulse, so the ToT hardly grows from 20 to 40 fC. At typical process the threshold at code 4 is 12.6 mV at -30 C and 13.0 mV at 85 C (1.47 and 1.69 fC, because the charge gain falls with temperature). The lowest charge gain is 7.43 mV/fC and the largest peak change 21.6%, both at ff, 85 C and 1.7 V, and the lowest phase margin 57.1 degrees at ss, -30 C and 1.7 V with low passives. A 200 fC hit recovers to within 1% of a 10 fC peak in 0.63 to 0.82 us, and a change of gain code settles `out` in at most 1.44 us. The supply power is 4.84 mW at ss_cold and 5.59 mW at ff_hot (`make power-corners`); the power row holds at tt and 1.8 V alone, where it is 5.19 mW. Each code's linear charge range (`make code-ranges`) and the crosstalk against the bond wire's inductance (`make package-sweep`) are in doc/datasheet.rst.
 
 ### 3.6 Planted faults
 
